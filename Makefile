@@ -1,0 +1,47 @@
+# GOTAB build and test
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_match_inter gotab_match_out
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+
+.PHONY: all netlists rf check test signoff pending overdrive corners clean
+
+all: rf
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, and undo in memory when many runs start at once
+build/netlist/%.spice: xschem/%.sch xschem/gotab_ind.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set bus_replacement_char {__}; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rf: netlists
+	signoff sim signoff/gotab.toml rf_hi --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: netlists test signoff pending
+
+# Low-range overdrive at fast_cold, outside CI; its result is recorded in doc/
+overdrive: netlists
+	signoff sim signoff/gotab.toml overdrive_lo --corner fast_cold
+
+# One bench at every corner, for the results table
+corners: netlists
+	@for corner in tt slow_cold slow_hot fast_cold; do signoff sim signoff/gotab.toml $(BENCH) --corner $$corner; done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,27 @@
+* GOTAB bench environment
+
+* FIXED DRIVE
+* Available power of the 50 ohm source, frozen from the first cut inside the drive window.
+.param pavs_dbm = -14
+.param carrier = 2.44e9
+.param emf = {sqrt(8*50*1e-3*pow(10, pavs_dbm/10))}
+.param ramp = 2n
+
+* RANGE
+* hi_level is vdd for the high range and 0 for the low range.
+.param hi_level = {vdd}
+
+* SUPPLY THROUGH THE PACKAGE
+vsup vdd 0 {vdd}
+lpackage vdd vdd_package 1n
+rpackage vdd_package vcc 0.2
+
+* REFERENCE CURRENT
+iref iref 0 50u
+ciref iref 0 1p
+
+* RANGE PINS
+vhi hi_drive 0 {hi_level}
+rhi hi_drive hi 1k
+vhi_b hi_b_drive 0 {vdd - hi_level}
+rhi_b hi_b_drive hi_b 1k

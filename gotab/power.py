@@ -1,0 +1,414 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+F0 = 2.44e9
+LOAD_OHMS = 50.0
+WINDOW_START = 20e-9
+WINDOW_STOP = 40e-9
+GRID_POINTS = 8192
+FLATTOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+TIME_SLACK = 1e-12
+AC_TOLERANCE = 1e6
+
+RAMP_END = 2e-9
+FINAL_START = 30e-9
+SETTLE_BAND = 0.05
+AVERAGE_PERIODS = 5
+SAMPLES_PER_AVERAGE = 1000
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE READER
+
+class Plot:
+    def __init__(self, name, names, data):
+        self.name = name
+        self.names = names
+        self.data = data  # points by variables
+
+    @property
+    def scale_name(self):
+        return self.names[0].lower()
+
+
+def _parse_header(blob, position, path):
+    fields = {}
+    names = []
+    in_variables = False
+    while True:
+        end = blob.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before the data")
+        line = blob[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+
+        tokens = line.split()
+        if in_variables and line[:1].isspace() and tokens and tokens[0].isdigit():
+            if len(tokens) < 3 or int(tokens[0]) != len(names):
+                raise MeasureError(f"{path}: bad variable line '{line.strip()}'")
+            names.append(tokens[1])
+            continue
+        if not tokens:
+            continue
+
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasureError(f"{path}: unreadable header line '{line.strip()}'")
+        key = key.strip().lower()
+        if key in ("binary", "values"):
+            return fields, names, key, position
+        in_variables = key == "variables"
+        fields[key] = value.strip()
+
+
+def _header_count(fields, key, path):
+    try:
+        count = int(fields[key])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header has no valid '{key}'") from None
+    if count < 1:
+        raise MeasureError(f"{path}: header '{key}' is {count}")
+    return count
+
+
+def _read_binary(blob, position, points, count, is_complex, path):
+    doubles = points * count * (2 if is_complex else 1)
+    if len(blob) - position < doubles * 8:
+        raise MeasureError(f"{path}: truncated, {points} points announced")
+    values = np.frombuffer(blob, dtype="<f8", count=doubles, offset=position)
+    if is_complex:
+        pairs = values.reshape(points, count, 2)
+        data = pairs[:, :, 0] + 1j * pairs[:, :, 1]
+    else:
+        data = values.reshape(points, count).copy()
+    return data, position + doubles * 8
+
+
+def _read_ascii(blob, position, points, count, is_complex, path):
+    # A following plot starts with its Title line, so the block ends there.
+    end = blob.find(b"\nTitle:", position)
+    end = len(blob) if end < 0 else end + 1
+    block = blob[position:end]
+    if is_complex:
+        block = block.replace(b",", b" ")
+    tokens = block.split()
+
+    width = 1 + count * (2 if is_complex else 1)
+    if len(tokens) < points * width:
+        raise MeasureError(f"{path}: truncated, {points} points announced")
+    if len(tokens) > points * width:
+        raise MeasureError(f"{path}: more values than {points} points")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, width)
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable value in the data") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: point indices out of order")
+
+    values = table[:, 1:]
+    if is_complex:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    return values, end
+
+
+def read_raw(path):
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    plots = []
+    position = 0
+    while blob[position:].strip():
+        fields, names, form, position = _parse_header(blob, position, path)
+        count = _header_count(fields, "no. variables", path)
+        points = _header_count(fields, "no. points", path)
+        if "flags" not in fields:
+            raise MeasureError(f"{path}: header has no 'Flags'")
+        if len(names) != count:
+            raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+        is_complex = "complex" in fields["flags"].lower()
+
+        reader = _read_binary if form == "binary" else _read_ascii
+        data, position = reader(blob, position, points, count, is_complex, path)
+        plots.append(Plot(fields.get("plotname", ""), names, data))
+
+    if not plots:
+        raise MeasureError(f"{path}: no plot in the file")
+    return plots
+
+
+def find_plot(path, scale):
+    for plot in read_raw(path):
+        if plot.scale_name == scale:
+            return plot
+    raise MeasureError(f"{path}: no plot with a '{scale}' scale")
+
+
+def vector(plot, name, path):
+    wanted = {name.lower()}
+    node = re.fullmatch(r"v\((.+)\)", name.lower())
+    if node:
+        wanted.add(node.group(1))
+    hits = [index for index, known in enumerate(plot.names) if known.lower() in wanted]
+    if not hits:
+        raise MeasureError(f"{path}: vector {name} missing")
+    if len(hits) > 1:
+        raise MeasureError(f"{path}: vector {name} appears more than once")
+
+    values = plot.data[:, hits[0]]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: vector {name} holds NaN or infinity")
+    return values
+
+
+def time_axis(plot, path):
+    time = vector(plot, "time", path).real
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time axis is not increasing")
+    if time[0] > 0:
+        raise MeasureError(f"{path}: time axis starts at {time[0]:g} s, after 0")
+    if time[-1] < WINDOW_STOP - TIME_SLACK:
+        raise MeasureError(f"{path}: time axis ends at {time[-1]:g} s, before {WINDOW_STOP:g} s")
+    return time
+
+
+# SPECTRAL MEASUREMENT
+
+def window_grid():
+    return WINDOW_START + (WINDOW_STOP - WINDOW_START) * np.arange(GRID_POINTS) / GRID_POINTS
+
+
+def flattop(count):
+    phase = 2 * np.pi * np.arange(count) / count
+    window = np.zeros(count)
+    for order, coefficient in enumerate(FLATTOP):
+        window += (-1) ** order * coefficient * np.cos(order * phase)
+    return window
+
+
+def fundamental_amplitude(time, values):
+    samples = np.interp(window_grid(), time, values.real)
+    window = flattop(GRID_POINTS)
+    spectrum = np.abs(np.fft.rfft(samples * window))
+
+    center = F0 * (WINDOW_STOP - WINDOW_START)
+    bins = [index for index in range(math.floor(center) - 1, math.ceil(center) + 2)
+            if abs(index - center) <= 1]
+    return 2 * spectrum[bins].max() / window.sum()
+
+
+def dbm(watts):
+    if not watts > 0:
+        raise MeasureError(f"power {watts:g} W has no dBm value")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def output_power(amplitude):
+    return amplitude ** 2 / (2 * LOAD_OHMS)
+
+
+def available_power(amplitude):
+    return amplitude ** 2 / (8 * LOAD_OHMS)
+
+
+def ac_gain_db(path, output_name):
+    plot = find_plot(path, "frequency")
+    frequency = vector(plot, "frequency", path).real
+    nearest = int(np.argmin(np.abs(frequency - F0)))
+    if abs(frequency[nearest] - F0) > AC_TOLERANCE:
+        raise MeasureError(f"{path}: no AC point within 1 MHz of {F0:g} Hz")
+
+    output = vector(plot, output_name, path)[nearest]
+    source = vector(plot, "v(src)", path)[nearest]
+    if source == 0:
+        raise MeasureError(f"{path}: v(src) is zero at {F0:g} Hz")
+    ratio = abs(2 * output / source)
+    if ratio == 0:
+        raise MeasureError(f"{path}: {output_name} is zero at {F0:g} Hz")
+    return 20 * math.log10(ratio)
+
+
+# SUPPLY AND BOOST PATH
+
+def dc_power(time, supply, current):
+    grid = window_grid()
+    delivered = np.interp(grid, time, supply.real) * -np.interp(grid, time, current.real)
+    return float(delivered.mean())
+
+
+def boost_settle_ns(time, average):
+    span = AVERAGE_PERIODS / F0
+    step = span / SAMPLES_PER_AVERAGE
+    grid = np.arange(int(WINDOW_STOP / step + 1e-9) + 1) * step
+    samples = np.interp(grid, time, average.real)
+
+    start = float(np.interp(0.0, time, average.real))
+    final = float(samples[grid >= FINAL_START].mean())
+    jump = final - start
+    if not abs(jump) > 0:
+        raise MeasureError("v(avg) does not move, no step to settle")
+
+    # Each sample stands for the step ending at its time, so the first full window ends one span after t = 0.
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    valid = np.arange(SAMPLES_PER_AVERAGE, grid.size)
+    moving = (sums[valid + 1] - sums[valid + 1 - SAMPLES_PER_AVERAGE]) / SAMPLES_PER_AVERAGE
+
+    outside = np.abs(moving - final) > SETTLE_BAND * abs(jump)
+    if outside[-1]:
+        raise MeasureError("v(avg) is still outside the 5% band at 40 ns")
+
+    # Inside from the first valid time on, so that time is the earliest settle the data can show.
+    last = valid[np.flatnonzero(outside)[-1]] if outside.any() else valid[0]
+    return max(grid[last] - RAMP_END, 0.0) * 1e9
+
+
+# MODES
+
+def rf_figures(folder):
+    folder = Path(folder)
+    tran_path = folder / "rf_tran.raw"
+    plot = find_plot(tran_path, "time")
+    time = time_axis(plot, tran_path)
+
+    pout = output_power(fundamental_amplitude(time, vector(plot, "v(rfout)", tran_path)))
+    pavs = available_power(fundamental_amplitude(time, vector(plot, "v(src)", tran_path)))
+    pdc = dc_power(time, vector(plot, "v(vdd)", tran_path), vector(plot, "i(vsup)", tran_path))
+    if not pdc > 0:
+        raise MeasureError(f"{tran_path}: supply delivers {pdc:g} W, no PAE")
+    settle = boost_settle_ns(time, vector(plot, "v(avg)", tran_path))
+    ac_gain = ac_gain_db(folder / "rf_ac.raw", "v(rfout)")
+
+    pout_dbm = dbm(pout)
+    pavs_dbm = dbm(pavs)
+    gain = pout_dbm - pavs_dbm
+    return {
+        "pout_dbm": pout_dbm,
+        "pavs_dbm": pavs_dbm,
+        "gain_db": gain,
+        "ac_gain_db": ac_gain,
+        "compression_db": ac_gain - gain,
+        "pdc_mw": pdc * 1e3,
+        "pae_pct": 100 * (pout - pavs) / pdc,
+        "boost_settle_ns": settle,
+    }
+
+
+def boost_cut_figures(folder):
+    folder = Path(folder)
+    tran_path = folder / "cut_tran.raw"
+    ac_path = folder / "cut_ac.raw"
+    plot = find_plot(tran_path, "time")
+    time = time_axis(plot, tran_path)
+    pavs_dbm = dbm(available_power(fundamental_amplitude(time, vector(plot, "v(src)", tran_path))))
+
+    figures = {}
+    for copy in ("on", "cut"):
+        output_name = f"v(rfout_{copy})"
+        pout_dbm = dbm(output_power(fundamental_amplitude(time, vector(plot, output_name, tran_path))))
+        figures[f"compression_{copy}_db"] = ac_gain_db(ac_path, output_name) - (pout_dbm - pavs_dbm)
+        figures[f"pout_{copy}_dbm"] = pout_dbm
+
+    return {
+        "compression_on_db": figures["compression_on_db"],
+        "compression_cut_db": figures["compression_cut_db"],
+        "benefit_db": figures["compression_cut_db"] - figures["compression_on_db"],
+        "pout_on_dbm": figures["pout_on_dbm"],
+        "pout_cut_dbm": figures["pout_cut_dbm"],
+    }
+
+
+def worst(values, sense):
+    if sense not in ("min", "max"):
+        raise ValueError(f"unknown sense '{sense}', use min or max")
+    if not values:
+        raise ValueError("no corner values")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"corner {name} has no finite value ({value})")
+
+    pick = min if sense == "min" else max
+    name, value = pick(values.items(), key=lambda item: item[1])
+    return name, float(value)
+
+
+def parse_corners(pairs):
+    values = {}
+    for pair in pairs:
+        name, equals, text = pair.partition("=")
+        if not equals or not name or any(character.isspace() for character in name):
+            raise MeasureError(f"corner '{pair}' is not NAME=VALUE")
+        if name in values:
+            raise MeasureError(f"corner {name} given twice")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"corner {name} value '{text}' is not a number") from None
+    return values
+
+
+# COMMAND LINE
+
+def format_number(value):
+    return f"{value:.6g}"
+
+
+def figure_lines(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return [f"{name} = {format_number(value)}" for name, value in figures.items()]
+
+
+def run(args):
+    if args.mode == "rf":
+        return figure_lines(rf_figures(args.folder))
+    if args.mode == "boost_cut":
+        return figure_lines(boost_cut_figures(args.folder))
+    try:
+        name, value = worst(parse_corners(args.corners), args.sense)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    return [f"{args.figure} worst {name} {format_number(value)}"]
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m gotab.power")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    rf = modes.add_parser("rf", help="output, gain, PAE and boost settling of one run")
+    rf.add_argument("folder", help="run folder with rf_tran.raw and rf_ac.raw")
+
+    cut = modes.add_parser("boost_cut", help="compression with the boost path on and cut")
+    cut.add_argument("folder", help="run folder with cut_tran.raw and cut_ac.raw")
+
+    pick = modes.add_parser("worst", help="worst corner of one figure")
+    pick.add_argument("figure")
+    pick.add_argument("--sense", required=True, choices=("min", "max"))
+    pick.add_argument("corners", nargs="+", metavar="CORNER=VALUE")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        lines = run(args)
+    except MeasureError as error:
+        print(f"gotab.power: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {AVERAGING} 0 -220 0 0 0.3 0.3 {}
+T {BOOST MIRROR} 420 -220 0 0 0.3 0.3 {}
+T {BOOST_B GATE SWITCH} 0 20 0 0 0.3 0.3 {}
+T {The sense current is averaged ahead of the diode, since the carrier on it is several times its DC step.
+Mirror legs are 5 um fingers; wider fingers leave the PMOS model's range.} 0 -320 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=sense}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=boost_a}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=boost_b}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=avg}
+C {ipin.sym} -300 -80 0 0 {name=p5 lab=hi}
+C {ipin.sym} -300 -50 0 0 {name=p6 lab=hi_b}
+C {iopin.sym} -300 -20 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -300 10 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 40 -100 0 0 {name=CS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X
+comment="1.35 pF, first pole about 0.4 ns with the diode"}
+C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
+C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
+C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="80 ohm, small so the sense collector stays out of saturation"}
+C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
+C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="diode, low Vsg keeps the sense collector above 0.5 V"}
+C {lab_pin.sym} 260 -130 0 1 {name=l5 lab=vcc}
+C {lab_pin.sym} 220 -100 0 0 {name=l6 lab=diode}
+C {lab_pin.sym} 260 -70 0 1 {name=l7 lab=diode}
+C {lab_pin.sym} 260 -100 0 1 {name=l8 lab=vcc}
+C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=40e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="290 ohm, second pole of about 1 ns with the mirror gates"}
+C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=diode}
+C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=avg}
+C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
+comment="0.22 pF beside about 3 pF of mirror gates"}
+C {lab_pin.sym} 440 -130 0 0 {name=l11 lab=avg}
+C {lab_pin.sym} 440 -70 0 0 {name=l12 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=75u l=1u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="3/8 of the diode, 45% of replica A's idle current"}
+C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
+C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
+C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
+C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=225u l=1u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="9/8 of the diode, 45% of replica B's idle current"}
+C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
+C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
+C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}
+C {lab_pin.sym} 740 -100 0 1 {name=l20 lab=vcc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 120 0 0 {name=MSB1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="pass gate, carries gate charge only"}
+C {lab_pin.sym} 80 90 0 1 {name=l21 lab=avg}
+C {lab_pin.sym} 40 120 0 0 {name=l22 lab=hi}
+C {lab_pin.sym} 80 150 0 1 {name=l23 lab=gate_b}
+C {lab_pin.sym} 80 120 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 120 0 0 {name=MSB2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="pass gate, carries gate charge only"}
+C {lab_pin.sym} 240 90 0 1 {name=l25 lab=avg}
+C {lab_pin.sym} 200 120 0 0 {name=l26 lab=hi_b}
+C {lab_pin.sym} 240 150 0 1 {name=l27 lab=gate_b}
+C {lab_pin.sym} 240 120 0 1 {name=l28 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 120 0 0 {name=MSB3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="holds boost_b off in the low range"}
+C {lab_pin.sym} 400 90 0 1 {name=l29 lab=vcc}
+C {lab_pin.sym} 360 120 0 0 {name=l30 lab=hi}
+C {lab_pin.sym} 400 150 0 1 {name=l31 lab=gate_b}
+C {lab_pin.sym} 400 120 0 1 {name=l32 lab=vcc}
+C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X
+comment="estimated wire loads"}
+C {lab_pin.sym} 900 -130 0 0 {name=l33 lab=diode}
+C {lab_pin.sym} 900 -70 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 -100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 980 -130 0 0 {name=l35 lab=avg}
+C {lab_pin.sym} 980 -70 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 -100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1060 -130 0 0 {name=l37 lab=gate_b}
+C {lab_pin.sym} 1060 -70 0 0 {name=l38 lab=vss}

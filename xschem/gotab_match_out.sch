@@ -1,0 +1,46 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {COLLECTOR FEED AND PI MATCH} 0 -220 0 0 0.3 0.3 {}
+T {SUPPLY DECOUPLING} 700 -220 0 0 0.3 0.3 {}
+T {The collector sees 10 ohm at the carrier and 9 ohm at twice it, which holds the peak Vce.
+RSN damps the package inductance against the decoupling.} 0 -320 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=pwr_out}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=rfout}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=vcc}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=vss}
+C {gotab_ind.sym} 40 -100 0 0 {name=LF l=1.4n spiceprefix=X
+comment="1.4 nH feed, 1.1 ohm at DC"}
+C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=pwr_out}
+C {sg13g2_pr/cap_cmim.sym} 140 -100 0 0 {name=C1 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X
+comment="4.7 pF shunt at the collector"}
+C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=pwr_out}
+C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=vss}
+C {gotab_ind.sym} 260 -100 0 0 {name=L2 l=1.4n spiceprefix=X
+comment="1.4 nH series"}
+C {lab_pin.sym} 260 -130 0 0 {name=l5 lab=pwr_out}
+C {lab_pin.sym} 260 -70 0 0 {name=l6 lab=mid}
+C {sg13g2_pr/cap_cmim.sym} 360 -100 0 0 {name=C3 model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X
+comment="2.8 pF shunt at the load side"}
+C {lab_pin.sym} 360 -130 0 0 {name=l7 lab=mid}
+C {lab_pin.sym} 360 -70 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=CB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X
+comment="5.4 pF DC block"}
+C {lab_pin.sym} 460 -130 0 0 {name=l9 lab=mid}
+C {lab_pin.sym} 460 -70 0 0 {name=l10 lab=rfout}
+C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=CD[1:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="2 x 8.4 pF decoupling"}
+C {lab_pin.sym} 740 -130 0 0 {name=l11 lab=vcc}
+C {lab_pin.sym} 740 -70 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=10e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="4.4 ohm, near the 1 nH package against 25 pF"}
+C {lab_pin.sym} 860 -130 0 0 {name=l13 lab=vcc}
+C {lab_pin.sym} 860 -70 0 0 {name=l14 lab=snubber}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[2:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="3 x 8.4 pF"}
+C {lab_pin.sym} 960 -130 0 0 {name=l15 lab=snubber}
+C {lab_pin.sym} 960 -70 0 0 {name=l16 lab=vss}

@@ -1,0 +1,125 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {GROUP A, 8 FINGERS} 0 -420 0 0 0.3 0.3 {}
+T {GROUP B, 24 FINGERS} 0 -120 0 0 0.3 0.3 {}
+T {REPLICAS} 0 180 0 0 0.3 0.3 {}
+T {RANGE SWITCHING} 700 180 0 0 0.3 0.3 {}
+T {Replica units are Nx 1 against Nx 5 fingers with five times the ballast, so N = 10 in both groups.
+The series resistors ahead of the coupling capacitors damp the stage's own Cbc loop near 2 GHz.} 0 -520 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=in}
+C {iopin.sym} -300 -370 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 -340 0 0 {name=p3 lab=rep_a}
+C {iopin.sym} -300 -310 0 0 {name=p4 lab=rep_b}
+C {ipin.sym} -300 -280 0 0 {name=p5 lab=hi}
+C {ipin.sym} -300 -250 0 0 {name=p6 lab=hi_b}
+C {iopin.sym} -300 -220 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/rsil.sym} 40 -300 0 0 {name=RSA w=10e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="2.3 ohm, group A needs little damping"}
+C {lab_pin.sym} 40 -330 0 0 {name=l1 lab=in}
+C {lab_pin.sym} 40 -270 0 0 {name=l2 lab=couple_a}
+C {sg13g2_pr/cap_cmim.sym} 140 -300 0 0 {name=CCA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
+comment="2.4 pF coupling, 27 ohm at the carrier"}
+C {lab_pin.sym} 140 -330 0 0 {name=l3 lab=couple_a}
+C {lab_pin.sym} 140 -270 0 0 {name=l4 lab=base_a}
+C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=QA[7:0] model=npn13G2 spiceprefix=X Nx=5
+comment="0.2 mA idle, 4 mA peak a finger"}
+C {lab_pin.sym} 300 -330 0 1 {name=l5 lab=out}
+C {lab_pin.sym} 260 -300 0 0 {name=l6 lab=base_a}
+C {lab_pin.sym} 300 -270 0 1 {name=l7 lab=emit_a[7:0]}
+C {lab_pin.sym} 300 -300 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/rsil.sym} 440 -300 0 0 {name=REA[7:0] w=2e-6 l=3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast, 60 mV at the peak current"}
+C {lab_pin.sym} 440 -330 0 0 {name=l9 lab=emit_a[7:0]}
+C {lab_pin.sym} 440 -270 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/rsil.sym} 560 -300 0 0 {name=RFA[7:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="1.4 kohm base feed: avalanche current drops under 20 mV"}
+C {lab_pin.sym} 560 -330 0 0 {name=l11 lab=rep_a}
+C {lab_pin.sym} 560 -270 0 0 {name=l12 lab=base_a}
+C {sg13g2_pr/rsil.sym} 40 0 0 0 {name=RSB w=10e-6 l=15e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="11 ohm, sets K above 1 in the high range"}
+C {lab_pin.sym} 40 -30 0 0 {name=l13 lab=in}
+C {lab_pin.sym} 40 30 0 0 {name=l14 lab=couple_b}
+C {sg13g2_pr/cap_cmim.sym} 140 0 0 0 {name=CCB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X
+comment="5.4 pF coupling, 12 ohm at the carrier"}
+C {lab_pin.sym} 140 -30 0 0 {name=l15 lab=couple_b}
+C {lab_pin.sym} 140 30 0 0 {name=l16 lab=base_b}
+C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=QB[23:0] model=npn13G2 spiceprefix=X Nx=5
+comment="0.2 mA idle, 4 mA peak a finger"}
+C {lab_pin.sym} 300 -30 0 1 {name=l17 lab=out}
+C {lab_pin.sym} 260 0 0 0 {name=l18 lab=base_b}
+C {lab_pin.sym} 300 30 0 1 {name=l19 lab=emit_b[23:0]}
+C {lab_pin.sym} 300 0 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/rsil.sym} 440 0 0 0 {name=REB[23:0] w=2e-6 l=3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast"}
+C {lab_pin.sym} 440 -30 0 0 {name=l21 lab=emit_b[23:0]}
+C {lab_pin.sym} 440 30 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/rsil.sym} 560 0 0 0 {name=RFB[23:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="1.4 kohm base feed"}
+C {lab_pin.sym} 560 -30 0 0 {name=l23 lab=rep_b}
+C {lab_pin.sym} 560 30 0 0 {name=l24 lab=base_b}
+C {sg13g2_pr/npn13G2.sym} 60 300 0 0 {name=QRA[3:0] model=npn13G2 spiceprefix=X Nx=1
+comment="4 units against 8 x Nx 5"}
+C {lab_pin.sym} 80 270 0 1 {name=l25 lab=rep_a}
+C {lab_pin.sym} 40 300 0 0 {name=l26 lab=rep_a}
+C {lab_pin.sym} 80 330 0 1 {name=l27 lab=emit_ra[3:0]}
+C {lab_pin.sym} 80 300 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/rsil.sym} 180 300 0 0 {name=RERA[3:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="75 ohm, five times a finger's ballast"}
+C {lab_pin.sym} 180 270 0 0 {name=l29 lab=emit_ra[3:0]}
+C {lab_pin.sym} 180 330 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QRB[11:0] model=npn13G2 spiceprefix=X Nx=1
+comment="12 units against 24 x Nx 5"}
+C {lab_pin.sym} 320 270 0 1 {name=l31 lab=rep_b}
+C {lab_pin.sym} 280 300 0 0 {name=l32 lab=rep_b}
+C {lab_pin.sym} 320 330 0 1 {name=l33 lab=emit_rb[11:0]}
+C {lab_pin.sym} 320 300 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/rsil.sym} 420 300 0 0 {name=RERB[11:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="75 ohm"}
+C {lab_pin.sym} 420 270 0 0 {name=l35 lab=emit_rb[11:0]}
+C {lab_pin.sym} 420 330 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X
+comment="1.35 pF bypass, the feeds end on RF ground"}
+C {lab_pin.sym} 540 270 0 0 {name=l37 lab=rep_a}
+C {lab_pin.sym} 540 330 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
+comment="2.4 pF bypass, opened in the low range"}
+C {lab_pin.sym} 740 270 0 0 {name=l39 lab=rep_b}
+C {lab_pin.sym} 740 330 0 0 {name=l40 lab=bypass_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="about 10 ohm on, small beside CRB's reactance"}
+C {lab_pin.sym} 860 370 0 1 {name=l41 lab=bypass_b}
+C {lab_pin.sym} 820 400 0 0 {name=l42 lab=hi}
+C {lab_pin.sym} 860 430 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 860 400 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=RPD w=0.5e-6 l=140e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="about 2 kohm: group B bases keep a DC path in the low range"}
+C {lab_pin.sym} 1000 270 0 0 {name=l45 lab=rep_b}
+C {lab_pin.sym} 1000 330 0 0 {name=l46 lab=pulldown_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MPD w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="minimum switch, the rsil sets the resistance"}
+C {lab_pin.sym} 1120 370 0 1 {name=l47 lab=pulldown_b}
+C {lab_pin.sym} 1080 400 0 0 {name=l48 lab=hi_b}
+C {lab_pin.sym} 1120 430 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1120 400 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X
+comment="estimated base buses"}
+C {lab_pin.sym} 700 -330 0 0 {name=l51 lab=base_a}
+C {lab_pin.sym} 700 -270 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 -300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 780 -330 0 0 {name=l53 lab=base_b}
+C {lab_pin.sym} 780 -270 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 -300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X
+comment="estimated bias lines"}
+C {lab_pin.sym} 860 -330 0 0 {name=l55 lab=rep_a}
+C {lab_pin.sym} 860 -270 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 -300 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 940 -330 0 0 {name=l57 lab=rep_b}
+C {lab_pin.sym} 940 -270 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 -300 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X
+comment="estimated collector bus"}
+C {lab_pin.sym} 1020 -330 0 0 {name=l59 lab=out}
+C {lab_pin.sym} 1020 -270 0 0 {name=l60 lab=vss}
