@@ -2,7 +2,7 @@
 
 * FIXED DRIVE
 * Available power of the 50 ohm source, frozen from the first cut inside the drive window.
-.param pavs_dbm = -14
+.param pavs_dbm = -12
 .param carrier = 2.44e9
 .param emf = {sqrt(8*50*1e-3*pow(10, pavs_dbm/10))}
 .param ramp = 2n

@@ -1,66 +1,4 @@
 GOTAB high range at the fixed drive
 .include common.inc
-.include ../netlist/gotab.spice
-
-* SOURCE
-* The DC offset stands for a preceding stage biased at 0.6 V; rfin must block it.
-vsource source_dc 0 dc 0.6 ac 1
-bsine src source_dc v = {emf} * (time < ramp ? 0.5*(1 - cos(pi*time/ramp)) : 1) * sin(2*pi*carrier*time)
-rsource src rfin 50
-rload rfout 0 50
-
-xdut rfin rfout vcc 0 iref hi hi_b gotab
-
-.options method=gear reltol=1e-4
-
-.control
-set num_threads=1
-set fingers = ( a_0_ a_1_ a_2_ a_3_ a_4_ a_5_ a_6_ a_7_ b_0_ b_1_ b_2_ b_3_ b_4_ b_5_ b_6_ b_7_ b_8_ b_9_ b_10_ b_11_ b_12_ b_13_ b_14_ b_15_ b_16_ b_17_ b_18_ b_19_ b_20_ b_21_ b_22_ b_23_ )
-
-* QUIESCENT POINT
-op
-ac lin 1 2.44e9 2.44e9
-write rf_ac.raw v(rfout) v(src)
-
-* DRIVEN
-save v(rfout) v(src) v(vdd) i(vsup) v(xdut.avg) v(xdut.xcore.pwr_out)
-save v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(xdut.xcore.xpower.base_a) v(xdut.xcore.xpower.base_b)
-save v(xdut.xcore.xpower.emit_ra_0_) v(xdut.xcore.xpower.emit_rb_0_)
-foreach finger $fingers
-  save v(xdut.xcore.xpower.emit_$finger)
-end
-tran 2p 40n 0 2p
-let avg = v(xdut.avg)
-write rf_tran.raw v(rfout) v(src) v(vdd) i(vsup) avg
-
-* PEAK VCE OF ANY OUTPUT FINGER
-let vce_peak_v = 0
-foreach finger $fingers
-  let vce = vecmax(v(xdut.xcore.pwr_out) - v(xdut.xcore.xpower.emit_$finger))
-  if vce > vce_peak_v
-    let vce_peak_v = vce
-  end
-end
-echo "vce_peak_v = $&vce_peak_v"
-
-* REPLICA LIFT
-* Replica current is read as its ballast drop, at the start and over the last 10 ns.
-let replica = v(xdut.xcore.xpower.emit_ra_0_) + 3*v(xdut.xcore.xpower.emit_rb_0_)
-meas tran replica_idle find replica at=0
-meas tran replica_driven avg replica from=30n to=40n
-let replica_lift = replica_driven / replica_idle
-echo "replica_lift = $&replica_lift"
-
-* LEAST MEAN BASE CURRENT OF AN OUTPUT FINGER
-* The feeds of a group are in parallel, so each finger's mean base current is one feed's drop over its 1390 ohm.
-let drop_a = v(xdut.xcore.rep_a) - v(xdut.xcore.xpower.base_a)
-let drop_b = v(xdut.xcore.rep_b) - v(xdut.xcore.xpower.base_b)
-meas tran feed_a avg drop_a from=20n to=40n
-meas tran feed_b avg drop_b from=20n to=40n
-let base_current_min_ua = feed_a / 1390 * 1e6
-if feed_b < feed_a
-  let base_current_min_ua = feed_b / 1390 * 1e6
-end
-echo "base_current_min_ua = $&base_current_min_ua"
-.endc
+.include rf_drive.inc
 .end

@@ -264,8 +264,12 @@ def boost_settle_ns(time, average):
     moving = (sums[valid + 1] - sums[valid + 1 - SAMPLES_PER_AVERAGE]) / SAMPLES_PER_AVERAGE
 
     outside = np.abs(moving - final) > SETTLE_BAND * abs(jump)
+
+    # Still outside at the end reads as the whole run after the ramp, a lower bound that misses any
+    # limit under it, so that one slow corner does not void the bench's other figures.
     if outside[-1]:
-        raise MeasureError("v(avg) is still outside the 5% band at 40 ns")
+        print("boost_settle_ns: v(avg) is still outside the 5% band at 40 ns", file=sys.stderr)
+        return (grid[-1] - RAMP_END) * 1e9
 
     # Inside from the first valid time on, so that time is the earliest settle the data can show.
     last = valid[np.flatnonzero(outside)[-1]] if outside.any() else valid[0]

@@ -9,7 +9,7 @@ T {GROUP B, 24 FINGERS} 0 -120 0 0 0.3 0.3 {}
 T {REPLICAS} 0 180 0 0 0.3 0.3 {}
 T {RANGE SWITCHING} 700 180 0 0 0.3 0.3 {}
 T {Replica units are Nx 1 against Nx 5 fingers with five times the ballast, so N = 10 in both groups.
-The series resistors ahead of the coupling capacitors damp the stage's own Cbc loop near 2 GHz.} 0 -520 0 0 0.2 0.2 {}
+RFO and CFO put shunt feedback around the stage, which holds K above 1 near 2 GHz at the fast and cold corner.} 0 -520 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=rep_a}
@@ -39,8 +39,8 @@ C {sg13g2_pr/rsil.sym} 560 -300 0 0 {name=RFA[7:0] w=0.5e-6 l=100e-6 model=rsil 
 comment="1.4 kohm base feed: avalanche current drops under 20 mV"}
 C {lab_pin.sym} 560 -330 0 0 {name=l11 lab=rep_a}
 C {lab_pin.sym} 560 -270 0 0 {name=l12 lab=base_a}
-C {sg13g2_pr/rsil.sym} 40 0 0 0 {name=RSB w=10e-6 l=15e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="11 ohm, sets K above 1 in the high range"}
+C {sg13g2_pr/rsil.sym} 40 0 0 0 {name=RSB w=10e-6 l=3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="3 ohm, a little damping on group B"}
 C {lab_pin.sym} 40 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 40 30 0 0 {name=l14 lab=couple_b}
 C {sg13g2_pr/cap_cmim.sym} 140 0 0 0 {name=CCB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X
@@ -105,6 +105,15 @@ C {lab_pin.sym} 1120 370 0 1 {name=l47 lab=pulldown_b}
 C {lab_pin.sym} 1080 400 0 0 {name=l48 lab=hi_b}
 C {lab_pin.sym} 1120 430 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1120 400 0 1 {name=l50 lab=vss}
+T {SHUNT FEEDBACK} 700 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 740 0 0 0 {name=RFO w=1e-6 l=60e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="425 ohm, K from 0.5 to 1.8 at fast_cold for 1.9 dB of gain"}
+C {lab_pin.sym} 740 -30 0 0 {name=l61 lab=out}
+C {lab_pin.sym} 740 30 0 0 {name=l62 lab=feedback}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CFO model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X
+comment="0.6 pF DC block"}
+C {lab_pin.sym} 840 -30 0 0 {name=l63 lab=feedback}
+C {lab_pin.sym} 840 30 0 0 {name=l64 lab=in}
 C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X
 comment="estimated base buses"}
 C {lab_pin.sym} 700 -330 0 0 {name=l51 lab=base_a}

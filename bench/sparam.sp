@@ -1,0 +1,37 @@
+GOTAB small-signal S-parameters in both ranges
+.include common.inc
+.include ../netlist/gotab.spice
+
+* PORTS
+* Port 1 carries the 0.6 V DC level of a preceding stage, which rfin must block.
+vport1 rfin 0 dc 0.6 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut rfin rfout vcc 0 iref hi hi_b gotab
+
+.control
+set num_threads=1
+
+* HIGH RANGE
+sp dec 40 0.1g 10g
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1)))
+let delta_mag = mag(delta)
+let gain = db(S_2_1)
+meas sp gain_hi_db find gain at=2.44e9
+meas sp k_min_hi min rollett
+meas sp delta_max_hi max delta_mag
+
+* LOW RANGE
+alterparam hi_level = 0
+reset
+sp dec 40 0.1g 10g
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1)))
+let delta_mag = mag(delta)
+let gain = db(S_2_1)
+meas sp gain_lo_db find gain at=2.44e9
+meas sp k_min_lo min rollett
+meas sp delta_max_lo max delta_mag
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before any circuit was drawn, by reviewers who had
+no part in it. They worked concrete cases by hand and reported only faults they could show. A
+second reading of the plan added two cases (P1 and P2), which we ran against the first cut.
+The table keeps each failing case, its severity, the fix and the run that covers it. Runs named
+``bench`` are ``signoff sim signoff/gotab.toml BENCH --corner CORNER`` on the schematic, and
+``signoff run`` is the whole configuration in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sixteen base feeds of 100 ohm or less, ending on bypassed replica nodes, put about 6 ohm
+       across the output stage's input, so the stage gives about 6 dB and the high-range lineup
+       falls under 14 dB at slow_hot.
+     - high
+     - Feeds of 1.4 kohm a finger (at least 30 ohm together). The avalanche current at a 2.2 V
+       peak drops under 20 mV in them, so breakdown still holds near BVcer.
+     - ``sparam`` gain_hi_db and k_min_hi at every corner. ``rf_hi`` base_current_min_ua
+       (positive at every corner, 0.64 uA at fast_cold).
+   * - R2
+     - In the low range group B's coupling capacitor still ties its feeds to the input bus, so the
+       input stays at 6 ohm while Gm falls to a quarter. gain_lo comes out at 3 to 6 dB.
+     - high
+     - Replica B's bypass switch opens in the low range and group B's node goes to vss through
+       2 kohm, so group B's feeds float at RF. Group A runs hotter in the low range.
+     - ``sparam`` gain_lo_db and k_min_lo at every corner. ``make overdrive`` (the fixed drive
+       in the low range at fast_cold), recorded in doc/records.rst.
+   * - R3
+     - With single-instance replicas the high-range quiescent current spreads by 5.3 to 5.5%
+       sigma over mean, because the kit draws each npn13G2's area with 10% sigma whatever its Nx.
+     - high
+     - 32 output instances, replicas of 16 units, a driver of 16 instances with an 8-unit
+       replica, 8 sense units. Every repeated device is its own instance and nothing carries m=.
+     - ``idle`` with 30 mismatch samples (row iq_hi_spread).
+   * - R4
+     - Boosting with the whole sense current lifts the replica current by the driver's own DC
+       rise only, 1.25 to 1.5, which gives about 0.6 dB of benefit.
+     - high
+     - The driver sits deep in Class AB and the boost supplies 45% of each replica's idle
+       current, so the lift is 1 + K(r - 1).
+     - ``boost_cut`` benefit_db at tt. ``rf_hi`` replica_lift at every corner.
+   * - R5
+     - The output stage expands at the fixed drive, so compression_db reads about -4 dB and a
+       lone maximum met only by a negative figure fails.
+     - high
+     - rf_hi lists compression_db in as_printed. The drive is chosen from the large-signal gain.
+     - ``rf_hi`` compression_db at every corner.
+   * - R6
+     - The sense current's carrier is several times its DC step, so a single 2 ns pole leaves
+       9 to 17% ripple on avg and settling never reads inside 5%.
+     - high
+     - The current is averaged ahead of the diode (CS and RS), then a second pole at the mirror
+       gates (RA). Settling is read on a five-period moving average.
+     - ``rf_hi`` boost_settle_ns at every corner.
+   * - R7
+     - A Q 10 feed inductor with all its loss in series drops 0.19 V at DC, the collector trough
+       saturates, and the drive window between slow_hot's 11 dBm and fast_cold's 1 dB of
+       compression shrinks to about 0.5 dB.
+     - high
+     - Inductor model with half its loss in series and half in parallel, a 10 ohm collector load,
+       a harmonic-shorting shunt capacitor at the collector, and a drive window of at least 0.5 dB.
+     - ``rf_hi`` pout_dbm, compression_db, pae_pct and vce_peak_v at every corner. The drive
+       window is recorded in the README.
+   * - R8
+     - The model bench at 20 minutes a corner puts CI near 50 minutes, and only one planted fault
+       was named.
+     - medium
+     - One stepped-drive transient a range in the model bench. Three faults named.
+     - CI wall time, recorded at each landing.
+   * - P1
+     - A shunt inductor on the driver's base side shorts its bias. Moved to the pin side, it
+       leaves rfin with a 2 ohm DC path to vss, so a preceding stage at 0.6 V behind 50 ohm loses
+       its operating point while every bench (driven with no DC) still passes.
+     - high
+     - The shunt inductor sits on the base side in series with a second cmim (C2) to vss, and C1
+       blocks DC at rfin. Every bench's source carries 0.6 V of DC.
+     - ``idle`` rfin_dc_v at every corner (row rfin_dc_block: the pin stays within 5 mV of the
+       source's 0.6 V).
+   * - P2
+     - Both stages' collector feeds share vcc behind the package. Output current can return
+       through the driver's feed and close a loop near 1 GHz that oscillates, while S12 stays tiny
+       and K and abs(Delta) still pass at the outer ports.
+     - high
+     - The driver has its own supply node behind 29 ohm and 5.4 pF, and vcc carries a 4.4 ohm,
+       25 pF snubber. Shunt feedback around the output stage holds K above 1 at fast_cold.
+     - ``kick`` at every corner: a current kick into the interstage and vcc, idle and driven,
+       in both ranges, whose non-harmonic residual must decay (rows kick_hi and kick_lo).
