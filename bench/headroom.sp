@@ -27,7 +27,6 @@ xprobe sense_probe leg_a leg_b avg_probe hi hi_b vcc_probe 0 gotab_boost
 set num_threads=1
 
 * DRIVEN
-op
 save v(vcc) v(xdut.avg) v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(vcc_probe) v(avg_probe) i(vsd_a) i(vsd_b)
 tran 2p 40n 0 2p
 
@@ -48,8 +47,8 @@ set vsd_b_actual = "$&vsd_b_mean"
 * The legs see only the gate voltage, so the probe is matched on the mean source-gate voltage
 * rather than on a mean sense current, which the diode's curvature and any unsettled averaging
 * capacitor would both bias.
-* The circuit is reset first because a dc sweep run straight after the transient does not find
-* the operating point: vcc drifts above vdd from point to point and the sweep fails at slow_cold.
+* The circuit is reset first, because a dc sweep straight after the transient lets vcc drift
+* above vdd from point to point and fails at slow_cold.
 reset
 alter vprobe_supply dc = $supply
 dc iprobe_sense 20u 2m 1u

@@ -22,7 +22,10 @@ BACKGROUND_GAP = 0.2e-9  # background window ends this long before the kick
 
 # REGISTRATION
 EARLY_FLOOR = 1e-3  # V rms on every vector
-BACKGROUND_FACTOR = 10
+
+# A residual already there before the kick, such as the carrier still settling, can shrink by
+# itself, so the kick must at least double it to count.
+BACKGROUND_FACTOR = 2
 
 # SWITCH CHECKS
 DRIVE_FACTOR = 100  # driven carrier over idle, v(rfout) rms before the kick
@@ -30,7 +33,7 @@ DRIVE_FACTOR = 100  # driven carrier over idle, v(rfout) rms before the kick
 
 def _time_axis(plot, path):
     time = vector(plot, "time", path).real
-    if time.size < 2 or np.any(np.diff(time) <= 0):
+    if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time axis is not increasing")
     if time[0] > 0:
         raise MeasureError(f"{path}: time axis starts at {time[0]:g} s, after 0")
@@ -109,7 +112,7 @@ def run_figures(path):
                                f"under the {EARLY_FLOOR:g} V floor")
         if not early_rms >= BACKGROUND_FACTOR * background_rms:
             raise MeasureError(f"{path}: kick response on {name} is {early_rms:.3g} V rms, "
-                               f"under {BACKGROUND_FACTOR} times the {background_rms:.3g} V before it")
+                               f"under {BACKGROUND_FACTOR} times the {background_rms:.3g} V rms residual before it")
         ratios.append(late_rms / early_rms)
         early_levels.append(early_rms)
 

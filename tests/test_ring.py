@@ -152,6 +152,20 @@ def test_sustained_tone_does_not_decay(tmp_path):
     assert ring.run_figures(path)["ratio"] == pytest.approx(1.0, abs=0.1)
 
 
+def test_oscillation_before_the_kick(tmp_path):
+    def response(time):
+        return 0.03 * np.sin(2 * np.pi * 0.7e9 * time) + decaying(22e-9, 0.1, 2.5e-9)(time)
+
+    path = run_raw(tmp_path / "run.raw", 22e-9, 40e-9, 0.01, 1.0, both(response))
+    result = ring.run_figures(path)
+
+    # The sustained tone stays in the late window, the kick's ringing has gone by then
+    sustained = 0.03 * 2 * abs(math.sin(math.pi * 0.7e9 * PERIOD)) / math.sqrt(2)
+    early = math.hypot(sustained, expected_early(0.1, 2.5e-9))
+    assert result["ratio"] == pytest.approx(sustained / early, rel=0.1)
+    assert result["ratio"] > 0.3
+
+
 def test_ringing_at_the_carrier_decays(tmp_path):
     response = decaying(22e-9, 0.1, 1e-9, frequency=F0)
     path = run_raw(tmp_path / "run.raw", 22e-9, 40e-9, 0.01, 1.0, both(response))

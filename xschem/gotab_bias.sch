@@ -23,8 +23,8 @@ C {lab_pin.sym} 80 -330 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 40 -300 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 80 -270 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 80 -300 0 1 {name=l4 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=70u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="88 uA, 55% of replica A in the high range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=50u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="62 uA, 40% of replica A in the high range"}
 C {lab_pin.sym} 280 -330 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 240 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 280 -270 0 1 {name=l7 lab=ref_a}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 440 -330 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_lo}
 C {lab_pin.sym} 440 -270 0 1 {name=l11 lab=ref_a}
 C {lab_pin.sym} 440 -300 0 1 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=210u l=1u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="263 uA, 55% of replica B, high range only"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=150u l=1u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="188 uA, 40% of replica B, high range only"}
 C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}

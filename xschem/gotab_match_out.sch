@@ -7,7 +7,7 @@ E {}
 T {COLLECTOR FEED AND PI MATCH} 0 -220 0 0 0.3 0.3 {}
 T {SUPPLY DECOUPLING} 700 -220 0 0 0.3 0.3 {}
 T {The collector sees 10 ohm at the carrier and 9 ohm at twice it, which holds the peak Vce.
-RSN damps the package inductance against the decoupling.} 0 -320 0 0 0.2 0.2 {}
+RSN and CSN damp the package inductance against the decoupling.} 0 -320 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=pwr_out}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=rfout}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=vcc}
@@ -36,11 +36,11 @@ C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=CD[1:0] model=cap_cmim w=75e-6 l=7
 comment="2 x 8.4 pF decoupling"}
 C {lab_pin.sym} 740 -130 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 740 -70 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=10e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="4.4 ohm, near the 1 nH package against 25 pF"}
+C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=10e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="7.9 ohm, damps the 1 nH package against the decoupling"}
 C {lab_pin.sym} 860 -130 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 860 -70 0 0 {name=l14 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[2:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
-comment="3 x 8.4 pF"}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[5:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="6 x 8.4 pF, a half-size snubber let the carrier pump a 0.7 and 1.7 GHz pair at fast_cold"}
 C {lab_pin.sym} 960 -130 0 0 {name=l15 lab=snubber}
 C {lab_pin.sym} 960 -70 0 0 {name=l16 lab=vss}
