@@ -41,32 +41,39 @@ of -12 dBm available power. Nothing here is from an extracted layout or from the
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.60 dBm | slow_hot |
-| Output at the fixed drive, typical | at least 11 dBm | 13.65 dBm | tt |
-| .ac gain minus large-signal gain | at most 1 dB | -4.79 dB (expanding) | slow_cold |
-| PAE at the fixed drive | at least 20% | 26.8% | fast_cold |
-| PAE, stretch | at least 28% at tt | 30.3% | tt |
+| Output at the fixed drive, high range | at least 11 dBm | 12.68 dBm | slow_hot |
+| Output at the fixed drive, typical | at least 11 dBm | 13.71 dBm | tt |
+| .ac gain minus large-signal gain | at most 1 dB | -4.89 dB (expanding) | slow_cold |
+| PAE at the fixed drive | at least 20% | 26.6% | fast_cold |
+| PAE, stretch | at least 28% at tt | 29.7% | tt |
 | Peak Vce of any output finger | at most 2.2 V | 2.02 V | tt |
 | Boost settling | at most 10 ns | 16.0 ns (missed) | slow_hot |
-| Small-signal gain, high range | at least 14 dB | 17.47 dB | slow_hot |
-| Small-signal gain, low range | at least 10 dB | 8.10 dB (missed) | slow_hot |
-| Rollett K, high / low range | above 1 | 1.71 / 2.58 | slow_cold |
-| abs(Delta), high / low range | below 1 | 0.995 / 0.995 | fast_cold |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.56 / 3.78 mA | tt |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.46% | tt |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.90 dB | tt |
+| Boost mirror headroom | at least 0 mV | 78.5 mV | slow_cold |
+| Small-signal gain, high range | at least 14 dB | 17.37 dB | slow_hot |
+| Small-signal gain, low range | at least 10 dB | 7.91 dB (missed) | slow_hot |
+| Rollett K, high range | above 1 | 1.42 | fast_cold |
+| Rollett K, low range | above 1 | 2.63 | slow_cold |
+| abs(Delta), high and low range | below 1 | 0.995 | fast_cold |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.60 / 3.78 mA | tt |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.78% | tt |
 
-Rows still open, with their best figures and reasons, are listed in signoff/pending, which
-`make check` prints. The low-range gain misses at slow_hot only (10.66 dB at tt), and boost
-settling misses at every corner (10.8 ns at best).
+Four rows of our own run with them. rfin stays at the source's 0.6 V at every corner (no DC path
+from the pin). A current kick into the interstage and vcc decays in both ranges, idle and driven,
+with a late-over-early residual of 0.0055 (high) and 0.0087 (low) at worst, against 0.3. The
+boost_cut bench's hold moves the cut copy's mirror gate by 0.75% of the boosted copy's step.
+
+Rows still open, with their figures and reasons, are listed in signoff/pending, which
+`make check` prints. The low-range gain misses at slow_hot only (10.51 dB at tt). Boost settling
+meets 10 ns at slow_cold and fast_cold and misses at tt (11.7 ns) and slow_hot.
 
 ## Fixed drive
 
-The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs from
-the drive at which slow_hot gives 11 dBm (about -13.5 dBm, between the rf_hi runs at -14 dBm,
-10.4 dBm, and at -12 dBm, 12.6 dBm) to the drive at which fast_cold reaches 2.2 V of peak Vce
-(1.99 V at -12 dBm and 1.80 V at -14 dBm, so about -10 dBm by extrapolation). Compression stays
-negative at every corner there, since the output stage expands. The window is about 3.5 dB wide,
-from schematic runs of rf_hi. The -10 dBm edge is extrapolated, not simulated.
+The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs
+from the drive at which slow_hot gives 11 dBm (about -13.7 dBm) to the drive at which fast_cold
+reaches 2.2 V of peak Vce (just above -10 dBm, where rf_hi reads 2.18 V). Compression stays
+negative over the window, since the output stage expands. The window is about 3.7 dB wide, from
+rf_hi runs on the schematic, and doc/records.rst keeps them.
 
 ## Use
 
