@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlists rf check test signoff pending overdrive corners clean
