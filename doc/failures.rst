@@ -42,8 +42,9 @@ Driver feedback capacitor too small
 
 The driver's feedback capacitor was 0.15 pF, 435 ohm at the carrier, so the feedback was mostly
 reactive and the driver's gain ranged from 11 dB at slow_hot to 19 dB at fast_cold. With 2 pF the
-feedback is resistive, and the large-signal gain at the fixed drive spans 24.6 to 25.6 dB over the
-corners.
+feedback was resistive, and the large-signal gain at the fixed drive spanned 24.6 to 25.6 dB over
+the corners. That capacitor then set the slowest pole of the boost path (below), so it is now
+0.49 pF, still mostly resistive at 135 ohm against the 980 ohm resistor.
 
 Sense transistor in saturation
 ------------------------------
@@ -57,5 +58,14 @@ Boost settling limited by the mirror gates
 ------------------------------------------
 
 A 4.1 kohm second-pole resistor against about 3 pF of mirror gate capacitance gave a 12 ns pole, and
-boost_settle read 26.7 ns at tt. The resistor is now 290 ohm, and settling reads 10.8 to 16 ns over
-the corners. The remainder is a slow creep of v(avg) with the supply current, which is still open.
+boost_settle read 26.7 ns at tt. The resistor is now 290 ohm, and settling read 10 to 16 ns over
+the corners.
+
+Boost settling limited by the driver's feedback
+-----------------------------------------------
+
+After the fast first step, v(avg) crept for another 10 to 20 ns with a time constant near 4 ns.
+Runs without self-heating, without the package and with the boost held ruled those out. Under
+drive the driver's collector sags, and the 2 pF feedback capacitor recharges through the 980 ohm
+resistor and the base feed with a 2.6 ns time constant, which moves the driver's base and so the
+sense current. With 0.49 pF the boost settles in 7.0 ns at tt and 8.9 ns at slow_hot.

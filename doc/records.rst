@@ -77,9 +77,13 @@ boost_settle (at most 10 ns)
       fast first step, v(avg) still creeps by about 10 mV over 10 to 25 ns.
    3. We looked for the creep. A run with the npn13G2 self-heating switched off (selft = 0 on
       every instance) settled no faster (12.7 ns at tt), nor did one with the package removed
-      (13.3 ns) or with 30 pF from the reference gate line to vcc (11.3 ns). The cause is still
-      open. With the later stability fixes, signoff run reads 11.7 ns at tt, 9.9 ns at slow_cold,
-      16.0 ns at slow_hot and 8.2 ns at fast_cold.
+      (13.3 ns) or with 30 pF from the reference gate line to vcc (11.3 ns). With the later
+      stability fixes signoff run read 11.7 ns at tt, 9.9 ns at slow_cold, 16.0 ns at slow_hot and
+      8.2 ns at fast_cold.
+   4. With the boost held by 10 nF the supply current still crept, so the creep came from the
+      signal path. The driver's feedback capacitor went from 2 pF to 0.49 pF, which cut its
+      recharge time constant from 2.6 ns to 0.6 ns. rf_hi read 7.0 ns at tt and 8.9 ns at
+      slow_hot, and the row was met.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best

@@ -171,14 +171,14 @@ def vector(plot, name, path):
     return values
 
 
-def time_axis(plot, path):
+def time_axis(plot, path, stop=WINDOW_STOP):
     time = vector(plot, "time", path).real
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time axis is not increasing")
     if time[0] > 0:
         raise MeasureError(f"{path}: time axis starts at {time[0]:g} s, after 0")
-    if time[-1] < WINDOW_STOP - TIME_SLACK:
-        raise MeasureError(f"{path}: time axis ends at {time[-1]:g} s, before {WINDOW_STOP:g} s")
+    if stop is not None and time[-1] < stop - TIME_SLACK:
+        raise MeasureError(f"{path}: time axis ends at {time[-1]:g} s, before {stop:g} s")
     return time
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotab.power import F0, MeasureError, find_plot, vector
+from gotab.power import F0, MeasureError, find_plot, time_axis, vector
 
 PERIOD = 1 / F0
 GRID_PER_PERIOD = 512
@@ -29,15 +29,6 @@ BACKGROUND_FACTOR = 2
 
 # SWITCH CHECKS
 DRIVE_FACTOR = 100  # driven carrier over idle, v(rfout) rms before the kick
-
-
-def _time_axis(plot, path):
-    time = vector(plot, "time", path).real
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time axis is not increasing")
-    if time[0] > 0:
-        raise MeasureError(f"{path}: time axis starts at {time[0]:g} s, after 0")
-    return time
 
 
 def kick_edges(time, kick, path):
@@ -88,7 +79,7 @@ def carrier_rms(time, values, start, stop):
 
 def run_figures(path):
     plot = find_plot(path, "time")
-    time = _time_axis(plot, path)
+    time = time_axis(plot, path, stop=None)
     kick_start, kick_end = kick_edges(time, vector(plot, "v(kick)", path).real, path)
 
     if kick_end + PERIOD > kick_start + EARLY_START:

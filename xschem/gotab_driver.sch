@@ -43,8 +43,8 @@ C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RF w=1e-6 l=140e-6 model=rsil body=vss
 comment="980 ohm sets the driver gain and its input match"}
 C {lab_pin.sym} 860 -130 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 860 -70 0 0 {name=l18 lab=fb}
-C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X
-comment="2 pF, short at the carrier so the feedback is resistive"}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+comment="0.49 pF, 135 ohm at the carrier against RF. With RF it sets how fast the driver's bias follows the drive, which the boost settling sees"}
 C {lab_pin.sym} 960 -130 0 0 {name=l19 lab=fb}
 C {lab_pin.sym} 960 -70 0 0 {name=l20 lab=in}
 C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X
