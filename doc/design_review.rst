@@ -25,7 +25,7 @@ The table keeps each failing case, its severity, the fix and the run that covers
      - Feeds of 1.4 kohm a finger (at least 30 ohm together). The avalanche current at a 2.2 V
        peak drops under 20 mV in them, so breakdown still holds near BVcer.
      - ``sparam`` gain_hi_db and k_min_hi at every corner. ``rf_hi`` base_current_min_ua
-       (positive at every corner, 0.64 uA at fast_cold).
+       (positive at every corner in signoff run, least 0.72 uA at fast_cold).
    * - R2
      - In the low range group B's coupling capacitor still ties its feeds to the input bus, so the
        input stays at 6 ohm while Gm falls to a quarter. gain_lo comes out at 3 to 6 dB.

@@ -22,27 +22,28 @@ available power changed.
      - compression_db
    * - -13.5 dBm
      - slow_hot
-     - 11.17 dBm
+     - 11.29 dBm
      - 1.79 V
-     - -7.24 dB
+     - -7.27 dB
    * - -12 dBm (fixed)
      - slow_hot
-     - 12.68 dBm
+     - 12.74 dBm
      - 1.91 V
-     - -7.25 dB
+     - -7.22 dB
    * - -12 dBm (fixed)
      - fast_cold
-     - 13.02 dBm
-     - 2.00 V
-     - -5.33 dB
+     - 13.05 dBm
+     - 2.01 V
+     - -5.15 dB
    * - -10 dBm
      - fast_cold
-     - 14.79 dBm
-     - 2.18 V
-     - -5.11 dB
+     - 14.80 dBm
+     - 2.19 V
+     - -4.90 dB
 
-The window runs from about -13.7 dBm to just above -10 dBm, so it is about 3.7 dB wide, and the
-fixed drive of -12 dBm leaves 1.7 dB below it and 2 dB above it. Compression stays negative over
+The window runs from about -13.8 dBm to just above -10 dBm, so it is about 3.8 dB wide, and the
+fixed drive of -12 dBm leaves 1.8 dB below it and 2 dB above it. The -12 dBm rows come from
+signoff run, the others from rf_hi with only the available power changed. Compression stays negative over
 the whole window because the output stage expands, so peak Vce sets the upper edge.
 
 Low-range overdrive
@@ -56,13 +57,13 @@ Low-range overdrive
    * - Figure
      - Value
    * - Output
-     - 9.05 dBm
+     - 9.28 dBm
    * - Peak Vce of any output finger
-     - 1.80 V
+     - 1.82 V
    * - Mean base current of a group B finger
      - -0.13 uA
    * - Mean base current of a group A finger
-     - 1.9 uA
+     - 2.1 uA
 
 Group B's fingers are off, and their bases leak a small reverse current that the 2 kohm pull-down
 carries with under 1 mV of drop, so they stay well away from breakdown.
@@ -82,8 +83,8 @@ boost_settle (at most 10 ns)
       8.2 ns at fast_cold.
    4. With the boost held by 10 nF the supply current still crept, so the creep came from the
       signal path. The driver's feedback capacitor went from 2 pF to 0.49 pF, which cut its
-      recharge time constant from 2.6 ns to 0.6 ns. rf_hi read 7.0 ns at tt and 8.9 ns at
-      slow_hot, and the row was met.
+      recharge time constant from 2.6 ns to 0.6 ns. signoff run reads 7.0 ns at tt, 5.3 ns at
+      slow_cold, 8.9 ns at slow_hot and 5.8 ns at fast_cold, so the row is met.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
@@ -93,4 +94,4 @@ gain_lo (at least 10 dB)
    3. Group A's low-range current was raised by 0.38 mA. sparam at slow_hot read 9.45 dB against
       8.10 dB, but iq_lo at tt would exceed 4 mA, so the change was not kept. Taking the same
       current from the driver instead lost gain (7.93 dB at slow_hot).
-   signoff run now reads 7.91 dB at slow_hot and 10.51 dB at tt.
+   signoff run now reads 8.04 dB at slow_hot and 10.73 dB at tt.

@@ -39,40 +39,42 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) fro
 `signoff run signoff/gotab.toml`, on the schematic with estimated wire loads, at the fixed drive
 of -12 dBm available power. Nothing here is from an extracted layout or from the model yet.
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.68 dBm | slow_hot |
-| Output at the fixed drive, typical | at least 11 dBm | 13.71 dBm | tt |
-| .ac gain minus large-signal gain | at most 1 dB | -4.89 dB (expanding) | slow_cold |
-| PAE at the fixed drive | at least 20% | 26.6% | fast_cold |
-| PAE, stretch | at least 28% at tt | 29.7% | tt |
-| Peak Vce of any output finger | at most 2.2 V | 2.02 V | tt |
-| Boost settling | at most 10 ns | 16.0 ns (missed) | slow_hot |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.90 dB | tt |
-| Boost mirror headroom | at least 0 mV | 78.5 mV | slow_cold |
-| Small-signal gain, high range | at least 14 dB | 17.37 dB | slow_hot |
-| Small-signal gain, low range | at least 10 dB | 7.91 dB (missed) | slow_hot |
-| Rollett K, high range | above 1 | 1.42 | fast_cold |
-| Rollett K, low range | above 1 | 2.63 | slow_cold |
-| abs(Delta), high and low range | below 1 | 0.995 | fast_cold |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.60 / 3.78 mA | tt |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.78% | tt |
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| Output at the fixed drive, high range | at least 11 dBm | 12.74 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.73 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -4.82 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 26.7% | fast_cold | rf_hi |
+| PAE, stretch | at least 28% at tt | 29.8% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 2.03 V | tt | rf_hi |
+| Boost settling | at most 10 ns | 8.9 ns | slow_hot | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.89 dB | tt | boost_cut |
+| Boost mirror headroom | at least 0 mV | 78.4 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 17.46 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 8.04 dB (missed) | slow_hot | sparam |
+| Rollett K, high range | above 1 | 1.21 | fast_cold | sparam |
+| Rollett K, low range | above 1 | 2.46 | slow_cold | sparam |
+| abs(Delta), high and low range | below 1 | 0.994 | fast_cold | sparam |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.60 / 3.78 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.78% | tt | idle |
 
-Four rows of our own run with them. rfin stays at the source's 0.6 V at every corner (no DC path
-from the pin). A current kick into the interstage and vcc decays in both ranges, idle and driven,
-with a late-over-early residual of 0.0055 (high) and 0.0087 (low) at worst, against 0.3. The
-boost_cut bench's hold moves the cut copy's mirror gate by 0.75% of the boosted copy's step.
+The boost lifts the replica current by 1.65 (slow_cold) to 1.84 (tt) at the fixed drive, and
+the least mean base current of an output finger stays positive, 0.72 uA at fast_cold (rf_hi).
+Four rows of our own run with them. rfin stays at the source's 0.6 V at every corner (idle), so
+the pin has no DC path. A current kick into the interstage and vcc decays in both ranges, idle and
+driven, with a late-over-early residual of 0.0043 (high) and 0.0027 (low) at worst against 0.3
+(kick). The hold of the boost_cut bench moves the cut copy's mirror gate by 0.77% of the boosted
+copy's step.
 
 Rows still open, with their figures and reasons, are listed in signoff/pending, which
-`make check` prints. The low-range gain misses at slow_hot only (10.51 dB at tt). Boost settling
-meets 10 ns at slow_cold and fast_cold and misses at tt (11.7 ns) and slow_hot.
+`make check` prints. The low-range gain misses at slow_hot only (10.73 dB at tt).
 
 ## Fixed drive
 
 The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs
-from the drive at which slow_hot gives 11 dBm (about -13.7 dBm) to the drive at which fast_cold
-reaches 2.2 V of peak Vce (just above -10 dBm, where rf_hi reads 2.18 V). Compression stays
-negative over the window, since the output stage expands. The window is about 3.7 dB wide, from
+from the drive at which slow_hot gives 11 dBm (about -13.8 dBm) to the drive at which fast_cold
+reaches 2.2 V of peak Vce (just above -10 dBm, where rf_hi reads 2.19 V). Compression stays
+negative over the window, since the output stage expands. The window is about 3.8 dB wide, from
 rf_hi runs on the schematic, and doc/records.rst keeps them.
 
 ## Use
