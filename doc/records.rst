@@ -89,8 +89,8 @@ boost_settle (at most 10 ns)
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
       low-range gain with K above 1 in both ranges (first cut at tt: 11.2 dB).
-   2. The driver keeps nearly its high-range current in the low range (1.4 mA against the plan's
-      0.8 mA), which is worth about 3 dB of low-range gain at 0.35 mA of iq_lo.
+   2. The driver keeps nearly its high-range current in the low range (1.4 mA against the
+      0.8 mA first budgeted), which is worth about 3 dB of low-range gain at 0.35 mA of iq_lo.
    3. Group A's low-range current was raised by 0.38 mA. sparam at slow_hot read 9.45 dB against
       8.10 dB, but iq_lo at tt would exceed 4 mA, so the change was not kept. Taking the same
       current from the driver instead lost gain (7.93 dB at slow_hot).
