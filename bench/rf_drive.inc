@@ -1,4 +1,5 @@
 .include ../netlist/gotab.spice
+
 * SOURCE
 * The DC offset stands for a preceding stage biased at 0.6 V; rfin must block it.
 vsource source_dc 0 dc 0.6 ac 1
@@ -49,7 +50,8 @@ let replica_lift = replica_driven / replica_idle
 echo "replica_lift = $&replica_lift"
 
 * LEAST MEAN BASE CURRENT OF AN OUTPUT FINGER
-* The feeds of a group are in parallel, so each finger's mean base current is one feed's drop over its 1390 ohm.
+* The feeds of a group are in parallel, so each finger's mean base current is one feed's drop over its
+* nominal 1390 ohm. The rsil corners move it by a few percent, but not its sign.
 let drop_a = v(xdut.xcore.rep_a) - v(xdut.xcore.xpower.base_a)
 let drop_b = v(xdut.xcore.rep_b) - v(xdut.xcore.xpower.base_b)
 meas tran feed_a avg drop_a from=20n to=40n

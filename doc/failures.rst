@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing up the first cut, with its cause and fix. Figures come
-from the schematic at the corner named.
+from the schematic, from sparam (K, gain) and rf_hi (output, settling) at the corner named.
 
 PMOS legs carried a fraction of their current
 ---------------------------------------------
@@ -34,8 +34,9 @@ The output stage alone, driven from 50 ohm, had K of 0.59 near 2 GHz through its
 capacitance. Series resistors ahead of the coupling capacitors brought K to 1.4 at tt but left
 0.52 at fast_cold, where the amplifier then oscillated near 250 MHz under drive (v(avg) and the
 supply current kept swinging to the end of rf_hi). Shunt feedback around the stage (RFO, 425 ohm,
-with CFO) gives K of 1.71 or more at every corner for about 1.9 dB of gain, and the series resistors
-shrank to 2 to 3 ohm.
+with CFO) gave K of 1.71 or more at every corner for about 1.9 dB of gain, and the series resistors
+shrank to 2 to 3 ohm. After the later change of the driver's feedback capacitor, signoff run reads
+K of 1.21 at fast_cold and 1.39 or more elsewhere.
 
 Driver feedback capacitor too small
 -----------------------------------

@@ -107,7 +107,7 @@ C {lab_pin.sym} 1120 430 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1120 400 0 1 {name=l50 lab=vss}
 T {SHUNT FEEDBACK} 700 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 740 0 0 0 {name=RFO w=1e-6 l=60e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="425 ohm, K from 0.5 to 1.8 at fast_cold for 1.9 dB of gain"}
+comment="425 ohm, lifts K at fast_cold from 0.52 to above 1.2 for 1.9 dB of gain"}
 C {lab_pin.sym} 740 -30 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 740 30 0 0 {name=l62 lab=feedback}
 C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CFO model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X
