@@ -2,12 +2,16 @@
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+export PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := gotab_power gotab_boost
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists rf check test signoff pending overdrive corners clean
+.PHONY: all netlists layouts rf check test signoff pending overdrive corners clean
 
 all: rf
 
@@ -21,19 +25,27 @@ build/netlist/%.spice: xschem/%.sch xschem/gotab_ind.sym
 	  -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# Each script writes its kit parts with layout/parts.py, then the cell, into build/layout
+layouts: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl layout/parts.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
+
 rf: netlists
 	signoff sim signoff/gotab.toml rf_hi --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists layouts test signoff pending
 
 # Low-range overdrive at fast_cold, outside CI; its result is recorded in doc/
 overdrive: netlists

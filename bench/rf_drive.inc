@@ -21,7 +21,7 @@ ac lin 1 2.44e9 2.44e9
 write rf_ac.raw v(rfout) v(src)
 
 * DRIVEN
-save v(rfout) v(src) v(vdd) i(vsup) v(xdut.avg) v(xdut.xcore.pwr_out)
+save v(rfout) v(src) v(vdd) v(vcc) i(vsup) v(xdut.avg) v(xdut.xcore.pwr_out)
 save v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(xdut.xcore.xpower.base_a) v(xdut.xcore.xpower.base_b)
 save v(xdut.xcore.xpower.emit_ra_0_) v(xdut.xcore.xpower.emit_rb_0_)
 foreach finger $fingers
@@ -30,6 +30,27 @@ end
 tran 2p 40n 0 2p
 let avg = v(xdut.avg)
 write rf_tran.raw v(rfout) v(src) v(vdd) i(vsup) avg
+
+* CARRIER RIPPLE
+meas tran vcc_pp pp v(vcc) from=30n to=40n
+meas tran rep_a_pp pp v(xdut.xcore.rep_a) from=30n to=40n
+meas tran rep_b_pp pp v(xdut.xcore.rep_b) from=30n to=40n
+let vcc_ripple_mv = vcc_pp * 1e3
+let rep_a_ripple_mv = rep_a_pp * 1e3
+let rep_b_ripple_mv = rep_b_pp * 1e3
+echo "vcc_ripple_mv = $&vcc_ripple_mv"
+echo "rep_a_ripple_mv = $&rep_a_ripple_mv"
+echo "rep_b_ripple_mv = $&rep_b_ripple_mv"
+
+* REPLICA NODES AT THE DRIVE AGAINST IDLE
+meas tran rep_a_idle find v(xdut.xcore.rep_a) at=0
+meas tran rep_a_driven avg v(xdut.xcore.rep_a) from=30n to=40n
+meas tran rep_b_idle find v(xdut.xcore.rep_b) at=0
+meas tran rep_b_driven avg v(xdut.xcore.rep_b) from=30n to=40n
+let rep_a_shift_mv = (rep_a_driven - rep_a_idle) * 1e3
+let rep_b_shift_mv = (rep_b_driven - rep_b_idle) * 1e3
+echo "rep_a_shift_mv = $&rep_a_shift_mv"
+echo "rep_b_shift_mv = $&rep_b_shift_mv"
 
 * PEAK VCE OF ANY OUTPUT FINGER
 let vce_peak_v = 0

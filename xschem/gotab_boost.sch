@@ -69,13 +69,3 @@ C {lab_pin.sym} 400 90 0 1 {name=l29 lab=vcc}
 C {lab_pin.sym} 360 120 0 0 {name=l30 lab=hi}
 C {lab_pin.sym} 400 150 0 1 {name=l31 lab=gate_b}
 C {lab_pin.sym} 400 120 0 1 {name=l32 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X
-comment="estimated wire loads"}
-C {lab_pin.sym} 900 -130 0 0 {name=l33 lab=diode}
-C {lab_pin.sym} 900 -70 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 -100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 980 -130 0 0 {name=l35 lab=avg}
-C {lab_pin.sym} 980 -70 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 -100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1060 -130 0 0 {name=l37 lab=gate_b}
-C {lab_pin.sym} 1060 -70 0 0 {name=l38 lab=vss}

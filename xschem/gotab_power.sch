@@ -81,15 +81,15 @@ C {sg13g2_pr/rsil.sym} 420 300 0 0 {name=RERB[11:0] w=0.5e-6 l=4.2e-6 model=rsil
 comment="75 ohm"}
 C {lab_pin.sym} 420 270 0 0 {name=l35 lab=emit_rb[11:0]}
 C {lab_pin.sym} 420 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X
 comment="1.35 pF bypass, the feeds end on RF ground"}
 C {lab_pin.sym} 540 270 0 0 {name=l37 lab=rep_a}
 C {lab_pin.sym} 540 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=110e-6 l=110e-6 m=1 spiceprefix=X
 comment="2.4 pF bypass, opened in the low range"}
 C {lab_pin.sym} 740 270 0 0 {name=l39 lab=rep_b}
 C {lab_pin.sym} 740 330 0 0 {name=l40 lab=bypass_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
 comment="about 10 ohm on, small beside CRB's reactance"}
 C {lab_pin.sym} 860 370 0 1 {name=l41 lab=bypass_b}
 C {lab_pin.sym} 820 400 0 0 {name=l42 lab=hi}
@@ -113,22 +113,10 @@ C {lab_pin.sym} 740 30 0 0 {name=l62 lab=feedback}
 C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CFO model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X
 comment="0.6 pF DC block"}
 C {lab_pin.sym} 840 -30 0 0 {name=l63 lab=feedback}
-C {lab_pin.sym} 840 30 0 0 {name=l64 lab=in}
-C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X
-comment="estimated base buses"}
-C {lab_pin.sym} 700 -330 0 0 {name=l51 lab=base_a}
-C {lab_pin.sym} 700 -270 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 -300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 780 -330 0 0 {name=l53 lab=base_b}
-C {lab_pin.sym} 780 -270 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X
-comment="estimated bias lines"}
-C {lab_pin.sym} 860 -330 0 0 {name=l55 lab=rep_a}
-C {lab_pin.sym} 860 -270 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 -300 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 940 -330 0 0 {name=l57 lab=rep_b}
-C {lab_pin.sym} 940 -270 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1020 -300 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X
-comment="estimated collector bus"}
-C {lab_pin.sym} 1020 -330 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 1020 -270 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 840 30 0 0 {name=l64 lab=feedback_sw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MFB w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="opens the feedback in the low range, where K needs none and the gain does"}
+C {lab_pin.sym} 980 -30 0 1 {name=l65 lab=feedback_sw}
+C {lab_pin.sym} 940 0 0 0 {name=l66 lab=hi}
+C {lab_pin.sym} 980 30 0 1 {name=l67 lab=in}
+C {lab_pin.sym} 980 0 0 1 {name=l68 lab=vss}
