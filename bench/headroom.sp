@@ -38,10 +38,14 @@ meas tran vsd_a_mean avg vsd_leg_a from=20n to=40n
 meas tran vsd_b_mean avg vsd_leg_b from=20n to=40n
 meas tran supply_mean avg v(vcc) from=20n to=40n
 meas tran gate_drive_mean avg gate_drive from=20n to=40n
+meas tran vsd_a_least min vsd_leg_a from=20n to=40n
+meas tran vsd_b_least min vsd_leg_b from=20n to=40n
 set supply = "$&supply_mean"
 set gate_target = "$&gate_drive_mean"
 set vsd_a_actual = "$&vsd_a_mean"
 set vsd_b_actual = "$&vsd_b_mean"
+set vsd_a_low = "$&vsd_a_least"
+set vsd_b_low = "$&vsd_b_least"
 
 * PROBE SENSE CURRENT
 * The legs see only the gate voltage, so the probe is matched on the mean source-gate voltage
@@ -93,5 +97,17 @@ echo "vsd_b_mv = $&vsd_b_mv"
 echo "vsat_b_mv = $&vsat_b_mv"
 echo "margin_b_mv = $&margin_b_mv"
 echo "margin_mv = $&margin_mv"
+
+* LEAST INSTANTANEOUS MARGIN
+* The legs' Vsd moves within each carrier period with the ripple on vcc and on the replica nodes.
+let margin_min_a_mv = $vsd_a_low * 1e3 - vsat_a_mv
+let margin_min_b_mv = $vsd_b_low * 1e3 - vsat_b_mv
+let margin_min_mv = margin_min_a_mv
+if margin_min_b_mv < margin_min_a_mv
+  let margin_min_mv = margin_min_b_mv
+end
+echo "margin_min_a_mv = $&margin_min_a_mv"
+echo "margin_min_b_mv = $&margin_min_b_mv"
+echo "margin_min_mv = $&margin_min_mv"
 .endc
 .end

@@ -1,0 +1,34 @@
+GOTAB boost mirror ratio with a fixed sense current
+
+* FINGER COUNTS
+.param fingers_d = 40
+.param fingers_a = 21
+.param fingers_b = 62
+.csparam nominal_a = {fingers_a / fingers_d}
+.csparam nominal_b = {fingers_b / fingers_d}
+
+* BIAS
+* The legs are held near the replica node level, and the high range passes avg to gate_b.
+vcc vcc 0 {vdd}
+vhi hi 0 {vdd}
+vhi_b hi_b 0 0
+isense sense 0 200u
+vboost_a boost_a 0 0.8
+vboost_b boost_b 0 0.8
+
+xdut sense boost_a boost_b avg hi hi_b vcc 0 gotab_boost
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(vboost_a) i(vboost_b) v(avg)
+op
+let ratio_a_error_pct = 100 * (i(vboost_a) / 200u / nominal_a - 1)
+let ratio_b_error_pct = 100 * (i(vboost_b) / 200u / nominal_b - 1)
+let avg_v = v(avg)
+echo "avg_v = $&avg_v"
+echo "ratio_a_error_pct = $&ratio_a_error_pct"
+echo "ratio_b_error_pct = $&ratio_b_error_pct"
+.endc
+.end

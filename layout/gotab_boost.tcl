@@ -1,0 +1,348 @@
+# FINGER COUNTS
+set fingers_d 40    ;# diode MD
+set fingers_a 21    ;# leg MA, boost_a
+set fingers_b 62    ;# leg MB, boost_b
+
+# FLOOR PLAN (um)
+set pitch 2.0
+set row_b_y 8.4
+set gate_a_y {-1.3 -2.1 -2.9}
+set channel_y {5.9 6.7 7.5}
+set gate_b_y {14.7 15.5 16.3}
+set ntap_a_top -3.6
+set ntap_b_top 18.0
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via1 {x y} { via via1 metal1 metal2 $x $y }
+proc via2 {x y} { via via2 metal2 metal3 $x $y }
+proc via3 {x y} { via via3 metal3 metal4 $x $y }
+proc via4 {x y} { via via4 metal4 metal5 $x $y }
+
+proc place {cell x y {orientation 0}} {
+    box 0 0 0 0
+    if {$orientation == 0} {
+        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    }
+}
+
+proc port_label {name layer x y number} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $number
+}
+
+# INTERDIGITATION
+# Each row holds half of every device. Half of a row's count is spread by largest deficit,
+# odd fingers go in the middle and the half is mirrored, so every device has its
+# centroid at the middle of the row.
+proc spread {counts} {
+    set half {}
+    set total 0
+    foreach {name count} $counts {
+        set want($name) [expr {$count / 2}]
+        set placed($name) 0
+        incr total $want($name)
+    }
+    for {set i 1} {$i <= $total} {incr i} {
+        set best ""
+        foreach {name count} $counts {
+            set deficit [expr {double($want($name)) * $i / $total - $placed($name)}]
+            if {$best eq "" || $deficit > $best_deficit + 1e-9} {
+                set best $name
+                set best_deficit $deficit
+            }
+        }
+        lappend half $best
+        incr placed($best)
+    }
+    set middle {}
+    foreach {name count} $counts {
+        if {$count % 2} { lappend middle $name }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+set counts_a {}
+set counts_b {}
+foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b] {
+    lappend counts_a $name [expr {($count + 1) / 2}]
+    lappend counts_b $name [expr {$count / 2}]
+}
+set row_a [concat x [spread $counts_a] x]
+set row_b [concat x [spread $counts_b] x]
+puts "gotab_boost row A: [join $row_a {}]"
+puts "gotab_boost row B: [join $row_b {}]"
+
+# Row B is centred on row A. When the rows differ by an odd number of fingers, row B sits
+# half a pitch over and its drains take the right strip, between row A's drains. Otherwise
+# the rows line up and row B's drains take the left strip, to stay clear of row A's.
+set shift [expr {[llength $row_a] - [llength $row_b]}]
+set offset_b [expr {$shift * $pitch / 2.0}]
+if {$shift % 2} {
+    set drain_b 1.53
+    set source_b 0.15
+} else {
+    set drain_b 0.15
+    set source_b 1.53
+}
+set row_end [expr {([llength $row_a] - 1) * $pitch + 1.68}]
+set row_end_b [expr {$offset_b + ([llength $row_b] - 1) * $pitch + 1.68}]
+if {$row_end_b > $row_end} { set row_end $row_end_b }
+
+# RISERS AND SIDE BLOCK
+set riser_x [expr {$row_end + 1.0}]
+set x_diode $riser_x
+set x_avg [expr {$riser_x + 0.8}]
+set x_gate_b [expr {$riser_x + 1.6}]
+set x_vcc [expr {$riser_x + 2.4}]
+set side_x [expr {$riser_x + 3.6}]
+set strip_start -0.6
+set strip_length [format %.1f [expr {$x_vcc + 0.8 - $strip_start}]]
+
+set ra_x [expr {$x_avg - 40.2}]
+set ra_y -6.0
+set rs_x [expr {$x_diode + 0.2}]
+set rs_y -8.0
+set ca_x [expr {$side_x + 12.0}]
+set ca_y -4.0
+set cs_x [expr {$side_x + 26.0}]
+set cs_y -10.0
+set ptap_start [expr {$ra_x - 1.0}]
+set ptap_length [format %.1f [expr {$side_x + 31.0 - $ptap_start}]]
+set ptap_top -11.0
+
+# KIT PARTS
+exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds \
+    boost_pmos=pmos:w=5u,l=1u,ng=1 \
+    boost_pass_n=nmos:w=2u,l=0.13u,ng=1 \
+    boost_pass_p=pmos:w=2u,l=0.13u,ng=1 \
+    boost_hold=pmos:w=1u,l=0.13u,ng=1 \
+    boost_rs=rsil:w=1u,l=10u \
+    boost_ra=rsil:w=1u,l=40u \
+    boost_cs=cmim:w=30u,l=30u \
+    boost_ca=cmim:w=12u,l=12u \
+    boost_ntap=ntap1:w=1u,l=${strip_length}u \
+    boost_ptap=ptap1:w=1u,l=${ptap_length}u \
+    boost_ptap_pass=ptap1:w=1u,l=1u \
+    boost_stack_sense=via_stack:b_layer=Metal1,t_layer=TopMetal1 \
+    boost_stack_avg=via_stack:b_layer=Metal2,t_layer=TopMetal1 \
+    boost_stack_vss=via_stack:b_layer=Metal1,t_layer=Metal5
+
+# Start from an empty cell: load would otherwise reopen the last run's .mag and paint over it.
+file delete -force gotab_boost.mag
+gds readonly true
+gds read gotab_boost_parts.gds
+load gotab_boost
+
+# FINGERS
+# Each finger is its own one-finger PCell, since wider fingers leave the model's range.
+# The gate gets a poly contact on the outer side, and its metal1 drops to its gate track.
+array set gate_track {d 0 a 1 b 2}
+array set drain_track {d 0 a 1 b 2}
+
+proc finger {x bottom kind side drain_dx source_dx} {
+    global gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
+    place boost_pmos $x $bottom
+    set drain_x [expr {$x + $drain_dx}]
+    set source_x [expr {$x + $source_dx}]
+    set gate_x [expr {$x + 0.84}]
+    if {$side eq "a"} {
+        set poly_y1 -0.65; set poly_y2 -0.18
+        set contact_y -0.5
+        set source_end [expr {$ntap_a_top - 0.2}]
+        set source_start 0.1
+        set drain_start 4.9
+        set gates $gate_a_y
+    } else {
+        set top [expr {$bottom + 5.0}]
+        set poly_y1 [expr {$top + 0.18}]; set poly_y2 [expr {$top + 0.65}]
+        set contact_y [expr {$top + 0.5}]
+        set source_end [expr {$ntap_b_top - 0.8}]
+        set source_start [expr {$top - 0.1}]
+        set drain_start [expr {$bottom + 0.1}]
+        set gates $gate_b_y
+    }
+    rect poly [expr {$x + 0.34}] $poly_y1 [expr {$x + 1.34}] $poly_y2
+    rect metal1 [expr {$x + 0.51}] [expr {$contact_y - 0.08}] [expr {$x + 1.17}] [expr {$contact_y + 0.08}]
+    rect pc [expr {$x + 0.56}] [expr {$contact_y - 0.08}] [expr {$x + 1.12}] [expr {$contact_y + 0.08}]
+    rect metal1 [expr {$source_x - 0.15}] $source_start [expr {$source_x + 0.15}] $source_end
+
+    if {$kind eq "x"} {
+        # Dummy: gate, drain and source all on vcc
+        rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $source_end
+        if {$side eq "a"} {
+            rect metal1 $x 4.9 [expr {$x + 1.68}] 5.3
+        } else {
+            rect metal1 $x [expr {$bottom - 0.3}] [expr {$x + 1.68}] [expr {$bottom + 0.1}]
+        }
+        return
+    }
+    set gate_y [lindex $gates $gate_track($kind)]
+    rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $gate_y
+    via1 $gate_x $gate_y
+    set channel [lindex $channel_y $drain_track($kind)]
+    rect metal1 [expr {$drain_x - 0.15}] $drain_start [expr {$drain_x + 0.15}] $channel
+    via1 $drain_x $channel
+}
+
+set x 0.0
+foreach kind $row_a {
+    finger $x 0.0 $kind a 1.53 0.15
+    set x [expr {$x + $pitch}]
+}
+set x $offset_b
+foreach kind $row_b {
+    finger $x $row_b_y $kind b $drain_b $source_b
+    set x [expr {$x + $pitch}]
+}
+
+# TRACKS
+# Gate tracks end at their own riser, so each passes only the risers before it.
+set ends [list $x_diode $x_avg $x_gate_b]
+foreach y $gate_a_y end $ends {
+    rect metal2 -0.3 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+    via2 $end $y
+}
+foreach y $gate_b_y end $ends {
+    rect metal2 -0.3 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+    via2 $end $y
+}
+foreach y $channel_y end [list $x_diode $row_end $row_end] {
+    rect metal2 -0.3 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+}
+via2 $x_diode [lindex $channel_y 0]
+
+# WELL AND TAPS
+place boost_ntap $strip_start $ntap_a_top 90
+place boost_ntap $strip_start $ntap_b_top 90
+rect nwell [expr {$strip_start - 0.4}] [expr {$ntap_a_top - 1.35}] [expr {$side_x + 3.3}] [expr {$ntap_b_top + 0.35}]
+
+# Metal2 straps over the tap rows carry the source current to the vcc riser.
+set strap_end [expr {$x_vcc + 0.2}]
+foreach strap_y [list [expr {$ntap_a_top - 0.5}] [expr {$ntap_b_top - 0.5}]] {
+    rect metal2 -0.3 [expr {$strap_y - 0.35}] $strap_end [expr {$strap_y + 0.35}]
+    for {set xv 0.0} {$xv < $x_vcc - 0.5} {set xv [expr {$xv + 1.0}]} {
+        via1 $xv $strap_y
+    }
+    via2 $x_vcc $strap_y
+}
+
+# RISERS
+rect metal3 [expr {$x_diode - 0.2}] [expr {$rs_y - 0.65}] [expr {$x_diode + 0.2}] [expr {[lindex $gate_b_y 0] + 0.15}]
+rect metal3 [expr {$x_avg - 0.2}] [expr {$ra_y - 0.65}] [expr {$x_avg + 0.2}] [expr {[lindex $gate_b_y 1] + 0.15}]
+rect metal3 [expr {$x_gate_b - 0.2}] [expr {[lindex $gate_a_y 2] - 0.15}] [expr {$x_gate_b + 0.2}] [expr {[lindex $gate_b_y 2] + 0.15}]
+rect metal3 [expr {$x_vcc - 0.2}] [expr {$ntap_a_top - 0.65}] [expr {$x_vcc + 0.2}] [expr {$ntap_b_top - 0.35}]
+
+# GATE SWITCH
+# MSB2 and MSB3 sit in the array's well, MSB1 outside it with its own tap.
+set pass_y 3.0
+set avg_y 3.35
+set gate_b_line 4.65
+set vcc_line 2.2
+set hi_line 5.98
+place boost_pass_p $side_x $pass_y
+place boost_hold [expr {$side_x + 2.0}] [expr {$pass_y + 1.0}]
+place boost_pass_n [expr {$side_x + 5.5}] $pass_y
+
+proc gate_head {x} {
+    global pass_y
+    set top [expr {$pass_y + 2.18}]
+    rect poly [expr {$x + 0.34}] [expr {$top - 0.01}] [expr {$x + 0.47}] [expr {$top + 0.3}]
+    rect poly [expr {$x + 0.255}] [expr {$top + 0.27}] [expr {$x + 0.555}] [expr {$top + 0.57}]
+    rect metal1 [expr {$x + 0.2}] [expr {$top + 0.22}] [expr {$x + 0.61}] [expr {$top + 1.02}]
+    rect pc [expr {$x + 0.325}] [expr {$top + 0.34}] [expr {$x + 0.485}] [expr {$top + 0.5}]
+}
+foreach dx {0.0 2.0 5.5} {
+    gate_head [expr {$side_x + $dx}]
+    via1 [expr {$side_x + $dx + 0.66}] $gate_b_line
+}
+via1 [expr {$side_x + 0.15}] $avg_y
+via1 [expr {$side_x + 5.65}] $avg_y
+via1 [expr {$side_x + 2.405}] $hi_line
+via1 [expr {$side_x + 5.905}] $hi_line
+
+rect metal2 [expr {$x_avg - 0.2}] [expr {$avg_y - 0.2}] [expr {$side_x + 10.2}] [expr {$avg_y + 0.2}]
+via2 $x_avg $avg_y
+rect metal2 [expr {$x_gate_b - 0.2}] [expr {$gate_b_line - 0.2}] [expr {$side_x + 6.31}] [expr {$gate_b_line + 0.2}]
+via2 $x_gate_b $gate_b_line
+rect metal2 [expr {$side_x + 2.2}] [expr {$hi_line - 0.2}] [expr {$side_x + 6.1}] [expr {$hi_line + 0.2}]
+
+# MSB3 source to vcc
+rect metal1 [expr {$side_x + 2.0}] [expr {$vcc_line - 0.15}] [expr {$side_x + 2.3}] [expr {$pass_y + 1.1}]
+via1 [expr {$side_x + 2.15}] $vcc_line
+rect metal2 [expr {$x_vcc - 0.2}] [expr {$vcc_line - 0.2}] [expr {$side_x + 2.3}] [expr {$vcc_line + 0.2}]
+via2 $x_vcc $vcc_line
+
+# MSB1 tap, dropped to the vss tap row
+place boost_ptap_pass [expr {$side_x + 7.3}] $pass_y
+rect metal1 [expr {$side_x + 7.6}] [expr {$ptap_top - 0.2}] [expr {$side_x + 8.0}] [expr {$pass_y + 0.5}]
+
+# RESISTORS
+# RA lies under the array, and its diode end rises to the diode gate track.
+place boost_ra $ra_x $ra_y 90
+place boost_rs $rs_x $rs_y 90
+set ra_head_y [expr {$ra_y - 0.5}]
+set rs_head_y [expr {$rs_y - 0.5}]
+foreach x [list [expr {$ra_x - 0.2}] $x_avg] {
+    rect metal2 [expr {$x - 0.15}] [expr {$ra_head_y - 0.3}] [expr {$x + 0.15}] [expr {$ra_head_y + 0.3}]
+    via1 $x $ra_head_y
+    via2 $x $ra_head_y
+}
+set ra_diode_x [expr {$ra_x - 0.2}]
+rect metal3 [expr {$ra_diode_x - 0.2}] [expr {$ra_head_y - 0.15}] [expr {$ra_diode_x + 0.2}] [expr {[lindex $gate_a_y 0] + 0.15}]
+via2 $ra_diode_x [lindex $gate_a_y 0]
+rect metal2 [expr {$x_diode - 0.15}] [expr {$rs_head_y - 0.3}] [expr {$x_diode + 0.15}] [expr {$rs_head_y + 0.3}]
+via1 $x_diode $rs_head_y
+via2 $x_diode $rs_head_y
+
+# CAPACITORS
+# Top plates are reached through stacks beside the plates, since a stack under one would
+# short its bottom plate. TopMetal1 must be at least 1.64 um wide (TM1.a).
+place boost_ca $ca_x $ca_y
+place boost_stack_avg [expr {$side_x + 10.0}] $avg_y
+rect metal6 [expr {$side_x + 10.0}] [expr {$avg_y - 0.82}] [expr {$ca_x + 0.6}] [expr {$avg_y + 0.82}]
+rect metal5 [expr {$ca_x - 1.2}] -3.4 [expr {$ca_x - 0.4}] -2.6
+via4 [expr {$ca_x - 1.0}] -3.0
+rect metal4 [expr {$x_vcc - 0.2}] -3.2 [expr {$ca_x - 0.8}] -2.8
+via3 $x_vcc -3.0
+
+place boost_cs $cs_x $cs_y
+set sense_x [expr {$rs_x + 10.2}]
+place boost_stack_sense $sense_x $rs_head_y
+rect metal6 $sense_x [expr {$rs_head_y - 0.82}] [expr {$cs_x + 0.6}] [expr {$rs_head_y + 0.82}]
+
+place boost_ptap $ptap_start $ptap_top 90
+set vss_x [expr {$cs_x + 4.0}]
+set vss_y [expr {$ptap_top - 0.5}]
+place boost_stack_vss $vss_x $vss_y
+rect metal5 [expr {$vss_x - 0.35}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.35}] [expr {$cs_y - 0.5}]
+
+# PORTS
+rect metal1 [expr {$sense_x - 0.13}] [expr {$rs_head_y - 0.45}] [expr {$sense_x + 0.13}] [expr {$rs_head_y + 0.45}]
+port_label sense metal1 $sense_x $rs_head_y 1
+port_label boost_a metal2 0.0 [lindex $channel_y 1] 2
+port_label boost_b metal2 0.0 [lindex $channel_y 2] 3
+port_label avg metal3 $x_avg 0.0 4
+port_label hi metal2 [expr {$side_x + 4.0}] $hi_line 5
+port_label hi_b metal1 [expr {$side_x + 0.405}] [expr {$pass_y + 2.8}] 6
+port_label vcc metal2 0.0 [expr {$ntap_a_top - 0.5}] 7
+rect metal1 [expr {$ptap_start + 2.0}] [expr {$ptap_top - 0.7}] [expr {$ptap_start + 3.0}] [expr {$ptap_top - 0.3}]
+port_label vss metal1 [expr {$ptap_start + 2.5}] [expr {$ptap_top - 0.5}] 8
+
+select top cell
+puts "gotab_boost box [box values]"
+writeall force
+quit -noprompt
