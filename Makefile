@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts rf check test signoff pending overdrive corners clean
+.PHONY: all netlists layouts rf check test signoff pending overdrive window crossings corners clean
 
 all: rf
 
@@ -50,6 +50,19 @@ check: netlists layouts test signoff pending
 # Low-range overdrive at fast_cold, outside CI; its result is recorded in doc/
 overdrive: netlists
 	signoff sim signoff/gotab.toml overdrive_lo --corner fast_cold
+
+# Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
+window: netlists layouts
+	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-14.5,-14 --out build/window/slow_hot
+	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-10.5,-10 --out build/window/fast_cold
+	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-10.5,-10 --out build/window/tt
+
+# Crossings of the ranges, outside CI: slow_cold from the main configuration, the rest from bench/crossings.toml
+CROSSING_BENCHES := idle sparam rf_hi headroom
+crossings: netlists layouts
+	signoff sim signoff/gotab.toml $(CROSSING_BENCHES) --corner slow_cold --out build/crossings/slow_cold
+	@for corner in fast_low_hot ss_passives_bcs ff_passives_wcs; do \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; done
 
 # One bench at every corner, for the results table
 corners: netlists

@@ -21,6 +21,12 @@ let gain = db(S_2_1)
 meas sp gain_hi_db find gain at=2.44e9
 meas sp k_min_hi min rollett
 meas sp delta_max_hi max delta_mag
+let s11_mag = mag(S_1_1)
+let s22_mag = mag(S_2_2)
+let loop_mag = mag(S_1_2*S_2_1)
+meas sp s11_low_hi find s11_mag at=0.1e9
+meas sp s22_low_hi find s22_mag at=0.1e9
+meas sp loop_low_hi find loop_mag at=0.1e9
 
 * LOW RANGE
 alterparam hi_level = 0
@@ -33,5 +39,11 @@ let gain = db(S_2_1)
 meas sp gain_lo_db find gain at=2.44e9
 meas sp k_min_lo min rollett
 meas sp delta_max_lo max delta_mag
+let s11_mag = mag(S_1_1)
+let s22_mag = mag(S_2_2)
+let loop_mag = mag(S_1_2*S_2_1)
+meas sp s11_low_lo find s11_mag at=0.1e9
+meas sp s22_low_lo find s22_mag at=0.1e9
+meas sp loop_low_lo find loop_mag at=0.1e9
 .endc
 .end

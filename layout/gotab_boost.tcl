@@ -3,6 +3,12 @@ set fingers_d 40    ;# diode MD
 set fingers_a 21    ;# leg MA, boost_a
 set fingers_b 62    ;# leg MB, boost_b
 
+# AVERAGING PARTS (um)
+set ra_length 12
+set rs_length 10
+set cs_side 15
+set ca_side 12
+
 # FLOOR PLAN (um)
 set pitch 2.0
 set row_b_y 8.4
@@ -112,7 +118,7 @@ set side_x [expr {$riser_x + 3.6}]
 set strip_start -0.6
 set strip_length [format %.1f [expr {$x_vcc + 0.8 - $strip_start}]]
 
-set ra_x [expr {$x_avg - 40.2}]
+set ra_x [expr {$x_avg - $ra_length - 0.2}]
 set ra_y -6.0
 set rs_x [expr {$x_diode + 0.2}]
 set rs_y -8.0
@@ -130,10 +136,10 @@ exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds \
     boost_pass_n=nmos:w=2u,l=0.13u,ng=1 \
     boost_pass_p=pmos:w=2u,l=0.13u,ng=1 \
     boost_hold=pmos:w=1u,l=0.13u,ng=1 \
-    boost_rs=rsil:w=1u,l=10u \
-    boost_ra=rsil:w=1u,l=40u \
-    boost_cs=cmim:w=30u,l=30u \
-    boost_ca=cmim:w=12u,l=12u \
+    boost_rs=rsil:w=1u,l=${rs_length}u \
+    boost_ra=rsil:w=1u,l=${ra_length}u \
+    boost_cs=cmim:w=${cs_side}u,l=${cs_side}u \
+    boost_ca=cmim:w=${ca_side}u,l=${ca_side}u \
     boost_ntap=ntap1:w=1u,l=${strip_length}u \
     boost_ptap=ptap1:w=1u,l=${ptap_length}u \
     boost_ptap_pass=ptap1:w=1u,l=1u \
@@ -320,7 +326,7 @@ rect metal4 [expr {$x_vcc - 0.2}] -3.2 [expr {$ca_x - 0.8}] -2.8
 via3 $x_vcc -3.0
 
 place boost_cs $cs_x $cs_y
-set sense_x [expr {$rs_x + 10.2}]
+set sense_x [expr {$rs_x + $rs_length + 0.2}]
 place boost_stack_sense $sense_x $rs_head_y
 rect metal6 $sense_x [expr {$rs_head_y - 0.82}] [expr {$cs_x + 0.6}] [expr {$rs_head_y + 0.82}]
 

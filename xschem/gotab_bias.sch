@@ -29,8 +29,8 @@ C {lab_pin.sym} 280 -330 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 240 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 280 -270 0 1 {name=l7 lab=ref_a}
 C {lab_pin.sym} 280 -300 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAL w=30u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="38 uA more for group A in the low range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAL w=15u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="19 uA more for group A in the low range"}
 C {lab_pin.sym} 440 -330 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_lo}
 C {lab_pin.sym} 440 -270 0 1 {name=l11 lab=ref_a}
@@ -41,16 +41,16 @@ C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}
 C {lab_pin.sym} 600 -300 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=140u l=1u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="175 uA into the driver replica, about 1.4 mA of driver"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=150u l=1u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="188 uA into the driver replica in the high range, 1.5 mA of driver"}
 C {lab_pin.sym} 760 -330 0 1 {name=l17 lab=vcc}
-C {lab_pin.sym} 720 -300 0 0 {name=l18 lab=iref}
+C {lab_pin.sym} 720 -300 0 0 {name=l18 lab=gate_hi}
 C {lab_pin.sym} 760 -270 0 1 {name=l19 lab=drv}
 C {lab_pin.sym} 760 -300 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDH w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="12 uA more in the high range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDL w=135u l=1u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="about 175 uA at 27 C into the driver replica in the low range, rising with temperature"}
 C {lab_pin.sym} 920 -330 0 1 {name=l21 lab=vcc}
-C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=gate_hi}
+C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=tref}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=drv}
 C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=vcc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 100 0 0 {name=MSH1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -89,13 +89,50 @@ C {lab_pin.sym} 880 70 0 1 {name=l45 lab=vcc}
 C {lab_pin.sym} 840 100 0 0 {name=l46 lab=hi_b}
 C {lab_pin.sym} 880 130 0 1 {name=l47 lab=gate_lo}
 C {lab_pin.sym} 880 100 0 1 {name=l48 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 1040 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 1040 -200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X
 comment="estimated gate line"}
-C {lab_pin.sym} 1040 -330 0 0 {name=l49 lab=iref}
-C {lab_pin.sym} 1040 -270 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1040 -230 0 0 {name=l49 lab=iref}
+C {lab_pin.sym} 1040 -170 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1140 -300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1140 -330 0 0 {name=l51 lab=gate_hi}
 C {lab_pin.sym} 1140 -270 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1240 -300 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1240 -330 0 0 {name=l53 lab=gate_lo}
 C {lab_pin.sym} 1240 -270 0 0 {name=l54 lab=vss}
+T {TEMPERATURE LEG} 0 300 0 0 0.3 0.3 {}
+T {The diode QT takes what RT leaves of the leg's current. RT draws VBE / RT, which falls with temperature,
+so the diode current rises with it. At the wcs resistor corner RT draws less, which helps the slow corners.} 0 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 400 0 0 {name=MTI w=45u l=1u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="56 uA from iref into the cell, low range only"}
+C {lab_pin.sym} 80 370 0 1 {name=l70 lab=vcc}
+C {lab_pin.sym} 40 400 0 0 {name=l71 lab=gate_lo}
+C {lab_pin.sym} 80 430 0 1 {name=l72 lab=tnode}
+C {lab_pin.sym} 80 400 0 1 {name=l73 lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 220 400 0 0 {name=QT[3:0] model=npn13G2 spiceprefix=X Nx=1
+comment="diode of the cell, four units against the mirror's eight for matching"}
+C {lab_pin.sym} 240 370 0 1 {name=l74 lab=tnode}
+C {lab_pin.sym} 200 400 0 0 {name=l75 lab=tnode}
+C {lab_pin.sym} 240 430 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 240 400 0 1 {name=l77 lab=vss}
+C {sg13g2_pr/rppd.sym} 340 400 0 0 {name=RT w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+comment="about 26 kohm, takes VBE / RT (near 27 uA at 27 C) from the diode"}
+C {lab_pin.sym} 340 370 0 0 {name=l78 lab=tnode}
+C {lab_pin.sym} 340 430 0 0 {name=l79 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=QTM[7:0] model=npn13G2 spiceprefix=X Nx=1
+comment="mirrors twice the diode current"}
+C {lab_pin.sym} 480 370 0 1 {name=l80 lab=tref}
+C {lab_pin.sym} 440 400 0 0 {name=l81 lab=tnode}
+C {lab_pin.sym} 480 430 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 480 400 0 1 {name=l83 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 400 0 0 {name=MT w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="reference diode of the low-range driver leg"}
+C {lab_pin.sym} 640 370 0 1 {name=l84 lab=vcc}
+C {lab_pin.sym} 600 400 0 0 {name=l85 lab=tref}
+C {lab_pin.sym} 640 430 0 1 {name=l86 lab=tref}
+C {lab_pin.sym} 640 400 0 1 {name=l87 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MTU w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="holds tref at vcc in the high range"}
+C {lab_pin.sym} 800 370 0 1 {name=l88 lab=vcc}
+C {lab_pin.sym} 760 400 0 0 {name=l89 lab=hi_b}
+C {lab_pin.sym} 800 430 0 1 {name=l90 lab=tref}
+C {lab_pin.sym} 800 400 0 1 {name=l91 lab=vcc}

@@ -17,8 +17,8 @@ C {ipin.sym} -300 -80 0 0 {name=p5 lab=hi}
 C {ipin.sym} -300 -50 0 0 {name=p6 lab=hi_b}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 40 -100 0 0 {name=CS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X
-comment="1.35 pF, first pole about 0.4 ns with the diode"}
+C {sg13g2_pr/cap_cmim.sym} 40 -100 0 0 {name=CS model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X
+comment="0.34 pF, first pole near 0.2 ns with the diode"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1
@@ -31,8 +31,8 @@ C {lab_pin.sym} 260 -130 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 220 -100 0 0 {name=l6 lab=diode}
 C {lab_pin.sym} 260 -70 0 1 {name=l7 lab=diode}
 C {lab_pin.sym} 260 -100 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=40e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="290 ohm, second pole of about 1 ns with the mirror gates"}
+C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=12e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="90 ohm, second pole near 0.3 ns with the mirror gates"}
 C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=diode}
 C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=avg}
 C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X

@@ -32,15 +32,15 @@ C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=CB model=cap_cmim w=60e-6 l=60e-6 
 comment="5.4 pF DC block"}
 C {lab_pin.sym} 460 -130 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 460 -70 0 0 {name=l10 lab=rfout}
-C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=CD[1:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
-comment="2 x 8.4 pF decoupling"}
+C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=CD[12:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="13 x 8.4 pF at the feed's cold end, keeps the carrier on vcc near 50 mV"}
 C {lab_pin.sym} 740 -130 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 740 -70 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=10e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="7.9 ohm, damps the 1 nH package against the decoupling"}
+C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=20e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="3.2 ohm, near the 3 ohm of the 1 nH package against the decoupling"}
 C {lab_pin.sym} 860 -130 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 860 -70 0 0 {name=l14 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[5:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
-comment="6 x 8.4 pF, a half-size snubber let the carrier pump a 0.7 and 1.7 GHz pair at fast_cold"}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[39:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="40 x 8.4 pF, three times the decoupling, so the snubber damps the 480 MHz package resonance"}
 C {lab_pin.sym} 960 -130 0 0 {name=l15 lab=snubber}
 C {lab_pin.sym} 960 -70 0 0 {name=l16 lab=vss}

@@ -81,16 +81,16 @@ C {sg13g2_pr/rsil.sym} 420 300 0 0 {name=RERB[11:0] w=0.5e-6 l=4.2e-6 model=rsil
 comment="75 ohm"}
 C {lab_pin.sym} 420 270 0 0 {name=l35 lab=emit_rb[11:0]}
 C {lab_pin.sym} 420 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X
-comment="1.35 pF bypass, the feeds end on RF ground"}
+C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X
+comment="2.0 pF bypass. A larger one quietens rep_a further but costs boost benefit"}
 C {lab_pin.sym} 540 270 0 0 {name=l37 lab=rep_a}
 C {lab_pin.sym} 540 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=110e-6 l=110e-6 m=1 spiceprefix=X
-comment="2.4 pF bypass, opened in the low range"}
+C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=49e-6 l=49e-6 m=1 spiceprefix=X
+comment="3.6 pF bypass, opened in the low range"}
 C {lab_pin.sym} 740 270 0 0 {name=l39 lab=rep_b}
 C {lab_pin.sym} 740 330 0 0 {name=l40 lab=bypass_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
-comment="about 10 ohm on, small beside CRB's reactance"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=60u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="about 4 ohm on, small beside CRB's 18 ohm"}
 C {lab_pin.sym} 860 370 0 1 {name=l41 lab=bypass_b}
 C {lab_pin.sym} 820 400 0 0 {name=l42 lab=hi}
 C {lab_pin.sym} 860 430 0 1 {name=l43 lab=vss}

@@ -1,0 +1,456 @@
+# SIZES (um)
+set finger_nx 5
+set replica_nx 1
+set ballast {2 3}                ;# w l
+set replica_ballast {0.5 4.2}
+set feed {0.5 100}
+set series_a {10 2}
+set series_b {10 3}
+set pulldown {0.5 140}
+set feedback {1 60}
+set couple_a 40                  ;# cmim side
+set couple_b 60
+set bypass_a {37 1}              ;# unit side and units a side, since MIM.g caps one cmim at 5625 um2
+set bypass_b {49 1}
+set feedback_cap 20
+set switch {60 12}               ;# total w, fingers
+set pulldown_switch {2 1}
+set feedback_switch {20 4}
+
+# Column from bottom to top, the same in both rows (a palindrome, so the array is
+# point-symmetric). A and B are fingers, RA and RB replica units.
+set column {B RB B B RB B B RB B RA A A A A RA B RB B B RB B B RB B}
+
+# PLACEMENT GRID (um)
+set pitch 7.8
+set bus_half 3.0                 ;# central emitter and ground bus
+set ballast_u 3.8
+set device_u 7.0
+set track_u 21.7                 ;# base_b, base_a, rep_b, rep_a outward
+set track_pitch 1.8
+set collector_u {29.1 38.1}
+set bank_u 40.0
+set bank_pitch 1.4
+set cap_top -103.0
+
+# HELPERS
+proc um {value} {return [format %.3fum $value]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# u is the distance from the array's axis, mirrored into the row on side s (-1 or 1)
+proc srect {s layer u1 y1 u2 y2} {
+    rect $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2
+}
+
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# TopVia1 needs 0.42 of topmetal1 around it, more than the via5 area gives
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+    if {$high == 6} {
+        rect metal6 [expr {min($x1, $x2) - 0.5}] [expr {min($y1, $y2) - 0.5}] [expr {max($x1, $x2) + 0.5}] [expr {max($y1, $y2) + 0.5}]
+    }
+}
+
+proc array_side {side count} {
+    return [expr {$count * ($side + 2.0) - 2.0}]
+}
+
+# Square array of cmim units with joined plates
+proc cap_array {cell side count x y} {
+    set gap 2.0
+    set step [expr {$side + $gap}]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            place $cell [expr {$x + $i * $step}] [expr {$y + $j * $step}]
+        }
+    }
+    set full [array_side $side $count]
+    if {$count > 1} {
+        rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $full + 0.6}] [expr {$y + $full + 0.6}]
+        for {set i 1} {$i < $count} {incr i} {
+            set middle [expr {$i * $step - $gap / 2.0}]
+            rect metal6 [expr {$x + 1.0}] [expr {$y + $middle - 3.0}] [expr {$x + $full - 1.0}] [expr {$y + $middle + 3.0}]
+            rect metal6 [expr {$x + $middle - 3.0}] [expr {$y + 1.0}] [expr {$x + $middle + 3.0}] [expr {$y + $full - 1.0}]
+        }
+    }
+}
+
+proc pin {name number layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $number
+}
+
+# The kit's NMOS PCell draws no gate contacts or straps. A poly bar with contacts is added
+# above the fingers, the sources go down to a metal1 bar, and the drains go up through via1
+# to a metal2 plate.
+proc nmos_wire {x0 y0 fingers width} {
+    set finger_w [expr {double($width) / $fingers}]
+    set device_w [expr {0.51 * $fingers + 0.3}]
+    set top [expr {$y0 + $finger_w}]
+    rect poly [expr {$x0 - 0.3}] [expr {$top + 0.14}] [expr {$x0 + $device_w + 0.3}] [expr {$top + 0.64}]
+    rect pc [expr {$x0 - 0.2}] [expr {$top + 0.22}] [expr {$x0 + $device_w + 0.2}] [expr {$top + 0.56}]
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set left [expr {$x0 + 0.07 + 0.51 * $j}]
+        if {$j % 2 == 0} {
+            rect metal1 $left [expr {$y0 - 0.6}] [expr {$left + 0.16}] [expr {$y0 + 0.1}]
+        } else {
+            set centre [expr {$left + 0.08}]
+            rect metal1 [expr {$centre - 0.13}] [expr {$y0 + 0.3}] [expr {$centre + 0.13}] [expr {$top - 0.3}]
+            rect via1 [expr {$centre - 0.1}] [expr {$y0 + 0.35}] [expr {$centre + 0.1}] [expr {$top - 0.35}]
+        }
+    }
+    rect metal1 $x0 [expr {$y0 - 1.1}] [expr {$x0 + $device_w}] [expr {$y0 - 0.5}]
+    rect metal2 $x0 [expr {$y0 + 0.25}] [expr {$x0 + $device_w}] [expr {$top + 1.0}]
+}
+
+# PARTS
+proc size_text {pair} {return "w=[lindex $pair 0]u,l=[lindex $pair 1]u"}
+exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_power_parts.gds \
+    power_finger=npn13G2:Nx=$finger_nx \
+    power_replica=npn13G2:Nx=$replica_nx \
+    power_ballast=rsil:[size_text $ballast] \
+    power_replica_ballast=rsil:[size_text $replica_ballast] \
+    power_feed=rsil:[size_text $feed] \
+    power_series_a=rsil:[size_text $series_a] \
+    power_series_b=rsil:[size_text $series_b] \
+    power_pulldown=rsil:[size_text $pulldown] \
+    power_feedback=rsil:[size_text $feedback] \
+    power_couple_a=cmim:w=${couple_a}u,l=${couple_a}u \
+    power_couple_b=cmim:w=${couple_b}u,l=${couple_b}u \
+    power_bypass_a=cmim:w=[lindex $bypass_a 0]u,l=[lindex $bypass_a 0]u \
+    power_bypass_b=cmim:w=[lindex $bypass_b 0]u,l=[lindex $bypass_b 0]u \
+    power_feedback_cap=cmim:w=${feedback_cap}u,l=${feedback_cap}u \
+    power_switch=nmos:w=[lindex $switch 0]u,l=0.13u,ng=[lindex $switch 1] \
+    power_pulldown_switch=nmos:w=[lindex $pulldown_switch 0]u,l=0.13u,ng=[lindex $pulldown_switch 1] \
+    power_feedback_switch=nmos:w=[lindex $feedback_switch 0]u,l=0.13u,ng=[lindex $feedback_switch 1] \
+    power_tap=ptap1:w=1u,l=1u
+
+# Start empty: load would read the cell left by the last run.
+file delete -force gotab_power.mag
+gds readonly true
+gds read gotab_power_parts.gds
+load gotab_power
+
+# ROWS
+set slots [llength $column]
+set track_net {B 0 A 1 RB 2 RA 3}
+foreach k {0 1 2 3} {set track_top($k) -1000}
+foreach s {-1 1} {
+    for {set k 0} {$k < $slots} {incr k} {
+        set kind [lindex $column $k]
+        set y [expr {($k - ($slots - 1) / 2.0) * $pitch}]
+        set track [dict get $track_net $kind]
+        set t_in [expr {$track_u + $track_pitch * $track}]
+        set t_out [expr {$t_in + 1.0}]
+        if {$kind in {A B}} {
+            set nx $finger_nx
+            set cell power_finger
+            lassign $ballast ballast_w ballast_l
+            set ballast_cell power_ballast
+        } else {
+            set nx $replica_nx
+            set cell power_replica
+            lassign $replica_ballast ballast_w ballast_l
+            set ballast_cell power_replica_ballast
+        }
+        set span [expr {1.85 * ($nx - 1)}]
+        set centre [expr {$device_u + ($span + 6.7) / 2.0}]
+        place $cell [expr {$s * $centre - $span / 2.0}] $y
+        set plate_in [expr {$centre - $span / 2.0 - 0.925}]
+        set plate_out [expr {$centre + $span / 2.0 + 0.925}]
+
+        # emitter to its own ballast, ballast to the bus
+        set ballast_y [expr {$y + 0.4}]
+        if {$s > 0} {
+            place $ballast_cell $ballast_u $ballast_y
+        } else {
+            place $ballast_cell [expr {-$ballast_u - $ballast_w}] $ballast_y
+        }
+        srect $s metal2 [expr {$ballast_u + 0.02}] [expr {$y - 0.785}] [expr {$plate_in + 0.5}] [expr {$y + 0.36}]
+        srect $s via1 [expr {$ballast_u + 0.1}] [expr {$y + 0.1}] [expr {$ballast_u + $ballast_w - 0.1}] [expr {$y + 0.3}]
+        set end [expr {$ballast_y + $ballast_l}]
+        srect $s metal1 [expr {$bus_half - 1.0}] [expr {$end + 0.07}] [expr {$ballast_u + $ballast_w - 0.02}] [expr {$end + 0.63}]
+
+        if {$kind in {A B}} {
+            # collector out to the bus, base to its group's track
+            srect $s metal1 $plate_in [expr {$y + 1.02}] [expr {[lindex $collector_u 1] - 0.1}] [expr {$y + 2.3}]
+            srect $s via1 [expr {[lindex $collector_u 0] + 0.3}] [expr {$y + 1.1}] [expr {[lindex $collector_u 1] - 0.3}] [expr {$y + 2.2}]
+            srect $s via2 [expr {[lindex $collector_u 0] + 0.3}] [expr {$y - 2.0}] [expr {[lindex $collector_u 1] - 0.3}] [expr {$y + 3.0}]
+            srect $s metal1 [expr {$plate_out - 0.3}] [expr {$y - 1.42}] $t_out [expr {$y - 1.02}]
+            srect $s via1 [expr {$t_in + 0.05}] [expr {$y - 1.37}] [expr {$t_out - 0.05}] [expr {$y - 1.07}]
+            set reach [expr {$y - 0.72}]
+        } else {
+            # diode connection, then to its group's track
+            srect $s metal1 [expr {$plate_out - 0.275}] [expr {$y - 1.26}] [expr {$plate_out + 0.725}] [expr {$y + 1.25}]
+            srect $s metal1 [expr {$plate_out + 0.2}] [expr {$y - 0.3}] $t_out [expr {$y + 0.3}]
+            srect $s via1 [expr {$t_in + 0.05}] [expr {$y - 0.25}] [expr {$t_out - 0.05}] [expr {$y + 0.25}]
+            set reach [expr {$y + 0.6}]
+        }
+        set track_top($track) [expr {max($track_top($track), $reach)}]
+    }
+}
+set row_bottom [expr {-($slots - 1) / 2.0 * $pitch - 3.33}]
+set row_top [expr {($slots - 1) / 2.0 * $pitch + 3.78}]
+
+# EMITTER AND GROUND BUS
+rect metal1 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
+rect via1 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
+rect via2 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
+for {set k 0} {$k < $slots} {incr k} {
+    place power_tap -0.5 [expr {($k - ($slots - 1) / 2.0) * $pitch - 0.5}]
+}
+
+# COLLECTOR BUS
+set join_bottom [expr {$row_top + 1.5}]
+set join_top [expr {$join_bottom + 10.0}]
+lassign $collector_u c_in c_out
+foreach s {-1 1} {
+    srect $s metal2 $c_in [expr {$row_bottom + 0.3}] $c_out $join_top
+    srect $s metal3 $c_in [expr {$row_bottom + 0.3}] $c_out $join_top
+}
+rect via2 -$c_out $join_bottom $c_out $join_top
+
+# GROUP LINES BELOW THE ROWS
+# Each track drops to its own line, and an inner track ends above the outer lines, so no
+# line crosses a track. Upwards a track reaches its metal4 run to the feed bank.
+lassign $feed feed_w feed_l
+set bank_bottom [expr {-$feed_l / 2.0}]
+set bank_top [expr {$feed_l / 2.0}]
+set run_y [dict create 0 [expr {$bank_bottom - 4.5}] 1 [expr {$bank_bottom - 2.0}] \
+    2 [expr {$bank_top + 3.5}] 3 [expr {$bank_top + 1.0}]]
+foreach k {0 1 2 3} {
+    set t_in [expr {$track_u + $track_pitch * $k}]
+    set t_out [expr {$t_in + 1.0}]
+    set line_top [expr {$row_bottom - 0.97 - $track_pitch * $k}]
+    set line_bottom($k) [expr {$line_top - 1.0}]
+    set top [expr {max($track_top($k), [dict get $run_y $k] + 1.5)}]
+    foreach s {-1 1} {
+        srect $s metal2 $t_in $line_bottom($k) $t_out $top
+    }
+    rect metal2 -$t_out $line_bottom($k) $t_out $line_top
+}
+
+# FEED BANKS
+# Half of each group's feeds beside each row, the replica end up, joined by metal4
+# over the collector bus at the track.
+set a_feeds [llength [lsearch -all $column A]]
+set b_feeds [llength [lsearch -all $column B]]
+foreach s {-1 1} {
+    for {set i 0} {$i < $a_feeds + $b_feeds} {incr i} {
+        set u [expr {$bank_u + $bank_pitch * $i}]
+        if {$s > 0} {set x $u} else {set x [expr {-$u - $feed_w}]}
+        place power_feed $x $bank_bottom
+        srect $s via1 [expr {$u + 0.07}] [expr {$bank_top + 0.1}] [expr {$u + $feed_w - 0.07}] [expr {$bank_top + 0.3}]
+        srect $s via1 [expr {$u + 0.07}] [expr {$bank_bottom - 0.3}] [expr {$u + $feed_w - 0.07}] [expr {$bank_bottom - 0.1}]
+    }
+    set a_end [expr {$bank_u + $bank_pitch * ($a_feeds - 1) + $feed_w}]
+    set b_start [expr {$bank_u + $bank_pitch * $a_feeds}]
+    set b_end [expr {$bank_u + $bank_pitch * ($a_feeds + $b_feeds - 1) + $feed_w}]
+    srect $s metal2 $bank_u [expr {$bank_top - 0.1}] $a_end [expr {$bank_top + 2.5}]
+    srect $s metal2 $b_start [expr {$bank_top - 0.1}] $b_end [expr {$bank_top + 5.0}]
+    srect $s metal2 $bank_u [expr {$bank_bottom + 0.1}] $a_end [expr {$bank_bottom - 2.5}]
+    srect $s metal2 $b_start [expr {$bank_bottom + 0.1}] $b_end [expr {$bank_bottom - 5.0}]
+
+    # metal4 from each track to its strap, rep_b on to bypass B on the left, rep_a to A on the right
+    foreach {k strap_start strap_end run_end} [list \
+            3 $bank_u $a_end [expr {$s > 0 ? 64.5 : $a_end}] \
+            2 $b_start $b_end [expr {$s < 0 ? 64.5 : $b_end}] \
+            1 $bank_u $a_end $a_end \
+            0 $b_start $b_end $b_end] {
+        set y1 [dict get $run_y $k]
+        set t_in [expr {$track_u + $track_pitch * $k}]
+        set y2 [expr {$y1 + 1.0}]
+        srect $s metal4 $t_in $y1 $run_end $y2
+        srect $s via2 $t_in $y1 [expr {$t_in + 1.0}] $y2
+        srect $s via3 $t_in $y1 [expr {$t_in + 1.0}] $y2
+        set middle [expr {($strap_start + $strap_end) / 2.0}]
+        srect $s via2 [expr {$middle - 1.5}] $y1 [expr {$middle + 1.5}] $y2
+        srect $s via3 [expr {$middle - 1.5}] $y1 [expr {$middle + 1.5}] $y2
+    }
+}
+
+# COUPLING CAPACITORS
+# Each bottom plate reaches up to its base line with a metal5 tab.
+set couple_b_x [expr {-4.0 - $couple_b}]
+place power_couple_b $couple_b_x [expr {$cap_top - $couple_b}]
+place power_couple_a 4.0 [expr {$cap_top - $couple_a}]
+rect metal5 -12 [expr {$cap_top + 0.6}] -5 [expr {$line_bottom(0) + 1.0}]
+stack 2 5 -12 $line_bottom(0) -5 [expr {$line_bottom(0) + 1.0}]
+rect metal5 5 [expr {$cap_top + 0.6}] 12 [expr {$line_bottom(1) + 1.0}]
+stack 2 5 5 $line_bottom(1) 12 [expr {$line_bottom(1) + 1.0}]
+
+# SERIES RESISTORS AND INPUT
+# Each top plate leaves on topmetal1 and drops to its series resistor's upper end.
+set in_y -180.0
+foreach {cell series size centre} [list \
+        power_series_b $series_b $couple_b [expr {-4.0 - $couple_b / 2.0}] \
+        power_series_a $series_a $couple_a [expr {4.0 + $couple_a / 2.0}]] {
+    lassign $series series_w series_l
+    set cap_bottom [expr {$cap_top - $size}]
+    set left [expr {$centre - $series_w / 2.0}]
+    set right [expr {$centre + $series_w / 2.0}]
+    set series_y [expr {$cap_bottom - 12.0 - $series_l}]
+    place $cell $left $series_y
+    set upper [expr {$series_y + $series_l}]
+    rect metal1 [expr {$left + 0.02}] [expr {$upper + 0.07}] [expr {$right - 0.02}] [expr {$upper + 1.5}]
+    stack 1 6 [expr {$left + 0.5}] [expr {$upper + 1.5}] [expr {$right - 0.5}] [expr {$upper + 4.5}]
+    rect metal6 [expr {$left + 0.5}] [expr {$upper + 1.5}] [expr {$right - 0.5}] [expr {$cap_bottom + 3.0}]
+    rect metal1 [expr {$left + 1.0}] [expr {$in_y - 0.8}] [expr {$right - 1.0}] [expr {$series_y - 0.07}]
+    rect via1 [expr {$left + 1.0}] [expr {$in_y - 0.8}] [expr {$right - 1.0}] [expr {$in_y + 0.8}]
+    lappend in_ends $left
+}
+
+# REPLICA BYPASS
+set bypass_b_side [array_side {*}$bypass_b]
+set bypass_a_side [array_side {*}$bypass_a]
+set bypass_b_x [expr {-68.0 - $bypass_b_side}]
+cap_array power_bypass_b {*}$bypass_b $bypass_b_x [expr {-$bypass_b_side / 2.0}]
+cap_array power_bypass_a {*}$bypass_a 68.0 [expr {-$bypass_a_side / 2.0}]
+set rep_b_y [expr {$bank_top + 3.5}]
+stack 4 6 -64.5 [expr {$rep_b_y - 0.5}] -62.0 [expr {$rep_b_y + 2.0}]
+rect metal6 -70.0 [expr {min($rep_b_y - 0.5, $bypass_b_side / 2.0 - 5.0)}] -62.0 [expr {$rep_b_y + 2.0}]
+set rep_a_y [expr {$bank_top + 1.0}]
+stack 4 6 62.0 [expr {$rep_a_y - 0.5}] 64.5 [expr {$rep_a_y + 2.0}]
+rect metal6 62.0 [expr {min($rep_a_y - 0.5, $bypass_a_side / 2.0 - 5.0)}] 70.0 [expr {$rep_a_y + 2.0}]
+
+# Bypass switch under its capacitor
+lassign $switch switch_w switch_ng
+set switch_wf [expr {double($switch_w) / $switch_ng}]
+set switch_full [expr {0.51 * $switch_ng + 0.3}]
+set switch_x [expr {$bypass_b_x + ($bypass_b_side - $switch_full) / 2.0}]
+set switch_y [expr {-$bypass_b_side / 2.0 - 11.0}]
+place power_switch $switch_x $switch_y
+nmos_wire $switch_x $switch_y $switch_ng $switch_w
+set plate_bottom [expr {-$bypass_b_side / 2.0 - 0.6}]
+set switch_top [expr {$switch_y + $switch_wf}]
+rect metal2 $switch_x [expr {$switch_top + 0.9}] [expr {$switch_x + $switch_full}] [expr {$switch_top + 2.5}]
+rect metal5 [expr {$switch_x + 2.0}] [expr {$switch_top + 1.0}] [expr {$switch_x + $switch_full - 2.0}] $plate_bottom
+stack 2 5 [expr {$switch_x + 2.0}] [expr {$switch_top + 1.0}] [expr {$switch_x + $switch_full - 2.0}] [expr {$switch_top + 2.5}]
+set hi_x [expr {$switch_x + $switch_full + 1.6}]
+rect metal1 [expr {$switch_x - 0.2}] [expr {$switch_top + 0.22}] [expr {$hi_x + 0.6}] [expr {$switch_top + 0.56}]
+rect via1 $hi_x [expr {$switch_top + 0.25}] [expr {$hi_x + 0.5}] [expr {$switch_top + 0.53}]
+rect metal1 $switch_x [expr {$switch_y - 2.0}] [expr {$switch_x + $switch_full}] [expr {$switch_y - 0.5}]
+foreach step {0.1 0.45 0.8} {
+    place power_tap [expr {$switch_x + $step * ($switch_full - 1.0)}] [expr {$switch_y - 1.95}]
+}
+set switch_vss_x [expr {$switch_x + $switch_full / 2.0 - 6.0}]
+stack 1 3 $switch_vss_x [expr {$switch_y - 1.9}] [expr {$switch_vss_x + 4.0}] [expr {$switch_y - 0.6}]
+
+# Pull-down beside the larger capacitor, its upper end on the capacitor's top plate
+lassign $pulldown pulldown_w pulldown_l
+set pulldown_x [expr {$bypass_b_x - 5.0}]
+set pulldown_y [expr {$bypass_b_side / 2.0 - $pulldown_l}]
+place power_pulldown $pulldown_x $pulldown_y
+set pulldown_top [expr {$pulldown_y + $pulldown_l}]
+rect metal1 [expr {$pulldown_x + 0.02}] [expr {$pulldown_top + 0.07}] [expr {$pulldown_x + $pulldown_w - 0.02}] [expr {$pulldown_top + 1.5}]
+stack 1 6 [expr {$pulldown_x - 2.5}] [expr {$pulldown_top + 1.0}] [expr {$pulldown_x + 1.0}] [expr {$pulldown_top + 4.0}]
+rect metal6 [expr {$pulldown_x - 2.5}] [expr {$pulldown_top - 5.0}] [expr {$bypass_b_x + 2.0}] [expr {$pulldown_top + 4.0}]
+
+lassign $pulldown_switch pd_w pd_ng
+set pd_wf [expr {double($pd_w) / $pd_ng}]
+set pd_full [expr {0.51 * $pd_ng + 0.3}]
+set pd_x [expr {$pulldown_x - 1.0}]
+set pd_y [expr {$pulldown_y - 7.0 - $pd_wf}]
+place power_pulldown_switch $pd_x $pd_y
+nmos_wire $pd_x $pd_y $pd_ng $pd_w
+set pd_top [expr {$pd_y + $pd_wf}]
+rect metal1 [expr {$pulldown_x + 0.02}] [expr {$pd_top + 2.0}] [expr {$pulldown_x + $pulldown_w - 0.02}] [expr {$pulldown_y - 0.07}]
+rect via1 [expr {$pulldown_x + 0.05}] [expr {$pd_top + 2.0}] [expr {$pulldown_x + $pulldown_w - 0.05}] [expr {$pd_top + 2.5}]
+rect metal2 $pd_x [expr {$pd_top + 0.9}] [expr {$pulldown_x + $pulldown_w + 0.1}] [expr {$pd_top + 2.6}]
+set hi_b_x [expr {$pd_x - 2.4}]
+rect metal1 [expr {$hi_b_x - 0.1}] [expr {$pd_top + 0.22}] [expr {$pd_x + 0.5}] [expr {$pd_top + 0.56}]
+rect via1 $hi_b_x [expr {$pd_top + 0.25}] [expr {$hi_b_x + 0.5}] [expr {$pd_top + 0.53}]
+rect metal1 [expr {$pd_x - 0.5}] [expr {$pd_y - 2.0}] [expr {$pd_x + $pd_full + 2.5}] [expr {$pd_y - 0.5}]
+place power_tap [expr {$pd_x + 0.5}] [expr {$pd_y - 1.95}]
+set pd_vss_x [expr {$pd_x + $pd_full + 0.3}]
+stack 1 3 $pd_vss_x [expr {$pd_y - 1.9}] [expr {$pd_vss_x + 2.0}] [expr {$pd_y - 0.6}]
+
+# BYPASS A TO GROUND
+set vss_y -190.0
+set cra_x [expr {68.0 + $bypass_a_side / 2.0}]
+rect metal5 [expr {$cra_x - 5.0}] [expr {-$bypass_a_side / 2.0 - 4.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 0.6}]
+stack 3 5 [expr {$cra_x - 5.0}] [expr {-$bypass_a_side / 2.0 - 4.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 2.5}]
+rect metal3 [expr {$cra_x - 5.0}] [expr {$vss_y - 2.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 2.5}]
+
+# OUTPUT FEEDBACK
+lassign $feedback feedback_w feedback_l
+set rfo_x [expr {68.0 + $bypass_a_side + 3.0}]
+set rfo_top [expr {($join_bottom + $join_top) / 2.0}]
+set rfo_y [expr {$rfo_top - 0.2 - $feedback_l}]
+place power_feedback $rfo_x $rfo_y
+rect metal2 $c_out [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
+rect metal3 $c_out [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
+rect via1 [expr {$rfo_x + 0.1}] [expr {$rfo_top - 0.1}] [expr {$rfo_x + $feedback_w - 0.1}] [expr {$rfo_top + 0.1}]
+rect metal1 [expr {$rfo_x + 0.02}] [expr {$rfo_y - 3.0}] [expr {$rfo_x + $feedback_w - 0.02}] [expr {$rfo_y - 0.07}]
+stack 1 6 [expr {$rfo_x - 0.5}] [expr {$rfo_y - 6.0}] [expr {$rfo_x + 2.5}] [expr {$rfo_y - 3.0}]
+set cfo_x [expr {$rfo_x + 6.0}]
+set cfo_y 10.0
+place power_feedback_cap $cfo_x $cfo_y
+rect metal6 [expr {$rfo_x - 0.5}] [expr {$cfo_y + $feedback_cap - 4.0}] [expr {$cfo_x + 4.0}] [expr {$rfo_y - 3.0}]
+
+lassign $feedback_switch fb_w fb_ng
+set fb_wf [expr {double($fb_w) / $fb_ng}]
+set fb_full [expr {0.51 * $fb_ng + 0.3}]
+set fb_x [expr {$cfo_x + $feedback_cap / 2.0 - $fb_full / 2.0}]
+set fb_y [expr {$cfo_y - 10.0}]
+place power_feedback_switch $fb_x $fb_y
+nmos_wire $fb_x $fb_y $fb_ng $fb_w
+set fb_top [expr {$fb_y + $fb_wf}]
+rect metal2 [expr {$fb_x - 0.5}] [expr {$fb_top + 0.9}] [expr {$fb_x + $fb_full + 0.5}] [expr {$cfo_y - 2.0}]
+rect metal5 [expr {$fb_x - 0.5}] [expr {$cfo_y - 3.0}] [expr {$fb_x + $fb_full + 0.5}] [expr {$cfo_y - 0.6}]
+stack 2 5 [expr {$fb_x - 0.5}] [expr {$cfo_y - 3.0}] [expr {$fb_x + $fb_full + 0.5}] [expr {$cfo_y - 2.0}]
+set fb_hi_x [expr {$fb_x + $fb_full + 1.6}]
+rect metal1 [expr {$fb_x - 0.2}] [expr {$fb_top + 0.22}] [expr {$fb_hi_x + 0.6}] [expr {$fb_top + 0.56}]
+rect via1 $fb_hi_x [expr {$fb_top + 0.25}] [expr {$fb_hi_x + 0.5}] [expr {$fb_top + 0.53}]
+set fb_in_x [expr {$fb_x + $fb_full / 2.0 - 0.5}]
+rect via1 $fb_in_x [expr {$fb_y - 1.0}] [expr {$fb_in_x + 1.0}] [expr {$fb_y - 0.6}]
+
+# Latch-up tie beside the switch, whose source is the input
+set fb_tap_x [expr {$fb_hi_x + 2.0}]
+place power_tap $fb_tap_x $fb_y
+stack 1 3 [expr {$fb_tap_x + 0.15}] [expr {$fb_y + 0.15}] [expr {$fb_tap_x + 0.85}] [expr {$fb_y + 0.85}]
+
+# BOTTOM LINES
+set left_end [expr {min([lindex $in_ends 0], [lindex $in_ends 1])}]
+rect metal2 $left_end [expr {$in_y - 1.0}] [expr {$fb_in_x + 1.0}] [expr {$in_y + 1.0}]
+rect metal2 $fb_in_x [expr {$in_y - 1.0}] [expr {$fb_in_x + 1.0}] [expr {$fb_y - 0.6}]
+
+set hi_y -195.5
+rect metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$fb_hi_x + 0.6}] [expr {$hi_y + 0.75}]
+rect metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$hi_x + 0.6}] [expr {$switch_top + 0.6}]
+rect metal2 [expr {$fb_hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$fb_hi_x + 0.6}] [expr {$fb_top + 0.6}]
+set hi_b_y -199.0
+rect metal2 [expr {$hi_b_x - 0.1}] [expr {$hi_b_y - 0.75}] [expr {$hi_b_x + 0.6}] [expr {$pd_top + 0.6}]
+
+# Ground: the bus and both switches' sources drop to one metal3 line
+rect metal3 -$bus_half [expr {$vss_y - 2.0}] $bus_half [expr {$row_bottom - 0.5}]
+rect metal3 $pd_vss_x [expr {$vss_y - 2.0}] [expr {$fb_tap_x + 1.0}] [expr {$vss_y + 2.0}]
+rect metal3 $fb_tap_x [expr {$vss_y - 2.0}] [expr {$fb_tap_x + 1.0}] [expr {$fb_y + 0.9}]
+rect metal3 $pd_vss_x [expr {$vss_y - 2.0}] [expr {$pd_vss_x + 2.0}] [expr {$pd_y - 0.6}]
+rect metal3 $switch_vss_x [expr {$vss_y - 2.0}] [expr {$switch_vss_x + 4.0}] [expr {$switch_y - 0.6}]
+
+# PORTS
+pin in 1 metal2 $left_end [expr {$in_y - 1.0}] [expr {$left_end + 2.0}] [expr {$in_y + 1.0}]
+pin out 2 metal3 -10.0 $join_bottom 10.0 $join_top
+pin rep_a 3 metal2 [expr {-$track_u - 4 * $track_pitch + 0.8}] $line_bottom(3) [expr {-$track_u - 3 * $track_pitch + 1.0}] [expr {$line_bottom(3) + 1.0}]
+pin rep_b 4 metal2 [expr {-$track_u - 3 * $track_pitch + 0.8}] $line_bottom(2) [expr {-$track_u - 2 * $track_pitch + 1.0}] [expr {$line_bottom(2) + 1.0}]
+pin hi 5 metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$hi_x + 0.6}] [expr {$hi_y + 0.75}]
+pin hi_b 6 metal2 [expr {$hi_b_x - 0.1}] [expr {$hi_b_y - 0.75}] [expr {$hi_b_x + 0.6}] [expr {$hi_b_y + 0.75}]
+pin vss 7 metal3 -$bus_half [expr {$vss_y - 2.0}] $bus_half [expr {$vss_y + 2.0}]
+
+select top cell
+puts "gotab_power size [box size]"
+writeall force
+quit -noprompt
