@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts rf check test signoff pending overdrive window crossings corners clean
+.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners clean
 
 all: rf
 
@@ -21,7 +21,7 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/gotab_ind.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set bus_replacement_char {__}; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set bus_replacement_char {_x}; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
@@ -32,6 +32,13 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
+
+# PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
+pictures: layouts
+	signoff extract signoff/gotab_power.toml
+	signoff extract signoff/gotab_boost.toml
+	$(PYTHON_EXE) layout/picture.py build/extracted/gotab_power.gds doc/gotab_power.png
+	$(PYTHON_EXE) layout/picture.py build/extracted/gotab_boost.gds doc/gotab_boost.png
 
 rf: netlists
 	signoff sim signoff/gotab.toml rf_hi --corner $(CORNER)
@@ -53,9 +60,9 @@ overdrive: netlists
 
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
 window: netlists layouts
-	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-14.5,-14 --out build/window/slow_hot
-	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-10.5,-10 --out build/window/fast_cold
-	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-10.5,-10 --out build/window/tt
+	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-13.5,-13 --out build/window/slow_hot
+	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-9.5,-9 --out build/window/fast_cold
+	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-9.5,-9 --out build/window/tt
 
 # Crossings of the ranges, outside CI: slow_cold from the main configuration, the rest from bench/crossings.toml
 CROSSING_BENCHES := idle sparam rf_hi headroom

@@ -13,7 +13,7 @@ xdut rfin rfout vcc 0 iref hi hi_b gotab
 
 .control
 set num_threads=1
-set fingers = ( a_0_ a_1_ a_2_ a_3_ a_4_ a_5_ a_6_ a_7_ b_0_ b_1_ b_2_ b_3_ b_4_ b_5_ b_6_ b_7_ b_8_ b_9_ b_10_ b_11_ b_12_ b_13_ b_14_ b_15_ b_16_ b_17_ b_18_ b_19_ b_20_ b_21_ b_22_ b_23_ )
+set fingers = ( a_0x a_1x a_2x a_3x a_4x a_5x a_6x a_7x b_0x b_1x b_2x b_3x b_4x b_5x b_6x b_7x b_8x b_9x b_10x b_11x b_12x b_13x b_14x b_15x b_16x b_17x b_18x b_19x b_20x b_21x b_22x b_23x )
 
 * QUIESCENT POINT
 op
@@ -23,7 +23,7 @@ write rf_ac.raw v(rfout) v(src)
 * DRIVEN
 save v(rfout) v(src) v(vdd) v(vcc) i(vsup) v(xdut.avg) v(xdut.xcore.pwr_out)
 save v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(xdut.xcore.xpower.base_a) v(xdut.xcore.xpower.base_b)
-save v(xdut.xcore.xpower.emit_ra_0_) v(xdut.xcore.xpower.emit_rb_0_)
+save v(xdut.xcore.xpower.emit_ra_0x) v(xdut.xcore.xpower.emit_rb_0x)
 foreach finger $fingers
   save v(xdut.xcore.xpower.emit_$finger)
 end
@@ -64,7 +64,7 @@ echo "vce_peak_v = $&vce_peak_v"
 
 * REPLICA LIFT
 * Replica current is read as its ballast drop, at the start and over the last 10 ns.
-let replica = v(xdut.xcore.xpower.emit_ra_0_) + 3*v(xdut.xcore.xpower.emit_rb_0_)
+let replica = v(xdut.xcore.xpower.emit_ra_0x) + 3*v(xdut.xcore.xpower.emit_rb_0x)
 meas tran replica_idle find replica at=0
 meas tran replica_driven avg replica from=30n to=40n
 let replica_lift = replica_driven / replica_idle

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the requirements before any circuit was drawn, by reviewers who had
 no part in it. They worked concrete cases by hand and reported only faults they could show. A
-second reading of the plan added two cases (P1 and P2), which we ran against the first cut.
+second reading of the plan added two cases (P1 and P2), which we ran against the first cut. The
+first cut was then read as netlists and waveforms, which gave R9 to R16.
 The table keeps each failing case, its severity, the fix and the run that covers it. Runs named
 ``bench`` are ``signoff sim signoff/gotab.toml BENCH --corner CORNER`` on the schematic, and
 ``signoff run`` is the whole configuration in CI.
@@ -94,3 +95,70 @@ The table keeps each failing case, its severity, the fix and the run that covers
        25 pF snubber. Shunt feedback around the output stage holds K above 1 at fast_cold.
      - ``kick`` at every corner: a current kick into the interstage and vcc, idle and driven,
        in both ranges, whose non-harmonic residual must decay (rows kick_hi and kick_lo).
+   * - R9
+     - gain_lo at slow_hot read 8.04 dB, because gm fell as 1/T at a constant reference current.
+       A temperature slope near T^1.5 on both low-range stages, as first proposed, takes
+       fast_cold to 8.0 dB (sparam with iref scaled by 0.77), since the low-range gain goes as
+       the square of the bias current.
+     - high
+     - The output stage's shunt feedback is switched off in the low range (MFB), which is worth
+       1.5 to 2 dB there with K still above 1.1. The low-range driver leg comes from a cell in
+       gotab_bias whose diode keeps what an rppd leaves of an iref leg, so it rises with
+       temperature and with the rppd's wcs corner, and it is off in the high range.
+     - ``sparam`` gain_lo_db at every corner (row gain_lo). ``idle`` iq_lo_ma at tt.
+   * - R10
+     - A temperature leg in the high range would add its mismatch to iq_hi_spread.
+     - high
+     - The leg acts in the low range only. The high range keeps its iref bias.
+     - ``idle`` with 30 mismatch samples (row iq_hi_spread).
+   * - R11
+     - Quietening the replica nodes removes their carrier sag, so the output's bias at the drive
+       rises by itself and the boost's benefit falls.
+     - high
+     - Measured with ``boost_cut`` at tt: 0.62 dB with eight times the first cut's bypass, 0.79 dB
+       with twice, 1.10 dB with the first cut's. R4's threshold leg gave 0.80, 0.85 and 0.91 dB
+       for a tenth, three twentieths and a fifth of the idle sense current, but iq_hi_spread
+       rose to 3.10, 3.21 and 3.38%, as R4's own formula predicts. We raised the bypass by half
+       (2.0 and 3.6 pF) with no threshold leg, and lowered the driver's high-range bias from
+       1.5 to 1.25 mA, which raises its DC rise under drive (r, R4's lever) so that the boost
+       can supply about half of the replica current instead of 60%. With both drawn cells
+       extracted boost_cut reads 0.94 dB and idle 3.06%. The fixed drive was re-derived and
+       stays at -12 dBm (doc/records.rst).
+     - ``boost_cut`` benefit_db at tt (row boost_benefit). ``rf_hi`` rep_a_shift_mv and
+       rep_b_shift_mv (replica node at the drive against idle) and ``make window``.
+   * - R12
+     - The kick bench was left out of the plan's CPU budget.
+     - medium
+     - kick stays at every corner, and CI's wall time is recorded at each landing.
+     - CI wall time in the closing note of each landing.
+   * - R13
+     - vcc carried 257 to 304 mV peak to peak of carrier at the fixed drive.
+     - high
+     - 13 cmims of 8.4 pF (109 pF) at the collector feed's cold end, and the snubber changed to
+       3.2 ohm with 336 pF, three times the decoupling.
+     - ``rf_hi`` vcc_ripple_mv at every corner (row vcc_ripple, at most 60 mV). ``kick`` rows
+       kick_hi and kick_lo.
+   * - R14
+     - At slow_cold the boost legs dipped about 70 mV under Vsd,sat within each carrier period
+       while the headroom row judged only the mean.
+     - medium
+     - The vcc decoupling of R13 removes most of the dip. ``headroom`` prints the least
+       instantaneous margin over 20 to 40 ns.
+     - ``headroom`` margin_min_mv at slow_cold (row headroom_instant, at least 0).
+   * - R15
+     - The large-signal gain expands to a peak near -13 dBm of drive, which a Rapp or Saleh model
+       cannot draw.
+     - medium
+     - Left to the model, which is not built yet (signoff/pending).
+     - The model bench, not built yet.
+   * - R16
+     - abs(Delta) peaks at 0.1 GHz (0.9937 at fast_cold), 0.006 under the limit.
+     - medium
+     - No change. At 0.1 GHz both DC-blocked ports reflect almost without loss and
+       abs(S12 S21) is under 1e-7, so abs(Delta) is the product of two passive reflections
+       (0.996 and 0.998 at fast_cold). It can reach 1 only if a port turns active at 0.1 GHz,
+       which K (above 1 there by orders of magnitude) and the kick bench rule out. Loss added
+       at a port would cost gain at the carrier for no stability margin.
+     - ``sparam`` delta_max, s11_low, s22_low and loop_low at every corner (rows delta_hi and
+       delta_lo).
+

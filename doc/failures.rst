@@ -70,3 +70,77 @@ Runs without self-heating, without the package and with the boost held ruled tho
 drive the driver's collector sags, and the 2 pF feedback capacitor recharges through the 980 ohm
 resistor and the base feed with a 2.6 ns time constant, which moves the driver's base and so the
 sense current. With 0.49 pF the boost settles in 7.0 ns at tt and 8.9 ns at slow_hot.
+
+Low-range gain lost when hot
+----------------------------
+
+With every stage biased from the constant iref, gain_lo read 8.04 dB at slow_hot. Scaling iref by
+1.2 in sparam at slow_hot gave 10.54 dB, but scaling it by 0.77 at fast_cold gave 8.0 dB and by
+0.85 gave 9.5 dB, because the low-range gain goes about as the square of the bias current (both
+stages gain as gm). A slope near T^1.5 on both stages would therefore have failed fast_cold. We
+switched the output stage's shunt feedback off in the low range (MFB), which raised gain_lo by
+1.5 to 2 dB at every corner with K_lo still above 1.1, and gave the low-range driver leg a
+temperature cell in gotab_bias. In that cell a diode keeps what an rppd leaves of an iref leg, so
+its current rises with temperature and with the rppd's wcs corner, which is where the gain is
+short. Extracted, gain_lo now reads 11.18 dB at slow_hot and 11.79 dB at fast_cold.
+
+Boost benefit lost to quiet replica nodes
+-----------------------------------------
+
+Eight times the first cut's replica bypass held the replica nodes to 19 and 32 mV of carrier, but
+boost_cut at tt then read 0.62 dB of benefit, and 0.59 dB before the vcc decoupling. With the
+nodes quiet the output's bias rises by itself at the drive, so the boost adds less. With vcc
+decoupled, boost_cut read 0.66 dB at four times the bypass, 0.79 dB at twice and 1.10 dB at the
+first cut's. A threshold leg from iref at the sense node raised the lift, but iq_hi_spread rose
+with it (below). The bypass is now one and a half times the first cut's (2.0 and 3.6 pF), which
+gives 0.85 dB on the schematic, and the headroom's instantaneous margin is held by the vcc
+decoupling.
+
+Threshold leg raised the quiescent spread
+-----------------------------------------
+
+A PMOS leg from iref into the sense node, taking a tenth, three twentieths or a fifth of the idle
+sense current, with the diode narrowed to match, gave 0.80, 0.85 and 0.91 dB of benefit with twice
+the first cut's bypass. idle with 30 samples read 3.10, 3.21 and 3.38% sigma over mean against
+2.88% without it, as the boost's spread grows with its lift whichever way the lift is made. The
+leg was not kept.
+
+Boost settling slowed by the supply decoupling
+----------------------------------------------
+
+With 109 pF at the collector feed, rf_hi read 9.97 ns of boost settling at tt and 11.97 ns at
+slow_hot with twice the first cut's bypass. v(vcc) itself settled within 8 ns. The sense node
+settled well inside 5% after 10 ns while v(avg) lagged it, and a run without the driver's
+self-heating settled only 1 ns sooner. The averaging capacitor CS went from 1.35 to 0.34 pF and the
+second pole's resistor RA from 290 to 90 ohm, which gave 7.3 ns at tt and 8.8 ns at slow_hot.
+Extracted, rf_hi now reads 6.12 ns at tt and 6.30 ns at slow_hot.
+
+No operating point for boost_cut
+--------------------------------
+
+The two-copy boost_cut circuit failed gmin and source stepping, and ngspice fell back on a
+transient operating point. Once that left the cut copy's mirror gate at 0.19 V instead of 0.49 V
+(the hold row caught it, cut_share 0.0208), and with both drawn cells extracted it failed outright.
+A 1 Gohm rshunt on every node (rshunt=1e9 in the configuration's options, 1.2 nA at most) lets
+dynamic gmin stepping converge.
+
+Emitter names lost in extraction
+--------------------------------
+
+xschem named the fingers' emitter nets emit_a_0_ and so on, and the extracted gotab_power carried
+them as emit_a_0, without the trailing underscore, so rf_hi's probes failed on the extracted cell.
+The netlists now replace a bus index with _0x (bus_replacement_char {_x}), and the layout labels
+each emitter with the same name.
+
+Quiescent spread at the limit once extracted
+--------------------------------------------
+
+With the driver at 1.5 mA and the boost supplying 60% of the replica current, idle with 30 samples
+read 2.88% sigma over mean on the schematic but 3.30% with both drawn cells extracted, since the
+extracted netlist orders its devices differently and so draws other samples. Summed by hand, the
+replica-to-finger mirror gives about 3.1% of the output current (group A has only four replica
+units), the boost 60% of the sense current's 5%, and the driver 4.3% of its own, which comes to
+about 3.3% of the total, so the 2.88% had been a lucky draw. The driver now runs at 1.25 mA in the
+high range and the boost supplies about half of each replica's current, which lowers the boost's
+term while the larger DC rise of a deeper Class AB driver keeps the lift. Extracted, idle reads
+3.06% and boost_cut 0.94 dB. More margin needs more replica units, which changes both drawn cells.

@@ -1,16 +1,16 @@
 Records
 =======
 
-Runs kept outside CI, and the attempts made on rows that are still open. Every figure is from the
-schematic with estimated wire loads. ``bench`` runs are ``signoff sim`` on signoff/gotab.toml at
-the corner named, and ``signoff run`` is the whole configuration.
+Runs kept outside CI, and the attempts made on rows. Unless a section says otherwise, the figures
+come from ``signoff sim signoff/gotab.toml BENCH --corner CORNER`` on the committed design, with
+gotab_power and gotab_boost extracted (capacitance only) and the other cells schematic.
 
 Drive window
 ------------
 
 The fixed drive must sit between the drive at which slow_hot gives 11 dBm and the drive at which
-fast_cold reaches 1 dB of compression or 2.2 V of peak Vce. We ran rf_hi at each edge with only the
-available power changed.
+fast_cold reaches 1 dB of compression or 2.2 V of peak Vce. ``make window`` runs rf_hi with only
+the available power changed (bench rf_window).
 
 .. list-table::
    :header-rows: 1
@@ -22,29 +22,149 @@ available power changed.
      - compression_db
    * - -13.5 dBm
      - slow_hot
-     - 11.29 dBm
-     - 1.79 V
-     - -7.27 dB
+     - 10.47 dBm
+     - 1.70 V
+     - -7.76 dB
+   * - -13 dBm
+     - slow_hot
+     - 11.20 dBm
+     - 1.75 V
+     - -7.99 dB
    * - -12 dBm (fixed)
      - slow_hot
-     - 12.74 dBm
-     - 1.91 V
-     - -7.22 dB
+     - 12.41 dBm
+     - 1.84 V
+     - -8.19 dB
    * - -12 dBm (fixed)
      - fast_cold
-     - 13.05 dBm
-     - 2.01 V
-     - -5.15 dB
-   * - -10 dBm
+     - 12.50 dBm
+     - 1.90 V
+     - -6.47 dB
+   * - -9.5 dBm
      - fast_cold
-     - 14.80 dBm
-     - 2.19 V
-     - -4.90 dB
+     - 15.01 dBm
+     - 2.14 V
+     - -6.48 dB
+   * - -9 dBm
+     - fast_cold
+     - 15.34 dBm
+     - 2.18 V
+     - -6.30 dB
+   * - -9 dBm
+     - tt
+     - 15.20 dBm
+     - 2.13 V
+     - -6.39 dB
 
-The window runs from about -13.8 dBm to just above -10 dBm, so it is about 3.8 dB wide, and the
-fixed drive of -12 dBm leaves 1.8 dB below it and 2 dB above it. The -12 dBm rows come from
-signoff run, the others from rf_hi with only the available power changed. Compression stays negative over
-the whole window because the output stage expands, so peak Vce sets the upper edge.
+The window runs from about -13.1 dBm to above -9 dBm, at least 4.1 dB wide. After the changes to
+the replica bypass, the supply decoupling and the driver's bias its lower edge rose from about
+-13.8 dBm, and the fixed drive of -12 dBm stays inside it, 1.1 dB above the lower edge. We kept
+it frozen. Compression stays negative over the window because the output stage expands, so peak
+Vce sets the upper edge.
+
+Replica bypass and supply decoupling
+------------------------------------
+
+rf_hi at fast_cold and slow_hot and boost_cut at tt, before and after the bypass change. The first
+cut's figures are on the schematic with estimated wire loads, the middle rows on the schematic, and
+the last ones are the committed design with both drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Output fast_cold / slow_hot
+     - Peak Vce fast_cold / slow_hot
+     - Settling fast_cold / slow_hot
+     - Benefit at tt
+   * - First cut (1.35 and 2.4 pF bypass, 17 pF on vcc)
+     - 13.05 / 12.74 dBm
+     - 2.01 / 1.91 V
+     - 5.8 / 8.9 ns
+     - 0.89 dB
+   * - Eight times the bypass, first cut's vcc
+     - 13.32 / 12.84 dBm
+     - 2.01 / 1.91 V
+     - 6.3 / 9.6 ns
+     - 0.59 dB
+   * - Committed (2.0 and 3.6 pF, 109 pF on vcc, driver at 1.25 mA)
+     - 12.50 / 12.41 dBm
+     - 1.90 / 1.84 V
+     - 5.8 / 6.3 ns
+     - 0.94 dB
+
+With eight times the bypass the replica nodes carried 21 and 31 mV of carrier at fast_cold and sat
+12 to 13 mV above idle at the drive, against 145 to 159 mV and a sag below idle in the first cut.
+The committed design carries 60 to 95 mV on the replica nodes and 38 to 46 mV on vcc, and the
+replica nodes sit 3 to 19 mV above idle at the drive.
+
+Crossings
+---------
+
+Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``.
+slow_cold is a corner of signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot:
+ff at 1.14 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt at
+bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_low_hot
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - iq_hi / iq_lo (mA)
+     - 7.87 / 3.63
+     - 8.37 / 4.08
+     - 8.30 / 3.64
+     - 7.99 / 4.00
+   * - Gain high / low (dB)
+     - 18.99 / 13.36
+     - 15.44 / 10.16
+     - 16.81 / 10.54
+     - 18.06 / 13.06
+   * - K least, high / low
+     - 2.37 / 1.60
+     - 3.08 / 2.17
+     - 3.13 / 2.35
+     - 2.26 / 1.48
+   * - Output (dBm)
+     - 12.96
+     - 13.00
+     - 12.93
+     - 13.19
+   * - PAE (%)
+     - 30.0
+     - 30.9
+     - 29.3
+     - 29.4
+   * - Peak Vce (V)
+     - 1.87
+     - 1.84
+     - 1.90
+     - 1.95
+   * - Boost settling (ns)
+     - 4.1
+     - 8.6
+     - 4.2
+     - 8.4
+   * - Carrier on vcc (mV)
+     - 40
+     - 48
+     - 48
+     - 41
+   * - Headroom, mean / least (mV)
+     - 69 / 22
+     - 165 / 113
+     - 180 / 127
+     - 167 / 120
+
+Every block works at every crossing, and every figure meets its row's limit. The thinnest case is
+the low-range gain at fast_low_hot, 10.16 dB against 10 dB. There the bcs rppd lets the
+temperature cell's resistor draw more, so the low-range driver current is lower than at slow_hot.
+iq_lo is judged at tt only, where it reads 3.88 mA. Both passives crossings settle the boost
+within 8.4 ns.
 
 Low-range overdrive
 -------------------
@@ -57,19 +177,19 @@ Low-range overdrive
    * - Figure
      - Value
    * - Output
-     - 9.28 dBm
+     - 11.15 dBm
    * - Peak Vce of any output finger
-     - 1.82 V
+     - 1.87 V
    * - Mean base current of a group B finger
-     - -0.13 uA
+     - -0.23 uA
    * - Mean base current of a group A finger
-     - 2.1 uA
+     - 3.5 uA
 
 Group B's fingers are off, and their bases leak a small reverse current that the 2 kohm pull-down
 carries with under 1 mV of drop, so they stay well away from breakdown.
 
-Attempts on open rows
----------------------
+Attempts on rows
+----------------
 
 boost_settle (at most 10 ns)
    1. The second pole's resistor went from 4.1 kohm to 290 ohm, since the mirror gates add about
@@ -94,4 +214,8 @@ gain_lo (at least 10 dB)
    3. Group A's low-range current was raised by 0.38 mA. sparam at slow_hot read 9.45 dB against
       8.10 dB, but iq_lo at tt would exceed 4 mA, so the change was not kept. Taking the same
       current from the driver instead lost gain (7.93 dB at slow_hot).
-   signoff run now reads 8.04 dB at slow_hot and 10.73 dB at tt.
+   signoff run then read 8.04 dB at slow_hot and 10.73 dB at tt.
+   4. The output stage's shunt feedback is switched off in the low range, and the low-range
+      driver leg comes from a cell whose current rises with temperature (doc/failures.rst, Low-range
+      gain lost when hot). sparam, drawn cells extracted, reads 11.18 dB at slow_hot and 12.33 dB
+      at tt, so the row is met.

@@ -146,6 +146,8 @@ load gotab_power
 # ROWS
 set slots [llength $column]
 set track_net {B 0 A 1 RB 2 RA 3}
+set emitter_name {A emit_a B emit_b RA emit_ra RB emit_rb}
+foreach kind {A B RA RB} {set emitter_count($kind) 0}
 foreach k {0 1 2 3} {set track_top($k) -1000}
 foreach s {-1 1} {
     for {set k 0} {$k < $slots} {incr k} {
@@ -180,6 +182,12 @@ foreach s {-1 1} {
         }
         srect $s metal2 [expr {$ballast_u + 0.02}] [expr {$y - 0.785}] [expr {$plate_in + 0.5}] [expr {$y + 0.36}]
         srect $s via1 [expr {$ballast_u + 0.1}] [expr {$y + 0.1}] [expr {$ballast_u + $ballast_w - 0.1}] [expr {$y + 0.3}]
+
+        # Emitter nets keep the schematic's names, so the benches can probe them extracted
+        set label_x [expr {$s * ($ballast_u + $plate_in) / 2.0}]
+        box [um $label_x] [um [expr {$y - 0.2}]] [um $label_x] [um [expr {$y - 0.2}]]
+        label "[dict get $emitter_name $kind]_$emitter_count($kind)x" FreeSans 0.1um 0 0 0 c metal2
+        incr emitter_count($kind)
         set end [expr {$ballast_y + $ballast_l}]
         srect $s metal1 [expr {$bus_half - 1.0}] [expr {$end + 0.07}] [expr {$ballast_u + $ballast_w - 0.02}] [expr {$end + 0.63}]
 

@@ -23,26 +23,26 @@ C {lab_pin.sym} 80 -330 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 40 -300 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 80 -270 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 80 -300 0 1 {name=l4 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=50u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="62 uA, 40% of replica A in the high range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="75 uA, about half of replica A in the high range"}
 C {lab_pin.sym} 280 -330 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 240 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 280 -270 0 1 {name=l7 lab=ref_a}
 C {lab_pin.sym} 280 -300 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAL w=15u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="19 uA more for group A in the low range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAL w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="6 uA more for group A in the low range"}
 C {lab_pin.sym} 440 -330 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_lo}
 C {lab_pin.sym} 440 -270 0 1 {name=l11 lab=ref_a}
 C {lab_pin.sym} 440 -300 0 1 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=150u l=1u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="188 uA, 40% of replica B, high range only"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=180u l=1u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="225 uA, about half of replica B, high range only"}
 C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}
 C {lab_pin.sym} 600 -300 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=150u l=1u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="188 uA into the driver replica in the high range, 1.5 mA of driver"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=125u l=1u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="156 uA into the driver replica in the high range, 1.25 mA of driver. The lower bias raises the driver's DC rise under drive, which gives the boost its lift at less spread"}
 C {lab_pin.sym} 760 -330 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 720 -300 0 0 {name=l18 lab=gate_hi}
 C {lab_pin.sym} 760 -270 0 1 {name=l19 lab=drv}

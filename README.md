@@ -6,8 +6,11 @@ feeds a common-emitter npn13G2 output array of 32 ballasted fingers through lump
 transistor beside the driver carries an eighth of its current. That current is averaged, scaled
 and mirrored through a wide PMOS mirror into the replicas that bias the output array, so the
 output bias rises with drive while the quiescent current stays low. Two static pins select the high
-range (all 32 fingers) or the low range (8 fingers). The block is delivered hard, with its own bias
-and range control, and the SoC supplies a 50 uA reference current.
+range (all 32 fingers) or the low range (8 fingers). In the low range the output stage's shunt
+feedback is switched off and the driver is biased from a cell whose current rises with
+temperature, which holds the low-range gain when hot. The block is delivered hard, with its own
+bias and range control, and the SoC supplies a 50 uA reference current. The output stage
+(gotab_power) and the boost mirror (gotab_boost) are drawn.
 
 ```
  rfin -[match_in]-- driver + sense 1:8 --[match_inter]-- output group A (8), group B (24) --[match_out]-- rfout
@@ -15,6 +18,7 @@ and range control, and the SoC supplies a 50 uA reference current.
                          v                                |
                     boost: average, PMOS mirror ----------+
  iref ------------- bias: reference diode, switched legs -+---> driver replica
+                          temperature cell (low range) ---+
  hi, hi_b --------> bias, boost, output stage
 ```
 
@@ -35,51 +39,90 @@ with no drive applied.
 
 ## Results
 
-Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) from
-`signoff run signoff/gotab.toml`, on the schematic with estimated wire loads, at the fixed drive
-of -12 dBm available power. Nothing here is from an extracted layout or from the model yet.
+Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
+-12 dBm available power. gotab_power and gotab_boost are the extracted layouts (capacitance only)
+and every other cell is the schematic, with estimated wire loads between cells. Each figure comes
+from `signoff sim signoff/gotab.toml BENCH --corner CORNER` on the committed design, one bench at
+each corner, and `signoff run` in CI remakes them. Nothing here is from the model yet.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.74 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.73 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -4.82 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 26.7% | fast_cold | rf_hi |
-| PAE, stretch | at least 28% at tt | 29.8% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 2.03 V | tt | rf_hi |
-| Boost settling | at most 10 ns | 8.9 ns | slow_hot | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.89 dB | tt | boost_cut |
-| Boost mirror headroom | at least 0 mV | 78.4 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 17.46 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 8.04 dB (missed) | slow_hot | sparam |
-| Rollett K, high range | above 1 | 1.21 | fast_cold | sparam |
-| Rollett K, low range | above 1 | 2.46 | slow_cold | sparam |
-| abs(Delta), high and low range | below 1 | 0.994 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.60 / 3.78 mA | tt | idle |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.78% | tt | idle |
+| Output at the fixed drive, high range | at least 11 dBm | 12.41 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.42 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -5.93 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 26.0% | fast_cold | rf_hi |
+| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.94 V | tt | rf_hi |
+| Boost settling | at most 10 ns | 6.3 ns | slow_hot | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.94 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 69.4 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 16.13 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.18 dB | slow_hot | sparam |
+| Rollett K, high range | above 1 | 2.30 | slow_hot | sparam |
+| Rollett K, low range | above 1 | 1.60 | slow_cold | sparam |
+| abs(Delta), high and low range | below 1 | 0.9935 | fast_cold | sparam |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.19 / 3.88 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.06% | tt | idle |
 
-The boost lifts the replica current by 1.65 (slow_cold) to 1.84 (tt) at the fixed drive, and
-the least mean base current of an output finger stays positive, 0.72 uA at fast_cold (rf_hi).
-Four rows of our own run with them. rfin stays at the source's 0.6 V at every corner (idle), so
-the pin has no DC path. A current kick into the interstage and vcc decays in both ranges, idle and
-driven, with a late-over-early residual of 0.0043 (high) and 0.0027 (low) at worst against 0.3
-(kick). The hold of the boost_cut bench moves the cut copy's mirror gate by 0.77% of the boosted
-copy's step.
+Rows of our own run with them.
+
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 45.5 mV | tt | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 22.0 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0073 / 0.0035 | slow_cold | kick |
+| rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0104 | tt | boost_cut |
+
+The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
+extraction: the output collector current over the replica current (signoff/gotab_power.toml,
+9.50 at slow_hot against 9 to 11) and the boost legs' current against their finger ratio
+(signoff/gotab_boost.toml, -2.7% at slow_cold against 5%).
+
+The boost lifts the replica current by 1.75 (slow_cold) to 2.01 (tt), and the replica nodes sit 3
+to 19 mV above idle at the drive, so they no longer sag (rf_hi). The least mean base current of an
+output finger stays positive, 0.59 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both
+ports reflect almost without loss and abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst,
+R16). The crossings of the supply, temperature and process ranges are in doc/records.rst.
 
 Rows still open, with their figures and reasons, are listed in signoff/pending, which
-`make check` prints. The low-range gain misses at slow_hot only (10.73 dB at tt).
+`make check` prints. They are the model, its fault and the datasheet.
 
 ## Fixed drive
 
 The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs
-from the drive at which slow_hot gives 11 dBm (about -13.8 dBm) to the drive at which fast_cold
-reaches 2.2 V of peak Vce (just above -10 dBm, where rf_hi reads 2.19 V). Compression stays
-negative over the window, since the output stage expands. The window is about 3.8 dB wide, from
-rf_hi runs on the schematic, and doc/records.rst keeps them.
+from the drive at which slow_hot gives 11 dBm (about -13.1 dBm) to the drive at which fast_cold
+reaches 2.2 V of peak Vce (above -9 dBm, where rf_hi reads 2.18 V). Compression stays negative
+over the window, since the output stage expands. `make window` runs the edges, and
+doc/records.rst keeps them.
+
+## Drawn cells
+
+Each drawn cell is one Magic Tcl script in layout/, which writes the kit's PCells with
+layout/parts.py and draws the wires by hand. `make layouts` runs them into build/layout.
+
+| Cell | Size | Arrangement |
+|---|---|---|
+| gotab_power | 260 by 305 um | 32 fingers in two rows about a central emitter bus, group A in the middle, the 16 replica units among them point-symmetric about the centre, base feeds in two banks, caps and switches beside |
+| gotab_boost | 175 by 30 um | diode and both legs interdigitated in two rows with end dummies, averaging parts beside |
+
+![gotab_power](doc/gotab_power.png) ![gotab_boost](doc/gotab_boost.png)
+
+The two PNGs are generated by `make pictures` (layout/picture.py) and are committed.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| replica_units | the driver replica built from 4 units in place of 8 | idle, row iq_lo (signoff/gotab.toml) |
+| layout_open_leg | the drains of one row of boost fingers left off their tracks | LVS of gotab_boost (signoff/gotab_boost.toml) |
 
 ## Use
 
-The project needs the `signoff` sign-off tool, ngspice, xschem and the IHP SG13G2 kit under
+The project needs the `signoff` sign-off tool, ngspice, xschem, Magic, KLayout's Python module
+(in `PYTHON_EXE`) and the IHP SG13G2 kit under
 `PDK_ROOT`, with Python 3 and the packages in requirements.txt. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
@@ -88,7 +131,11 @@ is on the pending list.
 |---|---|
 | `make` | netlists the schematics and runs the high-range RF bench at tt, printing its figures |
 | `make check` | runs every test: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layouts` | runs the Magic scripts of the drawn cells into build/layout |
 | `make overdrive` | the fixed drive in the low range at fast_cold, recorded in doc/records.rst |
+| `make window` | rf_hi at the edges of the drive window, recorded in doc/records.rst |
+| `make crossings` | idle, sparam, rf_hi and headroom at the crossings of the ranges, recorded in doc/records.rst |
+| `make pictures` | the PNGs of the drawn cells in doc/ |
 | `make corners BENCH=rf_hi` | one bench at every corner |
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
@@ -99,8 +146,9 @@ CI runs `bash .ci/run`, which installs what the project uses and calls `make che
 |---|---|
 | xschem/ | leaf cell schematics, and the symbol of the lumped inductor |
 | netlist/ | the top level (gotab_core, gotab) and the inductor model |
+| layout/ | the Magic scripts of the drawn cells, the PCell writer and the picture script |
 | bench/ | ngspice testbenches and the shared bench environment |
 | gotab/ | Python measurements run as the benches' post scripts |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| signoff/ | the sign-off configurations (gotab and the two drawn cells), the locked rows and the pending list |
 | doc/ | the design review table, design failures and records |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
