@@ -42,8 +42,9 @@ with no drive applied.
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
 -12 dBm available power. gotab_power and gotab_boost are the extracted layouts (capacitance only)
 and every other cell is the schematic, with estimated wire loads between cells. Each figure comes
-from `signoff sim signoff/gotab.toml BENCH --corner CORNER` on the committed design, one bench at
-each corner, and `signoff run` in CI remakes them. Nothing here is from the model yet.
+from `signoff run signoff/gotab.toml` in `bash .ci/run` on a clean clone of the committed design
+(build/signoff/gotab/report.json), and `signoff sim` of each bench at each corner gave the same
+figures. Nothing here is from the model yet.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ Rows of our own run with them.
 |---|---|---|---|---|
 | Carrier on vcc at the drive, peak to peak | at most 60 mV | 45.5 mV | tt | rf_hi |
 | Boost mirror's least instantaneous margin | at least 0 mV | 22.0 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0073 / 0.0035 | slow_cold | kick |
+| Kick residual, high / low range | at most 0.3 | 0.0073 / 0.0036 | slow_cold / tt | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
 | Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0104 | tt | boost_cut |
 
