@@ -22,11 +22,14 @@ xdut sense boost_a boost_b avg hi hi_b vcc 0 gotab_boost
 
 .control
 set num_threads=1
+* A transient, not an operating point: a failed .op would silently become a transient one.
 save i(vboost_a) i(vboost_b) v(avg)
-op
-let ratio_a_error_pct = 100 * (i(vboost_a) / 200u / nominal_a - 1)
-let ratio_b_error_pct = 100 * (i(vboost_b) / 200u / nominal_b - 1)
-let avg_v = v(avg)
+tran 100p 100n
+meas tran leg_a avg i(vboost_a) from=80n to=100n
+meas tran leg_b avg i(vboost_b) from=80n to=100n
+meas tran avg_v avg v(avg) from=80n to=100n
+let ratio_a_error_pct = 100 * (leg_a / 200u / nominal_a - 1)
+let ratio_b_error_pct = 100 * (leg_b / 200u / nominal_b - 1)
 echo "avg_v = $&avg_v"
 echo "ratio_a_error_pct = $&ratio_a_error_pct"
 echo "ratio_b_error_pct = $&ratio_b_error_pct"

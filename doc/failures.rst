@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first cut, with its cause and fix. Figures come
-from the schematic, from sparam (K, gain) and rf_hi (output, settling) at the corner named.
+Each entry is a failure met while bringing up the design, with its cause and fix. Figures come from
+``signoff sim`` of the bench named at the corner named, on the schematic unless the entry says
+extracted (gotab_power and gotab_boost extracted, the other cells schematic).
 
 PMOS legs carried a fraction of their current
 ---------------------------------------------

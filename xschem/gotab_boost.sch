@@ -40,13 +40,13 @@ comment="0.22 pF beside about 3 pF of mirror gates"}
 C {lab_pin.sym} 440 -130 0 0 {name=l11 lab=avg}
 C {lab_pin.sym} 440 -70 0 0 {name=l12 lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=105u l=1u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="21/40 of the diode, 60% of replica A's idle current"}
+comment="21/40 of the diode, about half of replica A's idle current"}
 C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=310u l=1u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="31/20 of the diode, 60% of replica B's idle current"}
+comment="31/20 of the diode, about half of replica B's idle current"}
 C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
 C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}
