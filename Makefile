@@ -11,7 +11,8 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners clean
+.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics \
+  sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots
 
 all: rf
 
@@ -58,6 +59,14 @@ check: netlists layouts test signoff pending
 overdrive: netlists
 	signoff sim signoff/gotab.toml overdrive_lo --corner fast_cold
 
+# The datasheet's table of electrical characteristics, from the last signoff run of signoff/gotab.toml
+characteristics:
+	python3 -m gotab.characteristics build/signoff/gotab doc/characteristics.rst
+
+# Both range pins equal, outside CI; recorded in doc/records.rst and the datasheet
+states: netlists layouts
+	signoff sim signoff/gotab.toml states --corner tt --out build/states
+
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
 window: netlists layouts
 	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-13.5,-13 --out build/window/slow_hot
@@ -75,5 +84,33 @@ crossings: netlists layouts
 corners: netlists
 	@for corner in tt slow_cold slow_hot fast_cold; do signoff sim signoff/gotab.toml $(BENCH) --corner $$corner; done
 
+# Touchstone files of both ranges at every corner, committed in touchstone/
+touchstone: netlists layouts
+	@for corner in tt slow_cold slow_hot fast_cold; do \
+	  signoff sim signoff/gotab.toml sparam --corner $$corner --out build/touchstone/$$corner || exit 1; \
+	  python3 -m gotab.touchstone build/touchstone/$$corner/spec/sparam/$$corner touchstone $$corner || exit 1; done
+
 clean:
 	rm -rf build spec
+
+# Model sweeps at every corner, outside CI. Each run keeps four ngspice runs busy, and make -j2 sweeps runs two corners at once.
+SWEEP_CORNERS := tt slow_cold slow_hot fast_cold
+SWEEP_RUNS := $(SWEEP_CORNERS:%=sweep-%)
+
+sweeps: $(SWEEP_RUNS)
+	python3 -m gotab.sweeps build/sweeps
+
+$(SWEEP_RUNS): sweep-%: netlists layouts
+	signoff sim signoff/gotab.toml model --corner $* --out build/sweeps/$*
+
+# Transistors against the model over the drive, outside CI. The model comes from make sweeps at tt.
+DRIVE_SWEEP := -30,-26,-22,-19,-17,-15,-14,-13,-12,-11,-10,-8,-6,-4
+
+drive-sweep: netlists layouts
+	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=$(DRIVE_SWEEP) -j 4 --out build/drive_sweep
+	python3 -m gotab.sweeps compare --drives=$(DRIVE_SWEEP) build/drive_sweep build/sweeps/tt/spec/model/tt/model.json
+
+# PNGs in doc/ from the model run of make sweeps at tt and a fresh sparam run
+plots: netlists layouts
+	signoff sim signoff/gotab.toml sparam --corner tt --out build/plots/sparam
+	python3 -m gotab.plots build/sweeps/tt/spec/model/tt/model.json build/plots/sparam/spec/sparam/tt doc

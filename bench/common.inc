@@ -8,8 +8,10 @@
 .param ramp = 2n
 
 * RANGE
-* hi_level is vdd for the high range and 0 for the low range.
+* hi_level is vdd for the high range and 0 for the low range. hi_b follows it unless a deck sets
+* hi_b_level for a state with both pins equal.
 .param hi_level = {vdd}
+.param hi_b_level = {vdd - hi_level}
 
 * SUPPLY THROUGH THE PACKAGE
 vsup vdd 0 {vdd}
@@ -23,5 +25,5 @@ ciref iref 0 1p
 * RANGE PINS
 vhi hi_drive 0 {hi_level}
 rhi hi_drive hi 1k
-vhi_b hi_b_drive 0 {vdd - hi_level}
+vhi_b hi_b_drive 0 {hi_b_level}
 rhi_b hi_b_drive hi_b 1k

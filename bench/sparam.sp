@@ -14,6 +14,7 @@ set num_threads=1
 
 * HIGH RANGE
 sp dec 40 0.1g 10g
+write sparam_hi.raw S_1_1 S_2_1 S_1_2 S_2_2
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1)))
 let delta_mag = mag(delta)
@@ -32,6 +33,7 @@ meas sp loop_low_hi find loop_mag at=0.1e9
 alterparam hi_level = 0
 reset
 sp dec 40 0.1g 10g
+write sparam_lo.raw S_1_1 S_2_1 S_1_2 S_2_2
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1)))
 let delta_mag = mag(delta)

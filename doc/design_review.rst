@@ -77,8 +77,11 @@ to R16 from the schematic unless the row says extracted.
      - The model bench at 20 minutes a corner puts CI near 50 minutes, and only one planted fault
        was named.
      - medium
-     - One stepped-drive transient a range in the model bench. Three faults named.
-     - CI wall time, recorded at each landing.
+     - One stepped-drive transient a range in the model bench, with the boost on and held, run
+       four at once on one thread each. Three faults named. The boost pole slip is caught by our
+       own row boost_memory on the model's averaging lag, because model_agree compares a model
+       fitted to the same faulty circuit and would move by tenths of a dB at most.
+     - CI wall time, recorded at each landing. Fault avg_wire_load (row boost_memory).
    * - P1
      - A shunt inductor on the driver's base side shorts its bias. Moved to the pin side, it
        leaves rfin with a 2 ohm DC path to vss, so a preceding stage at 0.6 V behind 50 ohm loses
@@ -151,8 +154,11 @@ to R16 from the schematic unless the row says extracted.
      - The large-signal gain expands to a peak near -13 dBm of drive, which a Rapp or Saleh model
        cannot draw.
      - medium
-     - Left to the model, which is not built yet (signoff/pending).
-     - The model bench, not built yet.
+     - The model's gain term rises with a knee share of the drive (the bias lift from the class
+       AB stage and the boost) ahead of a Rapp limiter (gotab/model.py). The datasheet gives P1dB
+       against the small-signal gain and against the peak gain.
+     - ``model`` agree_db at every corner (row model_agree), p1db_hi_dbm and p1db_lo_dbm.
+       ``make sweeps`` and ``make drive-sweep``, recorded in doc/records.rst.
    * - R16
      - abs(Delta) peaks at 0.1 GHz (0.9937 at fast_cold), 0.006 under the limit.
      - medium

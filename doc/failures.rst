@@ -145,3 +145,16 @@ about 3.3% of the total, so the 2.88% had been a lucky draw. The driver now runs
 high range and the boost supplies about half of each replica's current, which lowers the boost's
 term while the larger DC rise of a deeper Class AB driver keeps the lift. Extracted, idle reads
 3.06% and boost_cut 0.94 dB. More margin needs more replica units, which changes both drawn cells.
+
+Model steps too short for the output's slow creep
+-------------------------------------------------
+
+The first model bench stepped the drive every 5 ns. The boost's averaging node settled within each
+step, but the output kept creeping. In rf_hi at tt (schematic) the output rises from 13.21 dBm at
+6 ns to 13.95 dBm at 40 ns, and the gap to the final value shrinks by about 0.6 every 4 ns, a time
+constant near 8 ns. The step at the fixed drive therefore read 13.76 dBm where rf_hi reads
+13.93 dBm (model bench and rf_hi at tt, schematic), and the model fitted to those steps predicted
+13.58 dBm, 0.35 dB low. Each step now lasts 16 ns and the drive moves in 2 to 3 dB steps, with a
+5 ps time step in place of 2 ps to hold the run time. The step at the fixed drive then reads
+13.92 dBm and the model agrees within 0.09 dB (same runs). We did not trace the creep further
+here. doc/records.rst keeps the earlier search for a similar creep in v(avg).

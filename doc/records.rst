@@ -219,3 +219,266 @@ gain_lo (at least 10 dB)
       driver leg comes from a cell whose current rises with temperature (doc/failures.rst, Low-range
       gain lost when hot). sparam, drawn cells extracted, reads 11.18 dB at slow_hot and 12.33 dB
       at tt, so the row is met.
+
+Model sweeps
+------------
+
+``make sweeps`` runs the model bench at every corner (gotab_power and gotab_boost extracted) and
+sweeps each fitted range from -30 to +5 dBm of available power. P1dB is read against the
+small-signal gain and against the peak gain. AM-PM is against the small-signal phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, boost
+     - Small-signal gain
+     - Peak gain (at drive)
+     - P1dB, small-signal
+     - P1dB, peak
+     - AM-PM at -12 dBm
+     - Output at -12 dBm
+   * - tt
+     - hi, on
+     - 17.80 dB
+     - 25.26 dB (-11.9 dBm)
+     - 16.05 dBm
+     - 15.29 dBm
+     - -16.0 deg
+     - 13.26 dBm
+   * - tt
+     - hi, held
+     - 17.81 dB
+     - 24.42 dB (-11.5 dBm)
+     - 14.85 dBm
+     - 14.46 dBm
+     - -12.4 deg
+     - 12.39 dBm
+   * - tt
+     - lo, on
+     - 12.45 dB
+     - 22.69 dB (-13.3 dBm)
+     - 11.59 dBm
+     - 11.05 dBm
+     - -22.1 deg
+     - 10.43 dBm
+   * - tt
+     - lo, held
+     - 12.45 dB
+     - 21.87 dB (-12.7 dBm)
+     - 10.30 dBm
+     - 10.20 dBm
+     - -19.7 deg
+     - 9.74 dBm
+   * - slow_cold
+     - hi, on
+     - 19.03 dB
+     - 24.79 dB (-12.0 dBm)
+     - 15.46 dBm
+     - 14.78 dBm
+     - -12.3 deg
+     - 12.79 dBm
+   * - slow_cold
+     - hi, held
+     - 19.03 dB
+     - 24.17 dB (-11.8 dBm)
+     - 14.50 dBm
+     - 14.09 dBm
+     - -8.7 deg
+     - 12.17 dBm
+   * - slow_cold
+     - lo, on
+     - 13.41 dB
+     - 21.69 dB (-13.3 dBm)
+     - 10.88 dBm
+     - 10.32 dBm
+     - -16.2 deg
+     - 9.50 dBm
+   * - slow_cold
+     - lo, held
+     - 13.41 dB
+     - 21.19 dB (-12.0 dBm)
+     - 9.62 dBm
+     - 9.62 dBm
+     - -14.3 deg
+     - 9.19 dBm
+   * - slow_hot
+     - hi, on
+     - 16.21 dB
+     - 24.26 dB (-12.0 dBm)
+     - 14.43 dBm
+     - 13.87 dBm
+     - -15.8 deg
+     - 12.26 dBm
+   * - slow_hot
+     - hi, held
+     - 16.21 dB
+     - 23.49 dB (-11.7 dBm)
+     - 13.30 dBm
+     - 13.06 dBm
+     - -11.8 deg
+     - 11.47 dBm
+   * - slow_hot
+     - lo, on
+     - 11.27 dB
+     - 20.35 dB (-12.9 dBm)
+     - 9.32 dBm
+     - 8.94 dBm
+     - -15.5 deg
+     - 8.21 dBm
+   * - slow_hot
+     - lo, held
+     - 11.28 dB
+     - 19.34 dB (-12.5 dBm)
+     - 8.08 dBm
+     - 7.95 dBm
+     - -14.0 deg
+     - 7.28 dBm
+   * - fast_cold
+     - hi, on
+     - 18.03 dB
+     - 24.60 dB (-10.5 dBm)
+     - 17.15 dBm
+     - 16.26 dBm
+     - -10.3 deg
+     - 12.41 dBm
+   * - fast_cold
+     - hi, held
+     - 18.04 dB
+     - 23.60 dB (-10.2 dBm)
+     - 15.72 dBm
+     - 15.24 dBm
+     - -7.8 deg
+     - 11.30 dBm
+   * - fast_cold
+     - lo, on
+     - 11.91 dB
+     - 23.08 dB (-12.6 dBm)
+     - 13.45 dBm
+     - 12.53 dBm
+     - -22.9 deg
+     - 11.04 dBm
+   * - fast_cold
+     - lo, held
+     - 11.93 dB
+     - 22.06 dB (-12.1 dBm)
+     - 12.32 dBm
+     - 11.75 dBm
+     - -20.4 deg
+     - 10.05 dBm
+
+What the boost buys, boost on minus held, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -12 dBm, high / low
+     - P1dB, high / low
+   * - tt
+     - 0.87 / 0.69 dB
+     - 1.20 / 1.29 dB
+   * - slow_cold
+     - 0.62 / 0.31 dB
+     - 0.96 / 1.25 dB
+   * - slow_hot
+     - 0.79 / 0.92 dB
+     - 1.13 / 1.24 dB
+   * - fast_cold
+     - 1.11 / 0.99 dB
+     - 1.43 / 1.12 dB
+
+The model's output at the fixed drive against the transistors' step there (agree_db) is 0.13 dB
+at tt, 0.17 dB at slow_cold, 0.13 dB at slow_hot and 0.03 dB at fast_cold, the model low at every
+corner. The largest AM-AM fit residual is 0.13 dB and the largest AM-PM residual 2.4 deg. The
+model's AM-PM past P1dB turns back with the transistors' but is only good to a few degrees there.
+
+Drive sweep against the model
+-----------------------------
+
+``make drive-sweep`` runs rf_hi at tt with only the available power changed (bench rf_window) and
+compares it with the model of ``make sweeps`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Output, transistors
+     - Output, model
+     - PAE, transistors
+     - PAE, model
+   * - -30 dBm
+     - -11.66 dBm
+     - -11.70 dBm
+     - 0.62%
+     - 0.54%
+   * - -22 dBm
+     - -1.52 dBm
+     - -1.69 dBm
+     - 4.06%
+     - 3.74%
+   * - -19 dBm
+     - 3.05 dBm
+     - 2.88 dBm
+     - 8.07%
+     - 7.92%
+   * - -15 dBm
+     - 9.33 dBm
+     - 9.30 dBm
+     - 18.49%
+     - 18.98%
+   * - -13 dBm
+     - 12.25 dBm
+     - 12.12 dBm
+     - 26.46%
+     - 25.98%
+   * - -12 dBm
+     - 13.42 dBm
+     - 13.26 dBm
+     - 30.34%
+     - 29.13%
+   * - -11 dBm
+     - 14.21 dBm
+     - 14.17 dBm
+     - 33.04%
+     - 31.73%
+   * - -8 dBm
+     - 15.47 dBm
+     - 15.57 dBm
+     - 36.46%
+     - 35.89%
+   * - -4 dBm
+     - 15.85 dBm
+     - 15.99 dBm
+     - 36.43%
+     - 36.96%
+
+Over the 14 drives run (-30 to -4 dBm) the output differs by at most 0.17 dB (at -19 dBm) and the
+PAE by at most 1.32 points (at -11 dBm). Near the fixed drive the supply-current fit reads high
+(1.4 mA at -12 dBm, tt), which puts the model's PAE there about 1.2 points low.
+
+Range pins equal
+----------------
+
+``make states`` runs both pins high and both pins low at tt (bench states).
+
+.. list-table::
+   :header-rows: 1
+
+   * - hi, hi_b
+     - Idle current
+     - At -12 dBm
+   * - 0, 0
+     - 0.051 mA
+     - -49.6 dBm out, 0.051 mA
+   * - 1, 1
+     - 10.7 mA
+     - 14.3 dBm out, 67.9 mA
+
+Planted fault avg_wire_load
+---------------------------
+
+With the patch applied by hand to a copy, the model bench at slow_cold read boost_tau_ns 7.20
+(5.75 high, 7.20 low) against 1.02 without it, so row boost_memory (at most 3.3 ns) fails.
+agree_db read 0.17 dB with and without the slip, so model_agree could not catch it. signoff run
+plants the patch at every corner.

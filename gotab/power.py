@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 F0 = 2.44e9
 LOAD_OHMS = 50.0
@@ -27,6 +28,8 @@ class MeasureError(Exception):
 
 
 # RAW FILE READER
+# spicelib reads the binary files that the benches write. ASCII files keep the older reader below,
+# because spicelib 1.6 hangs on an ASCII plot that is followed directly by a text line.
 
 class Plot:
     def __init__(self, name, names, data):
@@ -79,19 +82,6 @@ def _header_count(fields, key, path):
     return count
 
 
-def _read_binary(blob, position, points, count, is_complex, path):
-    doubles = points * count * (2 if is_complex else 1)
-    if len(blob) - position < doubles * 8:
-        raise MeasureError(f"{path}: truncated, {points} points announced")
-    values = np.frombuffer(blob, dtype="<f8", count=doubles, offset=position)
-    if is_complex:
-        pairs = values.reshape(points, count, 2)
-        data = pairs[:, :, 0] + 1j * pairs[:, :, 1]
-    else:
-        data = values.reshape(points, count).copy()
-    return data, position + doubles * 8
-
-
 def _read_ascii(blob, position, points, count, is_complex, path):
     # A following plot starts with its Title line, so the block ends there.
     end = blob.find(b"\nTitle:", position)
@@ -99,6 +89,8 @@ def _read_ascii(blob, position, points, count, is_complex, path):
     block = blob[position:end]
     if is_complex:
         block = block.replace(b",", b" ")
+    if not block.endswith(b"\n"):
+        raise MeasureError(f"{path}: truncated, no line break after the last value")
     tokens = block.split()
 
     width = 1 + count * (2 if is_complex else 1)
@@ -119,13 +111,7 @@ def _read_ascii(blob, position, points, count, is_complex, path):
     return values, end
 
 
-def read_raw(path):
-    path = Path(path)
-    try:
-        blob = path.read_bytes()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
+def _own_plots(blob, path):
     plots = []
     position = 0
     while blob[position:].strip():
@@ -136,22 +122,69 @@ def read_raw(path):
             raise MeasureError(f"{path}: header has no 'Flags'")
         if len(names) != count:
             raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+        if form == "binary":
+            raise MeasureError(f"{path}: binary and ASCII plots in one file")
         is_complex = "complex" in fields["flags"].lower()
 
-        reader = _read_binary if form == "binary" else _read_ascii
-        data, position = reader(blob, position, points, count, is_complex, path)
+        data, position = _read_ascii(blob, position, points, count, is_complex, path)
         plots.append(Plot(fields.get("plotname", ""), names, data))
-
-    if not plots:
-        raise MeasureError(f"{path}: no plot in the file")
     return plots
 
 
-def find_plot(path, scale):
-    for plot in read_raw(path):
-        if plot.scale_name == scale:
-            return plot
-    raise MeasureError(f"{path}: no plot with a '{scale}' scale")
+def _spicelib_reason(error):
+    text = " ".join(str(error).split())
+    if "not enough data" in text.lower():
+        return f"truncated ({text})"
+    return f"unreadable raw file ({type(error).__name__}: {text})"
+
+
+def _spicelib_plots(blob, path):
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = []
+        for data in raw.plots:
+            names = data.get_trace_names()
+            if len(names) != data.nVariables:
+                raise MeasureError(f"{path}: {len(names)} variables listed, {data.nVariables} announced")
+            columns = [np.asarray(data.get_wave(index)) for index in range(len(names))]
+            plots.append(Plot(data.get_plot_name(), names, np.column_stack(columns)))
+    except MeasureError:
+        raise
+    except Exception as error:
+        raise MeasureError(f"{path}: {_spicelib_reason(error)}") from None
+    if not plots:
+        raise MeasureError(f"{path}: no complete plot in the file")
+
+    # spicelib stops after the announced points and drops a trailing header that has no data,
+    # so the bytes it read must add up to the whole file.
+    position = 0
+    for plot in plots:
+        marker = blob.find(b"\nBinary:\n", position)
+        if marker < 0:
+            raise MeasureError(f"{path}: plot '{plot.name}' has no binary data")
+        position = marker + len(b"\nBinary:\n") + plot.data.nbytes
+    if position != len(blob):
+        raise MeasureError(f"{path}: {len(blob) - position} bytes after the announced points")
+    return plots
+
+
+def read_raw(path):
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    if b"\nValues:" in blob:
+        return _own_plots(blob, path)
+    return _spicelib_plots(blob, path)
+
+
+def find_plot(path, scale, number=0):
+    plots = [plot for plot in read_raw(path) if plot.scale_name == scale]
+    if number >= len(plots):
+        raise MeasureError(f"{path}: {len(plots)} plots with a '{scale}' scale, plot {number} wanted")
+    return plots[number]
 
 
 def vector(plot, name, path):

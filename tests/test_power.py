@@ -149,6 +149,24 @@ def test_uneven_sine_reads_2p5_mw(tmp_path, binary):
     assert tran_dbm(path, "v(rfout)") == pytest.approx(SINE_DBM, abs=0.05)
 
 
+@pytest.mark.parametrize("binary", [True, False])
+def test_second_plot_by_number(tmp_path, binary):
+    time = uneven_time()
+    first, second = tmp_path / "first.raw", tmp_path / "second.raw"
+    write_raw(first, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 1.0)}, binary)
+    write_raw(second, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5)}, binary)
+    path = tmp_path / "both.raw"
+    path.write_bytes(first.read_bytes() + second.read_bytes())
+
+    assert tran_dbm(path, "v(rfout)") == pytest.approx(10.0, abs=0.05)
+    plot = power.find_plot(path, "time", number=1)
+    time = power.time_axis(plot, path)
+    amplitude = power.fundamental_amplitude(time, power.vector(plot, "v(rfout)", path))
+    assert power.dbm(power.output_power(amplitude)) == pytest.approx(SINE_DBM, abs=0.05)
+    with pytest.raises(power.MeasureError, match="plot 2 wanted"):
+        power.find_plot(path, "time", number=2)
+
+
 def test_bare_node_name_accepted(tmp_path):
     time = uneven_time()
     path = tmp_path / "bare.raw"
@@ -274,6 +292,14 @@ def test_truncated_raw(tmp_path, capsys, binary):
     fails(capsys, "rf", folder)
 
 
+def test_truncated_ascii_number(tmp_path):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
+    path = folder / "rf_tran.raw"
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(power.MeasureError, match="truncated"):
+        power.read_raw(path)
+
+
 def test_truncated_ngspice_raw(ngspice_run, tmp_path, capsys):
     for name in ("rf_tran.raw", "rf_ac.raw"):
         shutil.copy(ngspice_run / name, tmp_path)
@@ -292,12 +318,38 @@ def test_missing_raw(tmp_path, capsys):
     (b"No. Points:", b"No. Pints:"),
     (b"No. Variables: 6", b"No. Variables: six"),
     (b"Variables:\n", b"Vars\n"),
+    (b"No. Variables: 6", b"No. Variables: 7"),
+    (b"Flags: real\n", b""),
 ])
 def test_damaged_header(tmp_path, capsys, damage):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     path = folder / "rf_tran.raw"
     path.write_bytes(path.read_bytes().replace(*damage, 1))
     fails(capsys, "rf", folder)
+
+
+def test_points_beyond_header(tmp_path, capsys):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
+    path = folder / "rf_ac.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 3", b"No. Points: 2", 1))
+    fails(capsys, "rf", folder)
+
+
+def test_text_after_ascii_plot(tmp_path):
+    # Run apart with a time limit, since a reader that loops on this file must fail, not hang.
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
+    path = folder / "rf_tran.raw"
+    path.write_bytes(path.read_bytes() + b"stray text after the last point\n")
+    result = subprocess.run([sys.executable, "-m", "gotab.power", "rf", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=30)
+    assert result.returncode != 0
+    assert "rf_tran.raw" in result.stderr
+
+
+def test_not_a_raw_file(tmp_path, capsys):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
+    (folder / "rf_ac.raw").write_text("Error: no such vector v(rfout)\n" * 4)
+    assert "rf_ac.raw" in fails(capsys, "rf", folder)
 
 
 def test_garbled_ascii_value(tmp_path, capsys):
@@ -318,6 +370,16 @@ def test_missing_vector(tmp_path, capsys):
         "v(avg)": settle_step(time, 1e-9),
     })
     assert "v(vdd)" in fails(capsys, "rf", tmp_path)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_duplicated_vector(tmp_path, binary):
+    time = uneven_time()
+    path = tmp_path / "twice.raw"
+    write_raw(path, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5), "rfout": sine(time, 1.0)},
+              binary)
+    with pytest.raises(power.MeasureError, match="more than once"):
+        tran_dbm(path, "v(rfout)")
 
 
 def test_short_time_axis(tmp_path):

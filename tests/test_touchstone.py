@@ -1,0 +1,172 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from gotab import touchstone
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = np.logspace(8, 10, 21)
+DELAY = 100e-12
+
+
+# RAW AND NETLIST WRITERS
+
+def write_raw(path, frequency, columns):
+    names = ["frequency", *columns]
+    header = [
+        "Title: gotab touchstone test",
+        "Date: today",
+        "Plotname: SP Analysis",
+        "Flags: complex",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {frequency.size}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 's-param'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([frequency.astype(complex), *columns.values()])
+    pairs = np.stack((table.real, table.imag), axis=-1)
+    path.write_bytes(("\n".join(header) + "\n").encode() + pairs.astype("<f8").tobytes())
+
+
+def write_cells(folder, boost="extracted by Magic"):
+    (folder / "cells.spice").write_text(
+        "* The cells of bench sparam\n"
+        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n"
+        f"* gotab_boost{', ' + boost if boost else ''}\n.subckt gotab_boost sense avg\n.ends\n")
+
+
+def known_s(band):
+    # Unequal S11 and S22, and S12 well under S21, so that a swapped port or index shows
+    delay = np.exp(-2j * np.pi * FREQUENCY * DELAY)
+    scale = 1.0 if band == "hi" else 0.25
+    s = np.empty((FREQUENCY.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.2 * scale
+    s[:, 1, 0] = 0.5 * scale * delay
+    s[:, 0, 1] = 0.01 * scale * delay
+    s[:, 1, 1] = -0.3j * scale
+    return s
+
+
+def run_folder(folder, boost="extracted by Magic"):
+    for band in touchstone.RANGES:
+        s = known_s(band)
+        write_raw(folder / f"sparam_{band}.raw", FREQUENCY, {
+            "s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1], "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0],
+        })
+    write_cells(folder, boost)
+    return folder
+
+
+def fails(capsys, folder, outdir):
+    assert touchstone.main([str(folder), str(outdir), "tt"]) != 0
+    error = capsys.readouterr().err.strip()
+    assert error and "\n" not in error
+    assert not list(Path(outdir).glob("*.s2p"))
+    return error
+
+
+# KNOWN NETWORKS
+
+def test_delayed_pad_reads_back(tmp_path, capsys):
+    outdir = tmp_path / "out"
+    assert touchstone.main([str(run_folder(tmp_path)), str(outdir), "tt"]) == 0
+    capsys.readouterr()
+
+    for band, name in touchstone.RANGES.items():
+        network = skrf.Network(str(outdir / f"gotab_{band}_tt.s2p"))
+        assert network.f == pytest.approx(FREQUENCY, rel=1e-11)
+        assert np.allclose(network.z0, 50.0)
+        assert np.allclose(network.s, known_s(band), rtol=1e-8, atol=1e-10)
+        assert f"{name} range" in network.comments
+        assert "sparam testbench at corner tt, with gotab_power and gotab_boost extracted" in network.comments
+
+    # 6.02 dB and 36 degrees of lag per 1 GHz in the high range
+    network = skrf.Network(str(outdir / "gotab_hi_tt.s2p"))
+    at_1ghz = int(np.argmin(np.abs(network.f - 1e9)))
+    assert network.s_db[at_1ghz, 1, 0] == pytest.approx(-6.0206, abs=1e-4)
+    assert network.s_deg[at_1ghz, 1, 0] == pytest.approx(-36.0, abs=1e-6)
+
+
+def test_ngspice_pads(tmp_path, capsys):
+    deck = shutil.copy(CASES / "sparam_pads.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", Path(deck).name], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    write_cells(tmp_path)
+    assert touchstone.main([str(tmp_path), str(tmp_path / "out"), "tt"]) == 0
+    capsys.readouterr()
+
+    # High range: matched 6 dB pi pad of 150, 37.5 and 150 ohm
+    pad = skrf.Network(str(tmp_path / "out" / "gotab_hi_tt.s2p"))
+    assert pad.f[0] == pytest.approx(1e8) and pad.f[-1] == pytest.approx(1e10)
+    assert np.allclose(pad.s, [[0, 0.5], [0.5, 0]], atol=1e-9)
+
+    # Low range: 100 ohm shunt at port 1, 30 ohm series, 60 ohm shunt at port 2
+    admittance = np.array([[1 / 100 + 1 / 30, -1 / 30], [-1 / 30, 1 / 60 + 1 / 30]])
+    unit = np.eye(2)
+    expected = (unit - 50 * admittance) @ np.linalg.inv(unit + 50 * admittance)
+    uneven = skrf.Network(str(tmp_path / "out" / "gotab_lo_tt.s2p"))
+    assert np.allclose(uneven.s, expected, atol=1e-9)
+    assert uneven.s[0, 0, 0].real == pytest.approx(-0.1572, abs=1e-4)
+    assert uneven.s[0, 1, 1].real == pytest.approx(-0.2375, abs=1e-4)
+
+
+def test_schematic_cell_named(tmp_path, capsys):
+    outdir = tmp_path / "out"
+    assert touchstone.main([str(run_folder(tmp_path, boost="")), str(outdir), "slow_hot"]) == 0
+    capsys.readouterr()
+    network = skrf.Network(str(outdir / "gotab_lo_slow_hot.s2p"))
+    assert "corner slow_hot, with gotab_power extracted and gotab_boost schematic" in network.comments
+
+
+# FAILURES
+
+def test_missing_raw(tmp_path, capsys):
+    (run_folder(tmp_path) / "sparam_lo.raw").unlink()
+    assert "sparam_lo.raw" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_truncated_raw(tmp_path, capsys):
+    path = run_folder(tmp_path) / "sparam_hi.raw"
+    path.write_bytes(path.read_bytes()[:-16])
+    assert "truncated" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_garbled_raw(tmp_path, capsys):
+    (run_folder(tmp_path) / "sparam_hi.raw").write_text("Error: no such vector S_2_1\n" * 4)
+    assert "sparam_hi.raw" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_missing_s_parameter(tmp_path, capsys):
+    run_folder(tmp_path)
+    s = known_s("lo")
+    write_raw(tmp_path / "sparam_lo.raw", FREQUENCY, {"s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0], "s_2_2": s[:, 1, 1]})
+    assert "s_1_2" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_frequency_out_of_order(tmp_path, capsys):
+    run_folder(tmp_path)
+    s = known_s("hi")
+    write_raw(tmp_path / "sparam_hi.raw", FREQUENCY[::-1], {
+        "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0], "s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1],
+    })
+    assert "increasing" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_missing_cells(tmp_path, capsys):
+    (run_folder(tmp_path) / "cells.spice").unlink()
+    assert "cells.spice" in fails(capsys, tmp_path, tmp_path / "out")
+
+
+def test_command_line_exit_code(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "gotab.touchstone", str(tmp_path), str(tmp_path / "out"), "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=30)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
