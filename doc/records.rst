@@ -478,7 +478,33 @@ Range pins equal
 Planted fault avg_wire_load
 ---------------------------
 
-With the patch applied by hand to a copy, the model bench at slow_cold read boost_tau_ns 7.20
-(5.75 high, 7.20 low) against 1.02 without it, so row boost_memory (at most 3.3 ns) fails.
-agree_db read 0.17 dB with and without the slip, so model_agree could not catch it. signoff run
-plants the patch at every corner.
+signoff run plants the patch and reruns the model bench at every corner. In ``bash .ci/run`` on a
+clean clone of fe4efe5 it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - boost_tau_ns with the slip (high / low)
+     - Without it
+     - agree_db with the slip
+   * - tt
+     - 7.21 (5.48 / 7.21)
+     - 1.15
+     - 0.12 dB
+   * - slow_cold
+     - 7.20 (5.75 / 7.20)
+     - 1.02
+     - 0.17 dB
+   * - slow_hot
+     - 10.53 (8.52 / 10.53)
+     - 1.36
+     - 0.15 dB
+   * - fast_cold
+     - 4.34 (3.77 / 4.34)
+     - 0.80
+     - 0.01 dB
+
+Row boost_memory (at most 3.3 ns) fails at every corner, by the least margin at fast_cold, where
+the slip slows the lag 5.4 times. agree_db stays within 0.17 dB, so model_agree could not catch the
+slip, because the model is fitted to the faulty circuit as well.

@@ -101,7 +101,7 @@ def read_model(folder):
 # TABLE
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
 def table_rows(rows, texts, model_values, drawn):
@@ -117,7 +117,7 @@ def table_rows(rows, texts, model_values, drawn):
         # configuration decide whether it ran on the extracted core.
         source = "extracted core" if drawn else "schematic"
         if bench == "model":
-            source = f"model fitted to the {source}"
+            source = f"fitted to the {source}"
         (low_corner, low), typical, (high_corner, high) = spread(entry["values"])
         lines.append((texts[name].get("about", name), entry["unit"], f"{number(low)} ({low_corner})",
                       "" if typical is None else number(typical), f"{number(high)} ({high_corner})",

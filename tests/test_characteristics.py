@@ -68,7 +68,7 @@ def test_table_from_a_small_run(tmp_path):
     output = tmp_path / "table.rst"
     assert characteristics.main([str(tmp_path / "run"), str(output), "--config", str(config)]) == 0
     text = output.read_text()
-    assert "12.4 (slow_hot)" in text and "13.4 (tt)" in text
+    assert "12.41 (slow_hot)" in text and "13.42 (tt)" in text
     assert "rf_hi, extracted core" in text
     assert "model, fitted to the extracted core" in text
     # Model figures rise with the corner's index, so fast_cold is greatest and tt least

@@ -42,9 +42,9 @@ with no drive applied.
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
 -12 dBm available power. gotab_power and gotab_boost are the extracted layouts (capacitance only)
 and every other cell is the schematic, with estimated wire loads between cells. Each figure comes
-from `signoff run signoff/gotab.toml` in `bash .ci/run` on a clean clone of the committed design
-(build/signoff/gotab/report.json), and `signoff sim` of each bench at each corner gave the same
-figures. Nothing here is from the model yet.
+from `signoff run signoff/gotab.toml` in `bash .ci/run` on a clean clone of commit fe4efe5
+(build/signoff/gotab/spec/values.csv), which ended SIGNOFF PASS on all three configurations in
+1145 s. The model's rows are the model bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ of a Rapp limiter, two Saleh phase terms give the AM-PM, and the supply current 
 output swing. The model bench fits it at every corner from .ac, .noise and a stepped-drive
 transient of the core, leaving out the steps within 1 dB of the fixed drive, so its output there
 is a prediction. `make sweeps` gave these figures (model bench, gotab_power and gotab_boost
-extracted).
+extracted), and the CI run above printed the same.
 
 | Corner | Agreement | P1dB high, against small-signal / peak gain | P1dB low, against small-signal / peak gain | AM-PM at -12 dBm, high | Boost adds to P1dB, high / low |
 |---|---|---|---|---|---|
@@ -149,7 +149,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 |---|---|---|
 | replica_units | the driver replica built from 4 units in place of 8 | idle, row iq_lo (signoff/gotab.toml) |
 | layout_open_leg | the drains of one row of boost fingers left off their tracks | LVS of gotab_boost (signoff/gotab_boost.toml) |
-| avg_wire_load | the wire load on the boost averaging node typed as 20p in place of 20f, which slows the averaging pole about sevenfold | model bench, row boost_memory (signoff/gotab.toml) |
+| avg_wire_load | the wire load on the boost averaging node typed as 20p in place of 20f, which slows the averaging pole five to eight times | model bench, row boost_memory (signoff/gotab.toml) |
 
 ## Use
 
