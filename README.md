@@ -77,7 +77,7 @@ Rows of our own run with them.
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction: the output collector current over the replica current (signoff/gotab_power.toml,
-9.50 at slow_hot against 9 to 11) and the boost legs' current against their finger ratio
+9.49 at slow_hot against 9 to 11) and the boost legs' current against their finger ratio
 (signoff/gotab_boost.toml, -2.56% at slow_cold against 5%).
 
 The boost lifts the replica current by 1.75 (slow_cold) to 2.01 (tt), and the replica nodes sit 3
