@@ -6,12 +6,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := gotab_power gotab_boost
+DRAWN := gotab_power gotab_boost gotab_driver gotab_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics \
+.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
   sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots
 
 all: rf
@@ -36,10 +36,9 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 
 # PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
 pictures: layouts
-	signoff extract signoff/gotab_power.toml
-	signoff extract signoff/gotab_boost.toml
-	$(PYTHON_EXE) layout/picture.py build/extracted/gotab_power.gds doc/gotab_power.png
-	$(PYTHON_EXE) layout/picture.py build/extracted/gotab_boost.gds doc/gotab_boost.png
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml || exit 1; \
+	  $(PYTHON_EXE) layout/picture.py build/extracted/$$cell.gds doc/$$cell.png || exit 1; done
 
 rf: netlists
 	signoff sim signoff/gotab.toml rf_hi --corner $(CORNER)
@@ -67,6 +66,10 @@ characteristics:
 states: netlists layouts
 	signoff sim signoff/gotab.toml states --corner tt --out build/states
 
+# DC currents of the drawn cells at the top of the drive sweep, outside CI; recorded in doc/records.rst
+currents: netlists layouts
+	signoff sim signoff/gotab.toml currents --corner tt,slow_cold,slow_hot,fast_cold --out build/currents
+
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
 window: netlists layouts
 	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-13.5,-13 --out build/window/slow_hot
@@ -77,7 +80,7 @@ window: netlists layouts
 CROSSING_BENCHES := idle sparam rf_hi headroom
 crossings: netlists layouts
 	signoff sim signoff/gotab.toml $(CROSSING_BENCHES) --corner slow_cold --out build/crossings/slow_cold
-	@for corner in fast_low_hot ss_passives_bcs ff_passives_wcs; do \
+	@for corner in fast_low_hot fast_high_hot ss_passives_bcs ff_passives_wcs; do \
 	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; done
 
 # One bench at every corner, for the results table

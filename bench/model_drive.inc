@@ -28,6 +28,6 @@ echo "output_noise_v = $&output_noise"
 * STEPPED DRIVE
 save v(rfout) v(src) v(vdd) i(vsup) v(avg) v(xdut.xpower.emit_ra_0x) v(xdut.xpower.emit_rb_0x)
 tran 5p $stop 0 5p
-let replica = v(xdut.xpower.emit_ra_0x) + 3*v(xdut.xpower.emit_rb_0x)
+let replica = v(xdut.xpower.emit_ra_0x) + 9*v(xdut.xpower.emit_rb_0x)
 write $rawfile v(rfout) v(src) v(vdd) i(vsup) v(avg) replica
 .endc

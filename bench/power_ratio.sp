@@ -1,10 +1,18 @@
-GOTAB output stage collector current over replica current, high range
+GOTAB output stage collector current over replica current, each group against its drawn ratio
+
+* DRAWN RATIOS
+* Finger area over replica area: 8 x Nx 5 over 4 x Nx 1 in group A, 24 x Nx 5 over 36 x Nx 1 in group B
+.csparam drawn_a = {40 / 4}
+.csparam drawn_b = {120 / 36}
 
 * REPLICA CURRENTS
+* One replica is fed at a time, so the other group is off and the collector current is one group's.
 .param irep_a = 155u
-.param irep_b = 470u
-ifeed_a 0 rep_a {irep_a}
-ifeed_b 0 rep_b {irep_b}
+.param irep_b = 1.41m
+.param on_a = 1
+.param on_b = 0
+ifeed_a 0 rep_a {on_a * irep_a}
+ifeed_b 0 rep_b {on_b * irep_b}
 
 * PINS
 vout out 0 {vdd}
@@ -20,13 +28,27 @@ xdut in out rep_a rep_b hi hi_b 0 gotab_power
 set num_threads=1
 
 * A transient, not an operating point: a failed .op would silently become a transient one.
-save i(vout) @ifeed_a[current] @ifeed_b[current]
+* GROUP A
+save i(vout) @ifeed_a[current]
 tran 100p 200n
-let collector = -i(vout)
-let replica = @ifeed_a[current] + @ifeed_b[current]
-meas tran collector_mean avg collector from=150n to=200n
-meas tran replica_mean avg replica from=150n to=200n
-let mirror_ratio = collector_mean / replica_mean
-print mirror_ratio
+meas tran collector_a avg i(vout) from=150n to=200n
+meas tran feed_a avg @ifeed_a[current] from=150n to=200n
+let ratio_a = -collector_a / feed_a
+let ratio_a_error_pct = 100 * (ratio_a / drawn_a - 1)
+echo "ratio_a = $&ratio_a"
+echo "ratio_a_error_pct = $&ratio_a_error_pct"
+
+* GROUP B
+alterparam on_a = 0
+alterparam on_b = 1
+reset
+save i(vout) @ifeed_b[current]
+tran 100p 200n
+meas tran collector_b avg i(vout) from=150n to=200n
+meas tran feed_b avg @ifeed_b[current] from=150n to=200n
+let ratio_b = -collector_b / feed_b
+let ratio_b_error_pct = 100 * (ratio_b / drawn_b - 1)
+echo "ratio_b = $&ratio_b"
+echo "ratio_b_error_pct = $&ratio_b_error_pct"
 .endc
 .end

@@ -64,7 +64,7 @@ echo "vce_peak_v = $&vce_peak_v"
 
 * REPLICA LIFT
 * Replica current is read as its ballast drop, at the start and over the last 10 ns.
-let replica = v(xdut.xcore.xpower.emit_ra_0x) + 3*v(xdut.xcore.xpower.emit_rb_0x)
+let replica = v(xdut.xcore.xpower.emit_ra_0x) + 9*v(xdut.xcore.xpower.emit_rb_0x)
 meas tran replica_idle find replica at=0
 meas tran replica_driven avg replica from=30n to=40n
 let replica_lift = replica_driven / replica_idle

@@ -158,3 +158,30 @@ constant near 8 ns. The step at the fixed drive therefore read 13.76 dBm where r
 5 ps time step in place of 2 ps to hold the run time. The step at the fixed drive then reads
 13.92 dBm and the model agrees within 0.09 dB (same runs). We did not trace the creep further
 here. doc/records.rst keeps the earlier search for a similar creep in v(avg).
+
+Replica B's larger legs loaded the low range
+--------------------------------------------
+
+With replica B grown from 12 to 36 units and ref_b and boost_b tripled to keep its density,
+sparam on the schematic read 10.68 dB of low-range gain at slow_hot, against 11.62 dB before the
+change (both ``--schematic``). In the low range group B's feeds (about 58 ohm together) end on
+rep_b, and the node's capacitance to ground rose by about 0.8 pF. Runs with one change at a time
+gave 0.50 dB of the loss to the boost leg, 0.30 dB to the bias leg and 0.22 dB to the replica
+units. Replacing group B's series rsil by an NMOS switch that opens in the low range made it
+worse (9.80 dB at slow_hot), because the interstage match had been set with group B's loading.
+The temperature cell was steepened instead: RT now takes over half the cell's current, so the
+diode's share rises faster with temperature, and the cell runs at half its current (MTI 5, MT 4
+fingers, RT 84 um). gain_lo read 11.19 dB at slow_hot and 11.61 dB at fast_cold with iq_lo at
+3.887 mA on the schematic.
+
+Boost benefit lost to a stiffer replica B
+-----------------------------------------
+
+Thirty-six replica units hold rep_b three times stiffer at DC and carry less carrier, so the cut
+copy of boost_cut no longer sags and its gain at the drive rose. boost_cut at tt read 0.60 dB of
+benefit on the schematic, against 0.91 dB before the change. Moving a fifth of ref_b's share onto
+boost_b gave only 0.74 dB, because the output is near saturation at the drive. Shrinking replica
+B's bypass from 49 to 35, 28 and 22 um squares gave 0.72, 0.80 and 0.88 dB, with 94, 107 and
+120 mV of carrier on rep_b at tt. The headroom's least instantaneous margin at slow_cold stays on
+leg A and read 22.1 mV with the 22 um bypass, against 20.0 mV with 49 um (schematic). The bypass is
+now 22 um.

@@ -28,8 +28,8 @@ class MeasureError(Exception):
 
 
 # RAW FILE READER
-# spicelib reads the binary files that the benches write. ASCII files keep the older reader below,
-# because spicelib 1.6 hangs on an ASCII plot that is followed directly by a text line.
+# Every bench writes binary raw files, which spicelib reads. An ASCII file is refused rather than
+# read, because spicelib 1.6 hangs on an ASCII plot that is followed directly by a text line.
 
 class Plot:
     def __init__(self, name, names, data):
@@ -40,95 +40,6 @@ class Plot:
     @property
     def scale_name(self):
         return self.names[0].lower()
-
-
-def _parse_header(blob, position, path):
-    fields = {}
-    names = []
-    in_variables = False
-    while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise MeasureError(f"{path}: header ends before the data")
-        line = blob[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-
-        tokens = line.split()
-        if in_variables and line[:1].isspace() and tokens and tokens[0].isdigit():
-            if len(tokens) < 3 or int(tokens[0]) != len(names):
-                raise MeasureError(f"{path}: bad variable line '{line.strip()}'")
-            names.append(tokens[1])
-            continue
-        if not tokens:
-            continue
-
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise MeasureError(f"{path}: unreadable header line '{line.strip()}'")
-        key = key.strip().lower()
-        if key in ("binary", "values"):
-            return fields, names, key, position
-        in_variables = key == "variables"
-        fields[key] = value.strip()
-
-
-def _header_count(fields, key, path):
-    try:
-        count = int(fields[key])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: header has no valid '{key}'") from None
-    if count < 1:
-        raise MeasureError(f"{path}: header '{key}' is {count}")
-    return count
-
-
-def _read_ascii(blob, position, points, count, is_complex, path):
-    # A following plot starts with its Title line, so the block ends there.
-    end = blob.find(b"\nTitle:", position)
-    end = len(blob) if end < 0 else end + 1
-    block = blob[position:end]
-    if is_complex:
-        block = block.replace(b",", b" ")
-    if not block.endswith(b"\n"):
-        raise MeasureError(f"{path}: truncated, no line break after the last value")
-    tokens = block.split()
-
-    width = 1 + count * (2 if is_complex else 1)
-    if len(tokens) < points * width:
-        raise MeasureError(f"{path}: truncated, {points} points announced")
-    if len(tokens) > points * width:
-        raise MeasureError(f"{path}: more values than {points} points")
-    try:
-        table = np.array(tokens, dtype=float).reshape(points, width)
-    except ValueError:
-        raise MeasureError(f"{path}: unreadable value in the data") from None
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise MeasureError(f"{path}: point indices out of order")
-
-    values = table[:, 1:]
-    if is_complex:
-        values = values[:, 0::2] + 1j * values[:, 1::2]
-    return values, end
-
-
-def _own_plots(blob, path):
-    plots = []
-    position = 0
-    while blob[position:].strip():
-        fields, names, form, position = _parse_header(blob, position, path)
-        count = _header_count(fields, "no. variables", path)
-        points = _header_count(fields, "no. points", path)
-        if "flags" not in fields:
-            raise MeasureError(f"{path}: header has no 'Flags'")
-        if len(names) != count:
-            raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
-        if form == "binary":
-            raise MeasureError(f"{path}: binary and ASCII plots in one file")
-        is_complex = "complex" in fields["flags"].lower()
-
-        data, position = _read_ascii(blob, position, points, count, is_complex, path)
-        plots.append(Plot(fields.get("plotname", ""), names, data))
-    return plots
 
 
 def _spicelib_reason(error):
@@ -176,7 +87,7 @@ def read_raw(path):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
     if b"\nValues:" in blob:
-        return _own_plots(blob, path)
+        raise MeasureError(f"{path}: ASCII raw file, the benches write binary")
     return _spicelib_plots(blob, path)
 
 

@@ -26,7 +26,19 @@ def read_network(path, name):
     for row in (1, 2):
         for column in (1, 2):
             s[:, row - 1, column - 1] = vector(plot, f"s_{row}_{column}", path)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency / 1e9, unit="GHz"), s=s, z0=Z0, name=name)
+    return frequency, s
+
+
+# The in-band sweep replaces the wide one's points inside its span, so the band reads on a plain grid.
+def merged_network(folder, band, name):
+    wide_f, wide_s = read_network(folder / f"sparam_{band}.raw", name)
+    band_f, band_s = read_network(folder / f"sparam_{band}_band.raw", name)
+    outside = (wide_f < band_f[0]) | (wide_f > band_f[-1])
+    frequency = np.concatenate((wide_f[outside], band_f))
+    s = np.concatenate((wide_s[outside], band_s))
+    order = np.argsort(frequency)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency[order] / 1e9, unit="GHz"), s=s[order], z0=Z0,
+                        name=name)
 
 
 # VIEW OF THE DRAWN CELLS
@@ -70,7 +82,7 @@ def write_files(folder, outdir, corner):
     views = cell_views(folder)
     networks = []
     for band in RANGES:
-        network = read_network(folder / f"sparam_{band}.raw", f"gotab_{band}_{corner}")
+        network = merged_network(folder, band, f"gotab_{band}_{corner}")
         network.comments = comments(band, corner, views)
         networks.append(network)
 

@@ -1,22 +1,33 @@
 # FINGER COUNTS
 set fingers_d 40    ;# diode MD
 set fingers_a 21    ;# leg MA, boost_a
-set fingers_b 62    ;# leg MB, boost_b
+set fingers_b 186   ;# leg MB, boost_b
 
 # AVERAGING PARTS (um)
 set ra_length 12
-set rs_length 10
+set rs_width 2                   ;# RS, 6 contacts an end: 1.5 mA against 1.8 mA
+set rs_length 21.2
 set cs_side 15
 set ca_side 12
 
+# DC PATHS (um)
+# Sized for fast_cold at -4 dBm of drive, the worst corner, against the process specification's
+# maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it
+# at minimum pitch.
+set channel_w {0.8 0.5 3.0}      ;# drain tracks d a b, metal2: 1.5, 0.7, 5.5 mA against 1.6, 1.0, 6.0 mA
+set strap_w 2.2                  ;# vcc strap over each tap row, metal2: 3.9 mA against 4.4 mA
+set vcc_riser {2.2 2.0}          ;# metal3 width, landing height of 16 via2 a strap: 3.9 mA against 4.4 mA
+set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.5 mA against 2.4 mA
+set head_pad 1.0                 ;# metal1 beyond RS's diode end, 8 via1 and 12 via2: 1.5 mA against 3.2 mA
+
 # FLOOR PLAN (um)
 set pitch 2.0
-set row_b_y 8.4
+set row_b_y 10.0
 set gate_a_y {-1.3 -2.1 -2.9}
-set channel_y {5.9 6.7 7.5}
-set gate_b_y {14.7 15.5 16.3}
-set ntap_a_top -3.6
-set ntap_b_top 18.0
+set channel_y {5.7 6.6 8.6}
+set gate_b_y {16.3 17.1 17.9}
+set ntap_a_top -4.2
+set ntap_b_top 20.0
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -110,25 +121,27 @@ if {$row_end_b > $row_end} { set row_end $row_end_b }
 
 # RISERS AND SIDE BLOCK
 set riser_x [expr {$row_end + 1.0}]
-set x_diode $riser_x
-set x_avg [expr {$riser_x + 0.8}]
-set x_gate_b [expr {$riser_x + 1.6}]
-set x_vcc [expr {$riser_x + 2.4}]
-set side_x [expr {$riser_x + 3.6}]
+lassign $diode_riser diode_w diode_landing
+lassign $vcc_riser vcc_w vcc_landing
+set x_diode [expr {$riser_x + 0.4}]
+set x_avg [expr {$riser_x + 1.6}]
+set x_gate_b [expr {$riser_x + 2.4}]
+set x_vcc [expr {$riser_x + 3.0 + $vcc_w / 2.0}]
+set side_x [expr {$x_vcc + $vcc_w / 2.0 + 1.0}]
 set strip_start -0.6
 set strip_length [format %.1f [expr {$x_vcc + 0.8 - $strip_start}]]
 
 set ra_x [expr {$x_avg - $ra_length - 0.2}]
-set ra_y -6.0
-set rs_x [expr {$x_diode + 0.2}]
-set rs_y -8.0
+set ra_y -6.9
+set rs_x [expr {$x_diode - 0.2 - $rs_length}]
+set rs_y -8.9
 set ca_x [expr {$side_x + 12.0}]
 set ca_y -4.0
 set cs_x [expr {$side_x + 26.0}]
-set cs_y -10.0
+set cs_y -11.2
 set ptap_start [expr {$ra_x - 1.0}]
 set ptap_length [format %.1f [expr {$side_x + 31.0 - $ptap_start}]]
-set ptap_top -11.0
+set ptap_top -12.2
 
 # KIT PARTS
 exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds \
@@ -136,7 +149,7 @@ exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds \
     boost_pass_n=nmos:w=2u,l=0.13u,ng=1 \
     boost_pass_p=pmos:w=2u,l=0.13u,ng=1 \
     boost_hold=pmos:w=1u,l=0.13u,ng=1 \
-    boost_rs=rsil:w=1u,l=${rs_length}u \
+    boost_rs=rsil:w=${rs_width}u,l=${rs_length}u \
     boost_ra=rsil:w=1u,l=${ra_length}u \
     boost_cs=cmim:w=${cs_side}u,l=${cs_side}u \
     boost_ca=cmim:w=${ca_side}u,l=${ca_side}u \
@@ -226,31 +239,33 @@ foreach y $gate_b_y end $ends {
     rect metal2 -0.3 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
     via2 $end $y
 }
-foreach y $channel_y end [list $x_diode $row_end $row_end] {
-    rect metal2 -0.3 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+foreach y $channel_y width $channel_w end [list [expr {$x_diode + $diode_w / 2.0}] $row_end $row_end] {
+    rect metal2 -0.3 [expr {$y - $width / 2.0}] [expr {$end + 0.2}] [expr {$y + $width / 2.0}]
 }
-via2 $x_diode [lindex $channel_y 0]
+rect via2 [expr {$x_diode - $diode_w / 2.0 + 0.05}] [expr {[lindex $channel_y 0] - $diode_landing / 2.0}] \
+    [expr {$x_diode + $diode_w / 2.0 - 0.05}] [expr {[lindex $channel_y 0] + $diode_landing / 2.0}]
 
 # WELL AND TAPS
 place boost_ntap $strip_start $ntap_a_top 90
 place boost_ntap $strip_start $ntap_b_top 90
 rect nwell [expr {$strip_start - 0.4}] [expr {$ntap_a_top - 1.35}] [expr {$side_x + 3.3}] [expr {$ntap_b_top + 0.35}]
 
-# Metal2 straps over the tap rows carry the source current to the vcc riser.
-set strap_end [expr {$x_vcc + 0.2}]
+# Metal2 straps over the tap rows carry each row's source current to the vcc riser.
+set strap_end [expr {$x_vcc + $vcc_w / 2.0}]
 foreach strap_y [list [expr {$ntap_a_top - 0.5}] [expr {$ntap_b_top - 0.5}]] {
-    rect metal2 -0.3 [expr {$strap_y - 0.35}] $strap_end [expr {$strap_y + 0.35}]
-    for {set xv 0.0} {$xv < $x_vcc - 0.5} {set xv [expr {$xv + 1.0}]} {
+    rect metal2 -0.3 [expr {$strap_y - $strap_w / 2.0}] $strap_end [expr {$strap_y + $strap_w / 2.0}]
+    for {set xv 0.0} {$xv < $x_vcc - $vcc_w} {set xv [expr {$xv + 1.0}]} {
         via1 $xv $strap_y
     }
-    via2 $x_vcc $strap_y
+    rect via2 [expr {$x_vcc - $vcc_w / 2.0 + 0.05}] [expr {$strap_y - $vcc_landing / 2.0}] \
+        [expr {$x_vcc + $vcc_w / 2.0 - 0.05}] [expr {$strap_y + $vcc_landing / 2.0}]
 }
 
 # RISERS
-rect metal3 [expr {$x_diode - 0.2}] [expr {$rs_y - 0.65}] [expr {$x_diode + 0.2}] [expr {[lindex $gate_b_y 0] + 0.15}]
+rect metal3 [expr {$x_diode - $diode_w / 2.0}] [expr {$rs_y - $rs_width}] [expr {$x_diode + $diode_w / 2.0}] [expr {[lindex $gate_b_y 0] + 0.15}]
 rect metal3 [expr {$x_avg - 0.2}] [expr {$ra_y - 0.65}] [expr {$x_avg + 0.2}] [expr {[lindex $gate_b_y 1] + 0.15}]
 rect metal3 [expr {$x_gate_b - 0.2}] [expr {[lindex $gate_a_y 2] - 0.15}] [expr {$x_gate_b + 0.2}] [expr {[lindex $gate_b_y 2] + 0.15}]
-rect metal3 [expr {$x_vcc - 0.2}] [expr {$ntap_a_top - 0.65}] [expr {$x_vcc + 0.2}] [expr {$ntap_b_top - 0.35}]
+rect metal3 [expr {$x_vcc - $vcc_w / 2.0}] [expr {$ntap_a_top - 0.5 - $strap_w / 2.0}] [expr {$x_vcc + $vcc_w / 2.0}] [expr {$ntap_b_top - 0.5 + $strap_w / 2.0}]
 
 # GATE SWITCH
 # MSB2 and MSB3 sit in the array's well, MSB1 outside it with its own tap.
@@ -297,11 +312,12 @@ place boost_ptap_pass [expr {$side_x + 7.3}] $pass_y
 rect metal1 [expr {$side_x + 7.6}] [expr {$ptap_top - 0.2}] [expr {$side_x + 8.0}] [expr {$pass_y + 0.5}]
 
 # RESISTORS
-# RA lies under the array, and its diode end rises to the diode gate track.
+# RA and RS lie under the array. RA's diode end rises to the diode gate track, and RS's
+# diode end sits under the diode riser.
 place boost_ra $ra_x $ra_y 90
 place boost_rs $rs_x $rs_y 90
 set ra_head_y [expr {$ra_y - 0.5}]
-set rs_head_y [expr {$rs_y - 0.5}]
+set rs_head_y [expr {$rs_y - $rs_width / 2.0}]
 foreach x [list [expr {$ra_x - 0.2}] $x_avg] {
     rect metal2 [expr {$x - 0.15}] [expr {$ra_head_y - 0.3}] [expr {$x + 0.15}] [expr {$ra_head_y + 0.3}]
     via1 $x $ra_head_y
@@ -310,9 +326,12 @@ foreach x [list [expr {$ra_x - 0.2}] $x_avg] {
 set ra_diode_x [expr {$ra_x - 0.2}]
 rect metal3 [expr {$ra_diode_x - 0.2}] [expr {$ra_head_y - 0.15}] [expr {$ra_diode_x + 0.2}] [expr {[lindex $gate_a_y 0] + 0.15}]
 via2 $ra_diode_x [lindex $gate_a_y 0]
-rect metal2 [expr {$x_diode - 0.15}] [expr {$rs_head_y - 0.3}] [expr {$x_diode + 0.15}] [expr {$rs_head_y + 0.3}]
-via1 $x_diode $rs_head_y
-via2 $x_diode $rs_head_y
+# The diode current leaves RS through a metal1 pad beside its contact bar.
+set head_half [expr {$rs_width / 2.0 - 0.2}]
+rect metal1 [expr {$x_diode - 0.13}] [expr {$rs_y - $rs_width + 0.02}] [expr {$x_diode + $head_pad}] [expr {$rs_y - 0.02}]
+rect via1 [expr {$x_diode + 0.12}] [expr {$rs_head_y - $head_half}] [expr {$x_diode + $head_pad - 0.02}] [expr {$rs_head_y + $head_half}]
+rect metal2 [expr {$x_diode - $diode_w / 2.0}] [expr {$rs_head_y - $head_half - 0.05}] [expr {$x_diode + $head_pad}] [expr {$rs_head_y + $head_half + 0.05}]
+rect via2 [expr {$x_diode - $diode_w / 2.0 + 0.05}] [expr {$rs_head_y - $head_half}] [expr {$x_diode + $diode_w / 2.0 - 0.05}] [expr {$rs_head_y + $head_half}]
 
 # CAPACITORS
 # Top plates are reached through stacks beside the plates, since a stack under one would
@@ -326,7 +345,7 @@ rect metal4 [expr {$x_vcc - 0.2}] -3.2 [expr {$ca_x - 0.8}] -2.8
 via3 $x_vcc -3.0
 
 place boost_cs $cs_x $cs_y
-set sense_x [expr {$rs_x + $rs_length + 0.2}]
+set sense_x [expr {$rs_x - 0.2}]
 place boost_stack_sense $sense_x $rs_head_y
 rect metal6 $sense_x [expr {$rs_head_y - 0.82}] [expr {$cs_x + 0.6}] [expr {$rs_head_y + 0.82}]
 
@@ -337,14 +356,14 @@ place boost_stack_vss $vss_x $vss_y
 rect metal5 [expr {$vss_x - 0.35}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.35}] [expr {$cs_y - 0.5}]
 
 # PORTS
-rect metal1 [expr {$sense_x - 0.13}] [expr {$rs_head_y - 0.45}] [expr {$sense_x + 0.13}] [expr {$rs_head_y + 0.45}]
+rect metal1 [expr {$sense_x - 0.13}] [expr {$rs_y - $rs_width + 0.02}] [expr {$sense_x + 0.13}] [expr {$rs_y - 0.02}]
 port_label sense metal1 $sense_x $rs_head_y 1
 port_label boost_a metal2 0.0 [lindex $channel_y 1] 2
 port_label boost_b metal2 0.0 [lindex $channel_y 2] 3
 port_label avg metal3 $x_avg 0.0 4
 port_label hi metal2 [expr {$side_x + 4.0}] $hi_line 5
 port_label hi_b metal1 [expr {$side_x + 0.405}] [expr {$pass_y + 2.8}] 6
-port_label vcc metal2 0.0 [expr {$ntap_a_top - 0.5}] 7
+port_label vcc metal3 $x_vcc 1.0 7
 rect metal1 [expr {$ptap_start + 2.0}] [expr {$ptap_top - 0.7}] [expr {$ptap_start + 3.0}] [expr {$ptap_top - 0.3}]
 port_label vss metal1 [expr {$ptap_start + 2.5}] [expr {$ptap_top - 0.5}] 8
 

@@ -1,7 +1,7 @@
 # SIZES (um)
 set finger_nx 5
 set replica_nx 1
-set ballast {2 3}                ;# w l
+set ballast {4 7.3}              ;# w l, 15 ohm. 11 contacts an end: 3 mA against 3.3 mA
 set replica_ballast {0.5 4.2}
 set feed {0.5 100}
 set series_a {10 2}
@@ -11,27 +11,44 @@ set feedback {1 60}
 set couple_a 40                  ;# cmim side
 set couple_b 60
 set bypass_a {37 1}              ;# unit side and units a side, since MIM.g caps one cmim at 5625 um2
-set bypass_b {49 1}
+set bypass_b {22 1}
 set feedback_cap 20
 set switch {60 12}               ;# total w, fingers
 set pulldown_switch {2 1}
 set feedback_switch {20 4}
 
+# DC PATHS (um)
+# Sized for fast_cold at -4 dBm of drive, the worst corner: 87 mA into out, 94 mA out of vss,
+# 2.7 mA in the hottest finger and 6.2 mA into rep_b. Limits are the process specification's
+# maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it at
+# minimum pitch, which is 11 in a 3.86 um bar.
+set emitter_strap 3.2            ;# finger emitter to ballast, metal2: 3 mA against 6.4 mA
+set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 3 mA against 8.4 mA
+set collector_strap 3.2          ;# finger collector to the bus, metal1: 3 mA against 3.2 mA
+set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 94 mA against 120 mA
+set island_half 2.6              ;# stack under the bus, 48 TopVia1 a slot: 6 mA against 67 mA
+set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 45 mA a side against 135 mA
+set join_height 10.0             ;# collector join and out, topmetal1: 90 mA against 150 mA
+set track_w 1.6                  ;# replica lines and tracks, metal2: 3.1 mA each way from rep_b against 3.2 mA
+
 # Column from bottom to top, the same in both rows (a palindrome, so the array is
-# point-symmetric). A and B are fingers, RA and RB replica units.
-set column {B RB B B RB B B RB B RA A A A A RA B RB B B RB B B RB B}
+# point-symmetric). A and B are fingers. A pair of replica units shares a slot, the
+# first one nearer the bus.
+set column {B {RB RB} B B {RB RB} B {RB RB} B B {RB RB} {RA RB} A A
+            A A {RA RB} {RB RB} B B {RB RB} B {RB RB} B B {RB RB} B}
 
 # PLACEMENT GRID (um)
 set pitch 7.8
-set bus_half 3.0                 ;# central emitter and ground bus
-set ballast_u 3.8
-set device_u 7.0
-set track_u 21.7                 ;# base_b, base_a, rep_b, rep_a outward
-set track_pitch 1.8
-set collector_u {29.1 38.1}
-set bank_u 40.0
+set ballast_u 5.0                ;# inner end of every ballast body
+set device_u 13.6                ;# finger's outline
+set replica_u 10.6               ;# outline of the inner replica unit
+set replica_gap 0.7
+set track_u 28.3                 ;# base_b, base_a, rep_b, rep_a outward
+set track_pitch 2.0
+set bank_u 47.8
 set bank_pitch 1.4
-set cap_top -103.0
+set run_end [expr {$bank_u + 24.5}]
+set bypass_u [expr {$bank_u + 28.0}]
 
 # HELPERS
 proc um {value} {return [format %.3fum $value]}
@@ -47,9 +64,20 @@ proc srect {s layer u1 y1 u2 y2} {
     rect $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$orientation == 0} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    }
+}
+
+# A ballast lies along the row, its body from u to u + length and centred on y. Turned by 90
+# the PCell's length runs along +x and its width along -y.
+proc lay_ballast {cell s u length width y} {
+    if {$s > 0} {set x $u} else {set x [expr {-$u - $length}]}
+    place $cell $x [expr {$y + $width / 2.0}] 90
 }
 
 # TopVia1 needs 0.42 of topmetal1 around it, more than the via5 area gives
@@ -90,6 +118,13 @@ proc pin {name number layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make $number
+}
+
+proc emitter_label {kind s u y} {
+    global emitter_name emitter_count
+    box [um [expr {$s * $u}]] [um $y] [um [expr {$s * $u}]] [um $y]
+    label "[dict get $emitter_name $kind]_$emitter_count($kind)x" FreeSans 0.1um 0 0 0 c metal2
+    incr emitter_count($kind)
 }
 
 # The kit's NMOS PCell draws no gate contacts or straps. A poly bar with contacts is added
@@ -149,86 +184,111 @@ set track_net {B 0 A 1 RB 2 RA 3}
 set emitter_name {A emit_a B emit_b RA emit_ra RB emit_rb}
 foreach kind {A B RA RB} {set emitter_count($kind) 0}
 foreach k {0 1 2 3} {set track_top($k) -1000}
+lassign $ballast ballast_w ballast_l
+lassign $replica_ballast replica_w replica_l
+lassign $collector_u c_in c_out
+set span [expr {1.85 * ($finger_nx - 1)}]
+set origin [expr {$device_u + 3.35}]
+set finger_in [expr {$origin - 0.925}]
+set finger_out [expr {$origin + $span + 0.925}]
+set pad_in [expr {$ballast_u + $ballast_l + 0.07}]
+set pad_out [expr {$ballast_u + $ballast_l + 0.35 + $ballast_pad}]
+set replica_pad [expr {$ballast_u + $replica_l + 0.07}]
+set first_finger 1000
 foreach s {-1 1} {
     for {set k 0} {$k < $slots} {incr k} {
-        set kind [lindex $column $k]
+        set slot [lindex $column $k]
         set y [expr {($k - ($slots - 1) / 2.0) * $pitch}]
-        set track [dict get $track_net $kind]
-        set t_in [expr {$track_u + $track_pitch * $track}]
-        set t_out [expr {$t_in + 1.0}]
-        if {$kind in {A B}} {
-            set nx $finger_nx
-            set cell power_finger
-            lassign $ballast ballast_w ballast_l
-            set ballast_cell power_ballast
-        } else {
-            set nx $replica_nx
-            set cell power_replica
-            lassign $replica_ballast ballast_w ballast_l
-            set ballast_cell power_replica_ballast
-        }
-        set span [expr {1.85 * ($nx - 1)}]
-        set centre [expr {$device_u + ($span + 6.7) / 2.0}]
-        place $cell [expr {$s * $centre - $span / 2.0}] $y
-        set plate_in [expr {$centre - $span / 2.0 - 0.925}]
-        set plate_out [expr {$centre + $span / 2.0 + 0.925}]
 
-        # emitter to its own ballast, ballast to the bus
-        set ballast_y [expr {$y + 0.4}]
-        if {$s > 0} {
-            place $ballast_cell $ballast_u $ballast_y
-        } else {
-            place $ballast_cell [expr {-$ballast_u - $ballast_w}] $ballast_y
-        }
-        srect $s metal2 [expr {$ballast_u + 0.02}] [expr {$y - 0.785}] [expr {$plate_in + 0.5}] [expr {$y + 0.36}]
-        srect $s via1 [expr {$ballast_u + 0.1}] [expr {$y + 0.1}] [expr {$ballast_u + $ballast_w - 0.1}] [expr {$y + 0.3}]
+        if {[llength $slot] == 1} {
+            set kind $slot
+            set track [dict get $track_net $kind]
+            set t_in [expr {$track_u + $track_pitch * $track}]
+            set t_out [expr {$t_in + $track_w}]
+            place power_finger [expr {$s > 0 ? $origin : -$origin - $span}] $y
 
-        # Emitter nets keep the schematic's names, so the benches can probe them extracted
-        set label_x [expr {$s * ($ballast_u + $plate_in) / 2.0}]
-        box [um $label_x] [um [expr {$y - 0.2}]] [um $label_x] [um [expr {$y - 0.2}]]
-        label "[dict get $emitter_name $kind]_$emitter_count($kind)x" FreeSans 0.1um 0 0 0 c metal2
-        incr emitter_count($kind)
-        set end [expr {$ballast_y + $ballast_l}]
-        srect $s metal1 [expr {$bus_half - 1.0}] [expr {$end + 0.07}] [expr {$ballast_u + $ballast_w - 0.02}] [expr {$end + 0.63}]
+            # emitter plate to the ballast's outer end, inner end to the bus
+            lay_ballast power_ballast $s $ballast_u $ballast_l $ballast_w $y
+            set head_y1 [expr {$y - $ballast_w / 2.0 + 0.02}]
+            set head_y2 [expr {$y + $ballast_w / 2.0 - 0.02}]
+            srect $s metal1 [expr {$bus_half - 0.1}] $head_y1 [expr {$ballast_u - 0.07}] $head_y2
+            srect $s metal1 $pad_in $head_y1 $pad_out $head_y2
+            srect $s via1 [expr {$pad_in + 0.38}] [expr {$y - 1.5}] [expr {$pad_out - 0.05}] [expr {$y + 1.5}]
+            srect $s metal2 [expr {$pad_in + 0.28}] [expr {$y - $emitter_strap / 2.0}] [expr {$finger_in + 0.6}] [expr {$y + $emitter_strap / 2.0}]
+            emitter_label $kind $s [expr {($pad_out + $finger_in) / 2.0}] $y
 
-        if {$kind in {A B}} {
-            # collector out to the bus, base to its group's track
-            srect $s metal1 $plate_in [expr {$y + 1.02}] [expr {[lindex $collector_u 1] - 0.1}] [expr {$y + 2.3}]
-            srect $s via1 [expr {[lindex $collector_u 0] + 0.3}] [expr {$y + 1.1}] [expr {[lindex $collector_u 1] - 0.3}] [expr {$y + 2.2}]
-            srect $s via2 [expr {[lindex $collector_u 0] + 0.3}] [expr {$y - 2.0}] [expr {[lindex $collector_u 1] - 0.3}] [expr {$y + 3.0}]
-            srect $s metal1 [expr {$plate_out - 0.3}] [expr {$y - 1.42}] $t_out [expr {$y - 1.02}]
+            # collector over the finger to the bus, base to its group's track
+            set strap_y1 [expr {$y + 1.02}]
+            set strap_y2 [expr {$strap_y1 + $collector_strap}]
+            srect $s metal1 $finger_in $strap_y1 [expr {$c_out - 0.1}] $strap_y2
+            stack 1 5 [expr {$s * $c_in}] $strap_y1 [expr {$s * $c_out}] $strap_y2
+            srect $s via5 [expr {$c_in + 0.5}] [expr {$strap_y1 + 0.05}] [expr {$c_out - 0.5}] [expr {$strap_y2 - 0.05}]
+            set first_finger [expr {min($first_finger, $strap_y1)}]
+            srect $s metal1 [expr {$finger_out - 0.3}] [expr {$y - 1.42}] $t_out [expr {$y - 1.02}]
             srect $s via1 [expr {$t_in + 0.05}] [expr {$y - 1.37}] [expr {$t_out - 0.05}] [expr {$y - 1.07}]
-            set reach [expr {$y - 0.72}]
-        } else {
-            # diode connection, then to its group's track
-            srect $s metal1 [expr {$plate_out - 0.275}] [expr {$y - 1.26}] [expr {$plate_out + 0.725}] [expr {$y + 1.25}]
-            srect $s metal1 [expr {$plate_out + 0.2}] [expr {$y - 0.3}] $t_out [expr {$y + 0.3}]
-            srect $s via1 [expr {$t_in + 0.05}] [expr {$y - 0.25}] [expr {$t_out - 0.05}] [expr {$y + 0.25}]
-            set reach [expr {$y + 0.6}]
+            set track_top($track) [expr {max($track_top($track), $y - 0.72)}]
+            continue
         }
-        set track_top($track) [expr {max($track_top($track), $reach)}]
+
+        # Replica pair. The outer unit's emitter crosses the inner unit on metal2 above its
+        # plate, and the inner unit's diode reaches its track on metal1 below the outer unit.
+        set centres [list [expr {$replica_u + 3.35}] [expr {$replica_u + 10.05 + $replica_gap}]]
+        foreach kind $slot centre $centres ballast_y [list [expr {$y - 0.65}] [expr {$y + 1.25}]] side {inner outer} {
+            set track [dict get $track_net $kind]
+            set t_in [expr {$track_u + $track_pitch * $track}]
+            set t_out [expr {$t_in + $track_w}]
+            place power_replica [expr {$s * $centre}] $y
+            set plate_in [expr {$centre - 0.925}]
+            set plate_out [expr {$centre + 0.925}]
+
+            lay_ballast power_replica_ballast $s $ballast_u $replica_l $replica_w $ballast_y
+            set head_y1 [expr {$ballast_y - $replica_w / 2.0 + 0.02}]
+            set head_y2 [expr {$ballast_y + $replica_w / 2.0 - 0.02}]
+            srect $s metal1 [expr {$bus_half - 0.1}] $head_y1 [expr {$ballast_u - 0.07}] $head_y2
+            srect $s metal1 $replica_pad $head_y1 [expr {$replica_pad + 0.93}] $head_y2
+            srect $s via1 [expr {$replica_pad + 0.43}] [expr {$ballast_y - 0.13}] [expr {$replica_pad + 0.88}] [expr {$ballast_y + 0.13}]
+            set strap_in [expr {$replica_pad + 0.38}]
+            srect $s metal1 [expr {$plate_out - 0.275}] [expr {$y - 1.26}] [expr {$plate_out + 0.725}] [expr {$y + 1.25}]
+            if {$side eq "inner"} {
+                srect $s metal2 $strap_in [expr {$ballast_y - 0.25}] [expr {$plate_in + 0.6}] [expr {$y + 0.5}]
+                emitter_label $kind $s [expr {($strap_in + $plate_in) / 2.0}] [expr {$y - 0.2}]
+                set diode_y [expr {$y - 2.3}]
+                srect $s metal1 [expr {$plate_out - 0.275}] [expr {$y - 2.6}] [expr {$plate_out + 0.725}] [expr {$y - 1.2}]
+                srect $s metal1 [expr {$plate_out - 0.275}] [expr {$diode_y - 0.3}] $t_out [expr {$diode_y + 0.3}]
+            } else {
+                srect $s metal2 $strap_in [expr {$ballast_y - 0.25}] [expr {$strap_in + 0.75}] [expr {$y + 2.6}]
+                srect $s metal2 $strap_in [expr {$y + 2.0}] [expr {$centre + 0.6}] [expr {$y + 2.6}]
+                srect $s metal2 [expr {$centre - 0.6}] $y [expr {$centre + 0.6}] [expr {$y + 2.6}]
+                emitter_label $kind $s [expr {($strap_in + $centre) / 2.0}] [expr {$y + 2.3}]
+                set diode_y $y
+                srect $s metal1 [expr {$plate_out + 0.2}] [expr {$diode_y - 0.3}] $t_out [expr {$diode_y + 0.3}]
+            }
+            srect $s via1 [expr {$t_in + 0.05}] [expr {$diode_y - 0.25}] [expr {$t_out - 0.05}] [expr {$diode_y + 0.25}]
+            set track_top($track) [expr {max($track_top($track), $diode_y + 0.6)}]
+        }
     }
 }
 set row_bottom [expr {-($slots - 1) / 2.0 * $pitch - 3.33}]
 set row_top [expr {($slots - 1) / 2.0 * $pitch + 3.78}]
 
 # EMITTER AND GROUND BUS
-rect metal1 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
-rect via1 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
-rect via2 -$bus_half [expr {$row_bottom - 0.5}] $bus_half [expr {$row_top + 0.5}]
+# Each slot has its own metal1 to metal5 stack under the topmetal1 bus. The thin metals then
+# carry no current along the bus.
 for {set k 0} {$k < $slots} {incr k} {
-    place power_tap -0.5 [expr {($k - ($slots - 1) / 2.0) * $pitch - 0.5}]
+    set y [expr {($k - ($slots - 1) / 2.0) * $pitch}]
+    stack 1 5 -$bus_half [expr {$y - $island_half}] $bus_half [expr {$y + $island_half}]
+    rect via5 [expr {0.5 - $bus_half}] [expr {$y - $island_half + 0.1}] [expr {$bus_half - 0.5}] [expr {$y + $island_half - 0.1}]
+    place power_tap -0.5 [expr {$y - 0.5}]
 }
+set bus_top [expr {$y + $island_half + 0.5}]
 
 # COLLECTOR BUS
 set join_bottom [expr {$row_top + 1.5}]
-set join_top [expr {$join_bottom + 10.0}]
-lassign $collector_u c_in c_out
+set join_top [expr {$join_bottom + $join_height}]
 foreach s {-1 1} {
-    srect $s metal2 $c_in [expr {$row_bottom + 0.3}] $c_out $join_top
-    srect $s metal3 $c_in [expr {$row_bottom + 0.3}] $c_out $join_top
+    srect $s metal6 $c_in $first_finger $c_out $join_top
 }
-rect via2 -$c_out $join_bottom $c_out $join_top
+rect metal6 -$c_out $join_bottom $c_out $join_top
 
 # GROUP LINES BELOW THE ROWS
 # Each track drops to its own line, and an inner track ends above the outer lines, so no
@@ -236,23 +296,23 @@ rect via2 -$c_out $join_bottom $c_out $join_top
 lassign $feed feed_w feed_l
 set bank_bottom [expr {-$feed_l / 2.0}]
 set bank_top [expr {$feed_l / 2.0}]
-set run_y [dict create 0 [expr {$bank_bottom - 4.5}] 1 [expr {$bank_bottom - 2.0}] \
+set run_y [dict create 0 [expr {$bank_bottom - 3.9}] 1 [expr {$bank_bottom - 2.0}] \
     2 [expr {$bank_top + 3.5}] 3 [expr {$bank_top + 1.0}]]
 foreach k {0 1 2 3} {
     set t_in [expr {$track_u + $track_pitch * $k}]
-    set t_out [expr {$t_in + 1.0}]
+    set line_end($k) [expr {$t_in + $track_w}]
     set line_top [expr {$row_bottom - 0.97 - $track_pitch * $k}]
-    set line_bottom($k) [expr {$line_top - 1.0}]
+    set line_bottom($k) [expr {$line_top - $track_w}]
     set top [expr {max($track_top($k), [dict get $run_y $k] + 1.5)}]
     foreach s {-1 1} {
-        srect $s metal2 $t_in $line_bottom($k) $t_out $top
+        srect $s metal2 $t_in $line_bottom($k) $line_end($k) $top
     }
-    rect metal2 -$t_out $line_bottom($k) $t_out $line_top
+    rect metal2 -$line_end($k) $line_bottom($k) $line_end($k) $line_top
 }
 
 # FEED BANKS
 # Half of each group's feeds beside each row, the replica end up, joined by metal4
-# over the collector bus at the track.
+# over the collector bus at the track. The metal4 runs pass between the collector stacks.
 set a_feeds [llength [lsearch -all $column A]]
 set b_feeds [llength [lsearch -all $column B]]
 foreach s {-1 1} {
@@ -272,15 +332,15 @@ foreach s {-1 1} {
     srect $s metal2 $b_start [expr {$bank_bottom + 0.1}] $b_end [expr {$bank_bottom - 5.0}]
 
     # metal4 from each track to its strap, rep_b on to bypass B on the left, rep_a to A on the right
-    foreach {k strap_start strap_end run_end} [list \
-            3 $bank_u $a_end [expr {$s > 0 ? 64.5 : $a_end}] \
-            2 $b_start $b_end [expr {$s < 0 ? 64.5 : $b_end}] \
+    foreach {k strap_start strap_end strap_run} [list \
+            3 $bank_u $a_end [expr {$s > 0 ? $run_end : $a_end}] \
+            2 $b_start $b_end [expr {$s < 0 ? $run_end : $b_end}] \
             1 $bank_u $a_end $a_end \
             0 $b_start $b_end $b_end] {
         set y1 [dict get $run_y $k]
         set t_in [expr {$track_u + $track_pitch * $k}]
         set y2 [expr {$y1 + 1.0}]
-        srect $s metal4 $t_in $y1 $run_end $y2
+        srect $s metal4 $t_in $y1 $strap_run $y2
         srect $s via2 $t_in $y1 [expr {$t_in + 1.0}] $y2
         srect $s via3 $t_in $y1 [expr {$t_in + 1.0}] $y2
         set middle [expr {($strap_start + $strap_end) / 2.0}]
@@ -290,21 +350,23 @@ foreach s {-1 1} {
 }
 
 # COUPLING CAPACITORS
-# Each bottom plate reaches up to its base line with a metal5 tab.
-set couple_b_x [expr {-4.0 - $couple_b}]
+# Each bottom plate reaches up to its base line with a metal5 tab. The caps stand clear of
+# the ground line's topmetal1 by TM1.b.
+set cap_top [expr {$row_bottom - 10.0}]
+set couple_b_x [expr {-6.0 - $couple_b}]
 place power_couple_b $couple_b_x [expr {$cap_top - $couple_b}]
-place power_couple_a 4.0 [expr {$cap_top - $couple_a}]
-rect metal5 -12 [expr {$cap_top + 0.6}] -5 [expr {$line_bottom(0) + 1.0}]
-stack 2 5 -12 $line_bottom(0) -5 [expr {$line_bottom(0) + 1.0}]
-rect metal5 5 [expr {$cap_top + 0.6}] 12 [expr {$line_bottom(1) + 1.0}]
-stack 2 5 5 $line_bottom(1) 12 [expr {$line_bottom(1) + 1.0}]
+place power_couple_a 6.0 [expr {$cap_top - $couple_a}]
+rect metal5 -14 [expr {$cap_top + 0.6}] -7 [expr {$line_bottom(0) + 1.0}]
+stack 2 5 -14 $line_bottom(0) -7 [expr {$line_bottom(0) + 1.0}]
+rect metal5 7 [expr {$cap_top + 0.6}] 14 [expr {$line_bottom(1) + 1.0}]
+stack 2 5 7 $line_bottom(1) 14 [expr {$line_bottom(1) + 1.0}]
 
 # SERIES RESISTORS AND INPUT
 # Each top plate leaves on topmetal1 and drops to its series resistor's upper end.
-set in_y -180.0
+set in_y [expr {$row_bottom - 87.0}]
 foreach {cell series size centre} [list \
-        power_series_b $series_b $couple_b [expr {-4.0 - $couple_b / 2.0}] \
-        power_series_a $series_a $couple_a [expr {4.0 + $couple_a / 2.0}]] {
+        power_series_b $series_b $couple_b [expr {-6.0 - $couple_b / 2.0}] \
+        power_series_a $series_a $couple_a [expr {6.0 + $couple_a / 2.0}]] {
     lassign $series series_w series_l
     set cap_bottom [expr {$cap_top - $size}]
     set left [expr {$centre - $series_w / 2.0}]
@@ -323,15 +385,15 @@ foreach {cell series size centre} [list \
 # REPLICA BYPASS
 set bypass_b_side [array_side {*}$bypass_b]
 set bypass_a_side [array_side {*}$bypass_a]
-set bypass_b_x [expr {-68.0 - $bypass_b_side}]
+set bypass_b_x [expr {-$bypass_u - $bypass_b_side}]
 cap_array power_bypass_b {*}$bypass_b $bypass_b_x [expr {-$bypass_b_side / 2.0}]
-cap_array power_bypass_a {*}$bypass_a 68.0 [expr {-$bypass_a_side / 2.0}]
+cap_array power_bypass_a {*}$bypass_a $bypass_u [expr {-$bypass_a_side / 2.0}]
 set rep_b_y [expr {$bank_top + 3.5}]
-stack 4 6 -64.5 [expr {$rep_b_y - 0.5}] -62.0 [expr {$rep_b_y + 2.0}]
-rect metal6 -70.0 [expr {min($rep_b_y - 0.5, $bypass_b_side / 2.0 - 5.0)}] -62.0 [expr {$rep_b_y + 2.0}]
+stack 4 6 -$run_end [expr {$rep_b_y - 0.5}] [expr {2.5 - $run_end}] [expr {$rep_b_y + 2.0}]
+rect metal6 [expr {-$bypass_u - 2.0}] [expr {min($rep_b_y - 0.5, $bypass_b_side / 2.0 - 5.0)}] [expr {2.5 - $run_end}] [expr {$rep_b_y + 2.0}]
 set rep_a_y [expr {$bank_top + 1.0}]
-stack 4 6 62.0 [expr {$rep_a_y - 0.5}] 64.5 [expr {$rep_a_y + 2.0}]
-rect metal6 62.0 [expr {min($rep_a_y - 0.5, $bypass_a_side / 2.0 - 5.0)}] 70.0 [expr {$rep_a_y + 2.0}]
+stack 4 6 [expr {$run_end - 2.5}] [expr {$rep_a_y - 0.5}] $run_end [expr {$rep_a_y + 2.0}]
+rect metal6 [expr {$run_end - 2.5}] [expr {min($rep_a_y - 0.5, $bypass_a_side / 2.0 - 5.0)}] [expr {$bypass_u + 2.0}] [expr {$rep_a_y + 2.0}]
 
 # Bypass switch under its capacitor
 lassign $switch switch_w switch_ng
@@ -386,20 +448,22 @@ set pd_vss_x [expr {$pd_x + $pd_full + 0.3}]
 stack 1 3 $pd_vss_x [expr {$pd_y - 1.9}] [expr {$pd_vss_x + 2.0}] [expr {$pd_y - 0.6}]
 
 # BYPASS A TO GROUND
-set vss_y -190.0
-set cra_x [expr {68.0 + $bypass_a_side / 2.0}]
+set vss_y [expr {$row_bottom - 97.0}]
+set cra_x [expr {$bypass_u + $bypass_a_side / 2.0}]
 rect metal5 [expr {$cra_x - 5.0}] [expr {-$bypass_a_side / 2.0 - 4.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 0.6}]
 stack 3 5 [expr {$cra_x - 5.0}] [expr {-$bypass_a_side / 2.0 - 4.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 2.5}]
 rect metal3 [expr {$cra_x - 5.0}] [expr {$vss_y - 2.0}] [expr {$cra_x + 5.0}] [expr {-$bypass_a_side / 2.0 - 2.5}]
 
 # OUTPUT FEEDBACK
+# out reaches the feedback resistor on metal2 and metal3 from a stack at the join's end.
 lassign $feedback feedback_w feedback_l
-set rfo_x [expr {68.0 + $bypass_a_side + 3.0}]
+set rfo_x [expr {$bypass_u + $bypass_a_side + 3.0}]
 set rfo_top [expr {($join_bottom + $join_top) / 2.0}]
 set rfo_y [expr {$rfo_top - 0.2 - $feedback_l}]
 place power_feedback $rfo_x $rfo_y
-rect metal2 $c_out [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
-rect metal3 $c_out [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
+stack 2 6 [expr {$c_in + 0.5}] [expr {$join_bottom + 2.0}] [expr {$c_out - 0.5}] [expr {$join_top - 2.0}]
+rect metal2 $c_in [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
+rect metal3 $c_in [expr {$join_bottom + 2.0}] [expr {$rfo_x + $feedback_w + 0.3}] [expr {$join_top - 2.0}]
 rect via1 [expr {$rfo_x + 0.1}] [expr {$rfo_top - 0.1}] [expr {$rfo_x + $feedback_w - 0.1}] [expr {$rfo_top + 0.1}]
 rect metal1 [expr {$rfo_x + 0.02}] [expr {$rfo_y - 3.0}] [expr {$rfo_x + $feedback_w - 0.02}] [expr {$rfo_y - 0.07}]
 stack 1 6 [expr {$rfo_x - 0.5}] [expr {$rfo_y - 6.0}] [expr {$rfo_x + 2.5}] [expr {$rfo_y - 3.0}]
@@ -435,15 +499,17 @@ set left_end [expr {min([lindex $in_ends 0], [lindex $in_ends 1])}]
 rect metal2 $left_end [expr {$in_y - 1.0}] [expr {$fb_in_x + 1.0}] [expr {$in_y + 1.0}]
 rect metal2 $fb_in_x [expr {$in_y - 1.0}] [expr {$fb_in_x + 1.0}] [expr {$fb_y - 0.6}]
 
-set hi_y -195.5
+set hi_y [expr {$vss_y - 5.5}]
 rect metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$fb_hi_x + 0.6}] [expr {$hi_y + 0.75}]
 rect metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$hi_x + 0.6}] [expr {$switch_top + 0.6}]
 rect metal2 [expr {$fb_hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$fb_hi_x + 0.6}] [expr {$fb_top + 0.6}]
-set hi_b_y -199.0
+set hi_b_y [expr {$vss_y - 9.0}]
 rect metal2 [expr {$hi_b_x - 0.1}] [expr {$hi_b_y - 0.75}] [expr {$hi_b_x + 0.6}] [expr {$pd_top + 0.6}]
 
-# Ground: the bus and both switches' sources drop to one metal3 line
-rect metal3 -$bus_half [expr {$vss_y - 2.0}] $bus_half [expr {$row_bottom - 0.5}]
+# Ground: the emitter bus goes down on topmetal1 to the vss pin, where the switches' metal3
+# line joins it.
+rect metal6 -$bus_half [expr {$vss_y - 4.0}] $bus_half $bus_top
+stack 3 6 [expr {0.5 - $bus_half}] [expr {$vss_y - 1.9}] [expr {$bus_half - 0.5}] [expr {$vss_y + 1.9}]
 rect metal3 $pd_vss_x [expr {$vss_y - 2.0}] [expr {$fb_tap_x + 1.0}] [expr {$vss_y + 2.0}]
 rect metal3 $fb_tap_x [expr {$vss_y - 2.0}] [expr {$fb_tap_x + 1.0}] [expr {$fb_y + 0.9}]
 rect metal3 $pd_vss_x [expr {$vss_y - 2.0}] [expr {$pd_vss_x + 2.0}] [expr {$pd_y - 0.6}]
@@ -451,12 +517,12 @@ rect metal3 $switch_vss_x [expr {$vss_y - 2.0}] [expr {$switch_vss_x + 4.0}] [ex
 
 # PORTS
 pin in 1 metal2 $left_end [expr {$in_y - 1.0}] [expr {$left_end + 2.0}] [expr {$in_y + 1.0}]
-pin out 2 metal3 -10.0 $join_bottom 10.0 $join_top
-pin rep_a 3 metal2 [expr {-$track_u - 4 * $track_pitch + 0.8}] $line_bottom(3) [expr {-$track_u - 3 * $track_pitch + 1.0}] [expr {$line_bottom(3) + 1.0}]
-pin rep_b 4 metal2 [expr {-$track_u - 3 * $track_pitch + 0.8}] $line_bottom(2) [expr {-$track_u - 2 * $track_pitch + 1.0}] [expr {$line_bottom(2) + 1.0}]
+pin out 2 metal6 -10.0 $join_bottom 10.0 $join_top
+pin rep_a 3 metal2 -2.0 $line_bottom(3) 2.0 [expr {$line_bottom(3) + $track_w}]
+pin rep_b 4 metal2 -2.0 $line_bottom(2) 2.0 [expr {$line_bottom(2) + $track_w}]
 pin hi 5 metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$hi_x + 0.6}] [expr {$hi_y + 0.75}]
 pin hi_b 6 metal2 [expr {$hi_b_x - 0.1}] [expr {$hi_b_y - 0.75}] [expr {$hi_b_x + 0.6}] [expr {$hi_b_y + 0.75}]
-pin vss 7 metal3 -$bus_half [expr {$vss_y - 2.0}] $bus_half [expr {$vss_y + 2.0}]
+pin vss 7 metal6 -$bus_half [expr {$vss_y - 4.0}] $bus_half [expr {$vss_y + 4.0}]
 
 select top cell
 puts "gotab_power size [box size]"

@@ -40,7 +40,8 @@ def main(argv):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell("parts")
+    # The top cell takes the file's name, so two scripts' parts never share a .mag in build/.
+    top = layout.create_cell(os.path.splitext(os.path.basename(argv[0]))[0])
     for argument in argv[1:]:
         name, device, params = parse(argument)
         variant = layout.create_cell(device, "SG13_dev", params)

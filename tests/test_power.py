@@ -141,20 +141,18 @@ def test_ngspice_sine_reads_2p5_mw(ngspice_run, capsys):
     assert result["boost_settle_ns"] == pytest.approx(expected_settle_ns(1e-9), abs=0.05)
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_uneven_sine_reads_2p5_mw(tmp_path, binary):
+def test_uneven_sine_reads_2p5_mw(tmp_path):
     time = uneven_time()
     path = tmp_path / "sine.raw"
-    write_raw(path, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5, phase=1.1)}, binary)
+    write_raw(path, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5, phase=1.1)})
     assert tran_dbm(path, "v(rfout)") == pytest.approx(SINE_DBM, abs=0.05)
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_second_plot_by_number(tmp_path, binary):
+def test_second_plot_by_number(tmp_path):
     time = uneven_time()
     first, second = tmp_path / "first.raw", tmp_path / "second.raw"
-    write_raw(first, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 1.0)}, binary)
-    write_raw(second, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5)}, binary)
+    write_raw(first, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 1.0)})
+    write_raw(second, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5)})
     path = tmp_path / "both.raw"
     path.write_bytes(first.read_bytes() + second.read_bytes())
 
@@ -189,9 +187,8 @@ def test_second_harmonic_is_not_fundamental(tmp_path):
 
 # RF FIGURES
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_pae_and_expansion(tmp_path, capsys, binary):
-    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=binary)))
+def test_pae_and_expansion(tmp_path, capsys):
+    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 1.5)))
 
     # 10 mW out, 0.625 mW available, 12 mW from the supply
     assert result["pout_dbm"] == pytest.approx(10.0, abs=0.02)
@@ -281,9 +278,8 @@ def test_worst_command(capsys):
 
 # FAILURES
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_truncated_raw(tmp_path, capsys, binary):
-    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=binary)
+def test_truncated_raw(tmp_path, capsys):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     path = folder / "rf_tran.raw"
     blob = path.read_bytes()
     path.write_bytes(blob[: len(blob) - 300])
@@ -292,12 +288,11 @@ def test_truncated_raw(tmp_path, capsys, binary):
     fails(capsys, "rf", folder)
 
 
-def test_truncated_ascii_number(tmp_path):
+def test_ascii_raw_refused(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
-    path = folder / "rf_tran.raw"
-    path.write_bytes(path.read_bytes()[:-8])
-    with pytest.raises(power.MeasureError, match="truncated"):
-        power.read_raw(path)
+    with pytest.raises(power.MeasureError, match="ASCII"):
+        power.read_raw(folder / "rf_tran.raw")
+    assert "ASCII" in fails(capsys, "rf", folder)
 
 
 def test_truncated_ngspice_raw(ngspice_run, tmp_path, capsys):
@@ -335,28 +330,10 @@ def test_points_beyond_header(tmp_path, capsys):
     fails(capsys, "rf", folder)
 
 
-def test_text_after_ascii_plot(tmp_path):
-    # Run apart with a time limit, since a reader that loops on this file must fail, not hang.
-    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
-    path = folder / "rf_tran.raw"
-    path.write_bytes(path.read_bytes() + b"stray text after the last point\n")
-    result = subprocess.run([sys.executable, "-m", "gotab.power", "rf", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=30)
-    assert result.returncode != 0
-    assert "rf_tran.raw" in result.stderr
-
-
 def test_not_a_raw_file(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     (folder / "rf_ac.raw").write_text("Error: no such vector v(rfout)\n" * 4)
     assert "rf_ac.raw" in fails(capsys, "rf", folder)
-
-
-def test_garbled_ascii_value(tmp_path, capsys):
-    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
-    path = folder / "rf_tran.raw"
-    path.write_text(path.read_text().replace("e-01", "x-01", 1))
-    fails(capsys, "rf", folder)
 
 
 def test_missing_vector(tmp_path, capsys):
@@ -372,12 +349,10 @@ def test_missing_vector(tmp_path, capsys):
     assert "v(vdd)" in fails(capsys, "rf", tmp_path)
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_duplicated_vector(tmp_path, binary):
+def test_duplicated_vector(tmp_path):
     time = uneven_time()
     path = tmp_path / "twice.raw"
-    write_raw(path, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5), "rfout": sine(time, 1.0)},
-              binary)
+    write_raw(path, "Transient Analysis", {"time": time, "v(rfout)": sine(time, 0.5), "rfout": sine(time, 1.0)})
     with pytest.raises(power.MeasureError, match="more than once"):
         tran_dbm(path, "v(rfout)")
 

@@ -11,7 +11,9 @@ from gotab import touchstone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-FREQUENCY = np.logspace(8, 10, 21)
+WIDE = np.logspace(8, 10, 21)
+BAND = np.linspace(2.3e9, 2.6e9, 31)
+FREQUENCY = np.concatenate((WIDE[WIDE < 2.3e9], BAND, WIDE[WIDE > 2.6e9]))
 DELAY = 100e-12
 
 
@@ -42,11 +44,11 @@ def write_cells(folder, boost="extracted by Magic"):
         f"* gotab_boost{', ' + boost if boost else ''}\n.subckt gotab_boost sense avg\n.ends\n")
 
 
-def known_s(band):
+def known_s(band, frequency=FREQUENCY):
     # Unequal S11 and S22, and S12 well under S21, so that a swapped port or index shows
-    delay = np.exp(-2j * np.pi * FREQUENCY * DELAY)
+    delay = np.exp(-2j * np.pi * frequency * DELAY)
     scale = 1.0 if band == "hi" else 0.25
-    s = np.empty((FREQUENCY.size, 2, 2), dtype=complex)
+    s = np.empty((frequency.size, 2, 2), dtype=complex)
     s[:, 0, 0] = 0.2 * scale
     s[:, 1, 0] = 0.5 * scale * delay
     s[:, 0, 1] = 0.01 * scale * delay
@@ -54,12 +56,15 @@ def known_s(band):
     return s
 
 
+def write_sweep(path, frequency, band):
+    s = known_s(band, frequency)
+    write_raw(path, frequency, {"s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1], "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0]})
+
+
 def run_folder(folder, boost="extracted by Magic"):
     for band in touchstone.RANGES:
-        s = known_s(band)
-        write_raw(folder / f"sparam_{band}.raw", FREQUENCY, {
-            "s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1], "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0],
-        })
+        write_sweep(folder / f"sparam_{band}.raw", WIDE, band)
+        write_sweep(folder / f"sparam_{band}_band.raw", BAND, band)
     write_cells(folder, boost)
     return folder
 
@@ -87,11 +92,31 @@ def test_delayed_pad_reads_back(tmp_path, capsys):
         assert f"{name} range" in network.comments
         assert "sparam testbench at corner tt, with gotab_power and gotab_boost extracted" in network.comments
 
-    # 6.02 dB and 36 degrees of lag per 1 GHz in the high range
+    # 6.02 dB and 36 degrees of lag per 1 GHz in the high range, at a wide and an in-band point
     network = skrf.Network(str(outdir / "gotab_hi_tt.s2p"))
     at_1ghz = int(np.argmin(np.abs(network.f - 1e9)))
     assert network.s_db[at_1ghz, 1, 0] == pytest.approx(-6.0206, abs=1e-4)
     assert network.s_deg[at_1ghz, 1, 0] == pytest.approx(-36.0, abs=1e-6)
+    at_carrier = int(np.argmin(np.abs(network.f - 2.44e9)))
+    assert network.f[at_carrier] == pytest.approx(2.44e9, rel=1e-12)
+    assert network.s_deg[at_carrier, 1, 0] == pytest.approx(-87.84, abs=1e-6)
+
+
+def test_band_replaces_wide_points_inside_its_span(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    # A wide point inside the band that disagrees with it must not reach the file.
+    frequency = np.sort(np.append(WIDE, 2.45e9))
+    write_raw(folder / "sparam_hi.raw", frequency, {
+        "s_1_2": np.zeros(frequency.size), "s_2_2": np.zeros(frequency.size),
+        "s_1_1": np.zeros(frequency.size), "s_2_1": np.where(frequency == 2.45e9, 0.9, 0.1).astype(complex),
+    })
+    assert touchstone.main([str(folder), str(tmp_path / "out"), "tt"]) == 0
+    capsys.readouterr()
+    network = skrf.Network(str(tmp_path / "out" / "gotab_hi_tt.s2p"))
+    assert network.f == pytest.approx(FREQUENCY, rel=1e-11)
+    inside = (network.f >= 2.3e9) & (network.f <= 2.6e9)
+    assert np.allclose(network.s[inside], known_s("hi", BAND), rtol=1e-8, atol=1e-10)
+    assert np.allclose(np.abs(network.s[~inside, 1, 0]), 0.1)
 
 
 def test_ngspice_pads(tmp_path, capsys):
@@ -132,6 +157,11 @@ def test_missing_raw(tmp_path, capsys):
     assert "sparam_lo.raw" in fails(capsys, tmp_path, tmp_path / "out")
 
 
+def test_missing_band_raw(tmp_path, capsys):
+    (run_folder(tmp_path) / "sparam_hi_band.raw").unlink()
+    assert "sparam_hi_band.raw" in fails(capsys, tmp_path, tmp_path / "out")
+
+
 def test_truncated_raw(tmp_path, capsys):
     path = run_folder(tmp_path) / "sparam_hi.raw"
     path.write_bytes(path.read_bytes()[:-16])
@@ -145,15 +175,15 @@ def test_garbled_raw(tmp_path, capsys):
 
 def test_missing_s_parameter(tmp_path, capsys):
     run_folder(tmp_path)
-    s = known_s("lo")
-    write_raw(tmp_path / "sparam_lo.raw", FREQUENCY, {"s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0], "s_2_2": s[:, 1, 1]})
+    s = known_s("lo", WIDE)
+    write_raw(tmp_path / "sparam_lo.raw", WIDE, {"s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0], "s_2_2": s[:, 1, 1]})
     assert "s_1_2" in fails(capsys, tmp_path, tmp_path / "out")
 
 
 def test_frequency_out_of_order(tmp_path, capsys):
     run_folder(tmp_path)
-    s = known_s("hi")
-    write_raw(tmp_path / "sparam_hi.raw", FREQUENCY[::-1], {
+    s = known_s("hi", WIDE)
+    write_raw(tmp_path / "sparam_hi.raw", WIDE[::-1], {
         "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0], "s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1],
     })
     assert "increasing" in fails(capsys, tmp_path, tmp_path / "out")

@@ -35,8 +35,8 @@ C {lab_pin.sym} 440 -330 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_lo}
 C {lab_pin.sym} 440 -270 0 1 {name=l11 lab=ref_a}
 C {lab_pin.sym} 440 -300 0 1 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=180u l=1u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="225 uA, about half of replica B, high range only"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=540u l=1u ng=108 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="675 uA, about half of replica B's 36 units, high range only"}
 C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 760 -330 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 720 -300 0 0 {name=l18 lab=gate_hi}
 C {lab_pin.sym} 760 -270 0 1 {name=l19 lab=drv}
 C {lab_pin.sym} 760 -300 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDL w=135u l=1u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDL w=120u l=1u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 comment="about 175 uA at 27 C into the driver replica in the low range, rising with temperature"}
 C {lab_pin.sym} 920 -330 0 1 {name=l21 lab=vcc}
 C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=tref}
@@ -89,21 +89,11 @@ C {lab_pin.sym} 880 70 0 1 {name=l45 lab=vcc}
 C {lab_pin.sym} 840 100 0 0 {name=l46 lab=hi_b}
 C {lab_pin.sym} 880 130 0 1 {name=l47 lab=gate_lo}
 C {lab_pin.sym} 880 100 0 1 {name=l48 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 1040 -200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X
-comment="estimated gate line"}
-C {lab_pin.sym} 1040 -230 0 0 {name=l49 lab=iref}
-C {lab_pin.sym} 1040 -170 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 -300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1140 -330 0 0 {name=l51 lab=gate_hi}
-C {lab_pin.sym} 1140 -270 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -300 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1240 -330 0 0 {name=l53 lab=gate_lo}
-C {lab_pin.sym} 1240 -270 0 0 {name=l54 lab=vss}
 T {TEMPERATURE LEG} 0 300 0 0 0.3 0.3 {}
 T {The diode QT takes what RT leaves of the leg's current. RT draws VBE / RT, which falls with temperature,
 so the diode current rises with it. At the wcs resistor corner RT draws less, which helps the slow corners.} 0 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 400 0 0 {name=MTI w=45u l=1u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="56 uA from iref into the cell, low range only"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 400 0 0 {name=MTI w=25u l=1u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="31 uA from iref into the cell, low range only"}
 C {lab_pin.sym} 80 370 0 1 {name=l70 lab=vcc}
 C {lab_pin.sym} 40 400 0 0 {name=l71 lab=gate_lo}
 C {lab_pin.sym} 80 430 0 1 {name=l72 lab=tnode}
@@ -114,8 +104,8 @@ C {lab_pin.sym} 240 370 0 1 {name=l74 lab=tnode}
 C {lab_pin.sym} 200 400 0 0 {name=l75 lab=tnode}
 C {lab_pin.sym} 240 430 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l77 lab=vss}
-C {sg13g2_pr/rppd.sym} 340 400 0 0 {name=RT w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1
-comment="about 26 kohm, takes VBE / RT (near 27 uA at 27 C) from the diode"}
+C {sg13g2_pr/rppd.sym} 340 400 0 0 {name=RT w=0.5e-6 l=84e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+comment="about 44 kohm, takes VBE / RT (near 16 uA at 27 C), over half the cell current, so the diode current rises steeply with temperature"}
 C {lab_pin.sym} 340 370 0 0 {name=l78 lab=tnode}
 C {lab_pin.sym} 340 430 0 0 {name=l79 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=QTM[7:0] model=npn13G2 spiceprefix=X Nx=1
@@ -124,8 +114,8 @@ C {lab_pin.sym} 480 370 0 1 {name=l80 lab=tref}
 C {lab_pin.sym} 440 400 0 0 {name=l81 lab=tnode}
 C {lab_pin.sym} 480 430 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 480 400 0 1 {name=l83 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 400 0 0 {name=MT w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="reference diode of the low-range driver leg"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 400 0 0 {name=MT w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="reference diode of the low-range driver leg, at the leg's density"}
 C {lab_pin.sym} 640 370 0 1 {name=l84 lab=vcc}
 C {lab_pin.sym} 600 400 0 0 {name=l85 lab=tref}
 C {lab_pin.sym} 640 430 0 1 {name=l86 lab=tref}

@@ -21,8 +21,8 @@ C {sg13g2_pr/cap_cmim.sym} 40 -100 0 0 {name=CS model=cap_cmim w=15e-6 l=15e-6 m
 comment="0.34 pF, first pole near 0.2 ns with the diode"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="80 ohm, small so the sense collector stays out of saturation"}
+C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=2e-6 l=21.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="80 ohm, small so the sense collector stays out of saturation. 2 um wide for 1.5 mA through each end's contact bar"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -45,8 +45,8 @@ C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=310u l=1u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="31/20 of the diode, about half of replica B's idle current"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=930u l=1u ng=186 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="93/20 of the diode, about half of replica B's idle current over its 36 units"}
 C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
 C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}

@@ -39,28 +39,11 @@ C {sg13g2_pr/rsil.sym} 680 -100 0 0 {name=RB w=0.5e-6 l=20e-6 model=rsil body=vs
 comment="300 ohm base feed, 2 mV drop at full base current"}
 C {lab_pin.sym} 680 -130 0 0 {name=l15 lab=drv}
 C {lab_pin.sym} 680 -70 0 0 {name=l16 lab=in}
-C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RF w=1e-6 l=140e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="980 ohm sets the driver gain and its input match"}
+C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RF w=0.5e-6 l=140e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="1.96 kohm sets the driver gain and its input match. Twice the first cut's, which the drawn core's wiring needed for gain"}
 C {lab_pin.sym} 860 -130 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 860 -70 0 0 {name=l18 lab=fb}
-C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
-comment="0.49 pF, 135 ohm at the carrier against RF. With RF it sets how fast the driver's bias follows the drive, which the boost settling sees"}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CF model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X
+comment="0.25 pF, 260 ohm at the carrier against RF. With RF it sets how fast the driver's bias follows the drive, which the boost settling sees"}
 C {lab_pin.sym} 960 -130 0 0 {name=l19 lab=fb}
 C {lab_pin.sym} 960 -70 0 0 {name=l20 lab=in}
-C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X
-comment="estimated base bus"}
-C {lab_pin.sym} 1100 -130 0 0 {name=l21 lab=in}
-C {lab_pin.sym} 1100 -70 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1180 -100 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X
-comment="estimated collector bus"}
-C {lab_pin.sym} 1180 -130 0 0 {name=l23 lab=out}
-C {lab_pin.sym} 1180 -70 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 -100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1260 -130 0 0 {name=l25 lab=sense}
-C {lab_pin.sym} 1260 -70 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1340 -100 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1340 -130 0 0 {name=l27 lab=drv}
-C {lab_pin.sym} 1340 -70 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1420 -100 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 0 {name=l29 lab=fb}
-C {lab_pin.sym} 1420 -70 0 0 {name=l30 lab=vss}

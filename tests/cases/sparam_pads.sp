@@ -13,10 +13,14 @@ rout p2 0 150
 set num_threads=1
 sp dec 10 0.1g 10g
 write sparam_hi.raw S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 31 2.3g 2.6g
+write sparam_hi_band.raw S_1_1 S_2_1 S_1_2 S_2_2
 alter rin 100
 alter rseries 30
 alter rout 60
 sp dec 10 0.1g 10g
 write sparam_lo.raw S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 31 2.3g 2.6g
+write sparam_lo_band.raw S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end
