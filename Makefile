@@ -8,10 +8,12 @@ CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_ma
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := gotab_power gotab_boost gotab_driver gotab_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+FOLDED := gotab_boost gotab_bias
+FOLDS := $(FOLDED:%=build/folded/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
+.PHONY: all netlists layouts folds pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
   sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots
 
 all: rf
@@ -34,6 +36,13 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
 
+# Magic's netlist of a PMOS array has a device a finger, so the arrays are folded for simulation
+folds: $(FOLDS)
+
+build/folded/%.spice: build/layout/%.mag gotab/fold.py
+	signoff extract -D folded= signoff/$*.toml $* --to build/magic --out build/signoff/extract_$*
+	python3 -m gotab.fold build/magic/$*.spice $@
+
 # PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
 pictures: layouts
 	@for cell in $(DRAWN); do \
@@ -46,13 +55,13 @@ rf: netlists
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts folds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists layouts test signoff pending
+check: netlists layouts folds test signoff pending
 
 # Low-range overdrive at fast_cold, outside CI; its result is recorded in doc/
 overdrive: netlists
@@ -63,22 +72,22 @@ characteristics:
 	python3 -m gotab.characteristics build/signoff/gotab doc/characteristics.rst
 
 # Both range pins equal, outside CI; recorded in doc/records.rst and the datasheet
-states: netlists layouts
+states: netlists layouts folds
 	signoff sim signoff/gotab.toml states --corner tt --out build/states
 
 # DC currents of the drawn cells at the top of the drive sweep, outside CI; recorded in doc/records.rst
-currents: netlists layouts
+currents: netlists layouts folds
 	signoff sim signoff/gotab.toml currents --corner tt,slow_cold,slow_hot,fast_cold --out build/currents
 
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
-window: netlists layouts
+window: netlists layouts folds
 	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-13.5,-13 --out build/window/slow_hot
 	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-9.5,-9 --out build/window/fast_cold
 	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-9.5,-9 --out build/window/tt
 
 # Crossings of the ranges, outside CI: slow_cold from the main configuration, the rest from bench/crossings.toml
 CROSSING_BENCHES := idle sparam rf_hi headroom
-crossings: netlists layouts
+crossings: netlists layouts folds
 	signoff sim signoff/gotab.toml $(CROSSING_BENCHES) --corner slow_cold --out build/crossings/slow_cold
 	@for corner in fast_low_hot fast_high_hot ss_passives_bcs ff_passives_wcs; do \
 	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; done
@@ -88,7 +97,7 @@ corners: netlists
 	@for corner in tt slow_cold slow_hot fast_cold; do signoff sim signoff/gotab.toml $(BENCH) --corner $$corner; done
 
 # Touchstone files of both ranges at every corner, committed in touchstone/
-touchstone: netlists layouts
+touchstone: netlists layouts folds
 	@for corner in tt slow_cold slow_hot fast_cold; do \
 	  signoff sim signoff/gotab.toml sparam --corner $$corner --out build/touchstone/$$corner || exit 1; \
 	  python3 -m gotab.touchstone build/touchstone/$$corner/spec/sparam/$$corner touchstone $$corner || exit 1; done
@@ -103,17 +112,17 @@ SWEEP_RUNS := $(SWEEP_CORNERS:%=sweep-%)
 sweeps: $(SWEEP_RUNS)
 	python3 -m gotab.sweeps build/sweeps
 
-$(SWEEP_RUNS): sweep-%: netlists layouts
+$(SWEEP_RUNS): sweep-%: netlists layouts folds
 	signoff sim signoff/gotab.toml model --corner $* --out build/sweeps/$*
 
 # Transistors against the model over the drive, outside CI. The model comes from make sweeps at tt.
 DRIVE_SWEEP := -30,-26,-22,-19,-17,-15,-14,-13,-12,-11,-10,-8,-6,-4
 
-drive-sweep: netlists layouts
+drive-sweep: netlists layouts folds
 	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=$(DRIVE_SWEEP) -j 4 --out build/drive_sweep
 	python3 -m gotab.sweeps compare --drives=$(DRIVE_SWEEP) build/drive_sweep build/sweeps/tt/spec/model/tt/model.json
 
 # PNGs in doc/ from the model run of make sweeps at tt and a fresh sparam run
-plots: netlists layouts
+plots: netlists layouts folds
 	signoff sim signoff/gotab.toml sparam --corner tt --out build/plots/sparam
 	python3 -m gotab.plots build/sweeps/tt/spec/model/tt/model.json build/plots/sparam/spec/sparam/tt doc

@@ -4,50 +4,97 @@ GOTAB DC currents of the drawn cells at the top of the drive sweep
 .param pavs_dbm = {drive_dbm}
 .include ../netlist/gotab.spice
 
+* PROBED CORE
+* The cells of gotab_core, wired as in netlist/gotab.spice with its wire loads, and a 0 V source
+* in every DC path that leaves a drawn cell.
+.subckt gotab_probed rfin rfout vcc vss iref hi hi_b
+xmatch_in rfin in vss gotab_match_in
+xdriver in drv_out_d sense_d drv_d vss_d gotab_driver
+xmatch_inter drv_out pwr_in vcc vss gotab_match_inter
+xpower pwr_in pwr_out_p rep_a_p rep_b_p hi hi_b vss_p gotab_power
+xmatch_out pwr_out rfout vcc vss gotab_match_out
+xboost sense rep_a_s rep_b_s avg hi hi_b vcc_s vss gotab_boost
+xbias iref drv rep_a_r rep_b_r hi hi_b vcc_r vss_r gotab_bias
+vdriver_out drv_out_d drv_out 0
+vdriver_sense sense_d sense 0
+vdriver_drv drv drv_d 0
+vdriver_vss vss_d vss 0
+vpower_out pwr_out_p pwr_out 0
+vpower_rep_a rep_a rep_a_p 0
+vpower_rep_b rep_b rep_b_p 0
+vpower_vss vss_p vss 0
+vboost_a rep_a_s rep_a 0
+vboost_b rep_b_s rep_b 0
+vboost_vcc vcc vcc_s 0
+vbias_a rep_a_r rep_a 0
+vbias_b rep_b_r rep_b 0
+vbias_vcc vcc vcc_r 0
+vbias_vss vss_r vss 0
+xwire_in in vss cparasitic c=50f
+xwire_drv_out drv_out vss cparasitic c=50f
+xwire_pwr_in pwr_in vss cparasitic c=50f
+xwire_pwr_out pwr_out vss cparasitic c=50f
+xwire_sense sense vss cparasitic c=20f
+xwire_rep_a rep_a vss cparasitic c=20f
+xwire_rep_b rep_b vss cparasitic c=20f
+xwire_drv drv vss cparasitic c=20f
+xwire_avg avg vss cparasitic c=20f
+.ends gotab_probed
+
 * SOURCE
 vsource source_dc 0 dc 0.6
 bsine src source_dc v = {emf} * (time < ramp ? 0.5*(1 - cos(pi*time/ramp)) : 1) * sin(2*pi*carrier*time)
 rsource src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc 0 iref hi hi_b gotab
+xdut rfin rfout vcc 0 iref hi hi_b gotab_probed
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set fingers = ( a_0x a_1x a_2x a_3x a_4x a_5x a_6x a_7x b_0x b_1x b_2x b_3x b_4x b_5x b_6x b_7x b_8x b_9x b_10x b_11x b_12x b_13x b_14x b_15x b_16x b_17x b_18x b_19x b_20x b_21x b_22x b_23x )
+set probes = ( driver_out driver_sense driver_drv driver_vss power_out power_rep_a power_rep_b power_vss boost_a boost_b boost_vcc bias_a bias_b bias_vcc bias_vss )
 
-* The collector feeds are the inductors' cores, so their mean current is each stage's DC.
-save i(vsup) @l.xdut.xcore.xmatch_out.xlf.lcore[i] @l.xdut.xcore.xmatch_inter.xl1.lcore[i]
-foreach finger $fingers
-  save v(xdut.xcore.xpower.emit_$finger)
-end
-tran 2p 40n 0 2p
-
-meas tran supply_dc avg i(vsup) from=20n to=40n
-meas tran output_dc avg @l.xdut.xcore.xmatch_out.xlf.lcore[i] from=20n to=40n
-meas tran driver_dc avg @l.xdut.xcore.xmatch_inter.xl1.lcore[i] from=20n to=40n
-let supply_ma = -supply_dc * 1e3
-let output_ma = output_dc * 1e3
-let driver_ma = driver_dc * 1e3
-echo "supply_ma = $&supply_ma"
-echo "output_ma = $&output_ma"
-echo "driver_ma = $&driver_ma"
-
-* FINGER SHARE
-* The fingers' ballasts are equal, so the largest mean emitter drop over their mean gives the
-* hottest finger's share of the output current.
-let drop_sum = 0
-let drop_max = 0
-foreach finger $fingers
-  meas tran drop avg v(xdut.xcore.xpower.emit_$finger) from=20n to=40n
-  let drop_sum = drop_sum + drop
-  if drop > drop_max
-    let drop_max = drop
+* Each probe's mean over the settled drive, in mA, named after its source and the range.
+* The first pass is the high range, and each pass ends by switching to the low range.
+set names = ( hi lo )
+foreach range $names
+  save i(vsup)
+  foreach probe $probes
+    save i(v.xdut.v$probe)
   end
+  foreach finger $fingers
+    save v(xdut.xpower.emit_$finger)
+  end
+  tran 2p 40n 0 2p
+
+  meas tran supply avg i(vsup) from=20n to=40n
+  let supply_ma = -supply * 1e3
+  echo "supply_{$range}_ma = $&supply_ma"
+  foreach probe $probes
+    meas tran mean avg i(v.xdut.v$probe) from=20n to=40n
+    let mean_ma = abs(mean) * 1e3
+    echo "{$probe}_{$range}_ma = $&mean_ma"
+  end
+
+  * FINGER SHARE
+  * The ballasts are equal, so the largest mean emitter drop over their sum gives the hottest
+  * finger's share of the output current.
+  let drop_sum = 0
+  let drop_max = 0
+  foreach finger $fingers
+    meas tran drop avg v(xdut.xpower.emit_$finger) from=20n to=40n
+    let drop_sum = drop_sum + drop
+    if drop > drop_max
+      let drop_max = drop
+    end
+  end
+  meas tran output avg i(v.xdut.vpower_out) from=20n to=40n
+  let finger_max_ma = abs(output) * 1e3 * drop_max / drop_sum
+  echo "finger_max_{$range}_ma = $&finger_max_ma"
+  alterparam hi_level = 0
+  reset
 end
-let finger_max_ma = output_ma * drop_max / drop_sum
-echo "finger_max_ma = $&finger_max_ma"
 .endc
 .end

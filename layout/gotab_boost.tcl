@@ -2,6 +2,8 @@
 set fingers_d 40    ;# diode MD
 set fingers_a 21    ;# leg MA, boost_a
 set fingers_b 186   ;# leg MB, boost_b
+set unit_fingers 4  ;# fingers of a full unit
+set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
 set ra_length 12
@@ -19,9 +21,10 @@ set strap_w 2.2                  ;# vcc strap over each tap row, metal2: 3.9 mA 
 set vcc_riser {2.2 2.0}          ;# metal3 width, landing height of 16 via2 a strap: 3.9 mA against 4.4 mA
 set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.5 mA against 2.4 mA
 set head_pad 1.0                 ;# metal1 beyond RS's diode end, 8 via1 and 12 via2: 1.5 mA against 3.2 mA
+set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.074 mA against 0.3 and 0.4 mA
 
 # FLOOR PLAN (um)
-set pitch 2.0
+set pitch 1.38                   ;# strip pitch of the kit's PCell at l = 1 um
 set row_b_y 10.0
 set gate_a_y {-1.3 -2.1 -2.9}
 set channel_y {5.7 6.6 8.6}
@@ -62,9 +65,11 @@ proc port_label {name layer x y number} {
 }
 
 # INTERDIGITATION
-# Each row holds half of every device. Half of a row's count is spread by largest deficit,
-# odd fingers go in the middle and the half is mirrored, so every device has its
-# centroid at the middle of the row.
+# A leg is drawn in units of four fingers and one smaller unit for the rest. Row A takes the
+# odd full unit of a leg and row B the smaller unit. Half of a row's units is spread by largest
+# deficit and mirrored, the odd and smaller units go in the middle, and row B's middle runs
+# the other way to row A's, so every leg has its centroid at the middle of the array. Only
+# boost_a's falls 0.7 um toward row A, since its 21 fingers split 12 to 9 between the rows.
 proc spread {counts} {
     set half {}
     set total 0
@@ -85,39 +90,61 @@ proc spread {counts} {
         lappend half $best
         incr placed($best)
     }
+    return $half
+}
+
+proc arrange {counts rests flip} {
+    global unit_fingers
+    set half {}
+    foreach name [spread $counts] { lappend half [list $name $unit_fingers] }
     set middle {}
     foreach {name count} $counts {
-        if {$count % 2} { lappend middle $name }
+        if {$count % 2} { lappend middle [list $name $unit_fingers] }
     }
-    return [concat $half $middle [lreverse $half]]
+    if {$flip} { set middle [lreverse $middle] }
+    set middle [linsert $middle [expr {[llength $middle] / 2}] {*}$rests]
+    return [concat {{x 1}} $half $middle [lreverse $half] {{x 1}}]
 }
 
-set counts_a {}
-set counts_b {}
+set full_a {}
+set full_b {}
+set rests {}
 foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b] {
-    lappend counts_a $name [expr {($count + 1) / 2}]
-    lappend counts_b $name [expr {$count / 2}]
+    set full [expr {$count / $unit_fingers}]
+    lappend full_a $name [expr {($full + 1) / 2}]
+    lappend full_b $name [expr {$full / 2}]
+    if {$count % $unit_fingers} { lappend rests [list $name [expr {$count % $unit_fingers}]] }
 }
-set row_a [concat x [spread $counts_a] x]
-set row_b [concat x [spread $counts_b] x]
-puts "gotab_boost row A: [join $row_a {}]"
-puts "gotab_boost row B: [join $row_b {}]"
+set row_a [arrange $full_a {} 0]
+set row_b [arrange $full_b $rests 1]
+puts "gotab_boost row A: [lmap unit $row_a {join $unit {}}]"
+puts "gotab_boost row B: [lmap unit $row_b {join $unit {}}]"
 
-# Row B is centred on row A. When the rows differ by an odd number of fingers, row B sits
-# half a pitch over and its drains take the right strip, between row A's drains. Otherwise
-# the rows line up and row B's drains take the left strip, to stay clear of row A's.
-set shift [expr {[llength $row_a] - [llength $row_b]}]
-set offset_b [expr {$shift * $pitch / 2.0}]
-if {$shift % 2} {
-    set drain_b 1.53
-    set source_b 0.15
-} else {
-    set drain_b 0.15
-    set source_b 1.53
+# STRIPS
+# Neighbouring units share their outer source strip. A unit that ends on a drain gets a strip
+# of space after it, so the next one starts on its own diffusion and sources keep their parity.
+proc strips {units} {
+    set j 0
+    set shared 1
+    set placed {}
+    foreach unit $units {
+        lassign $unit name ng
+        if {!$shared} { incr j }
+        lappend placed [list $name $ng $j]
+        incr j $ng
+        set shared [expr {$name eq "x" || $ng % 2 == 0}]
+    }
+    return [list $placed $j]
 }
-set row_end [expr {([llength $row_a] - 1) * $pitch + 1.68}]
-set row_end_b [expr {$offset_b + ([llength $row_b] - 1) * $pitch + 1.68}]
-if {$row_end_b > $row_end} { set row_end $row_end_b }
+lassign [strips $row_a] placed_a last_a
+lassign [strips $row_b] placed_b last_b
+
+# Row B is set an odd number of strips over, the one nearest to centring it on row A, so that
+# its drains fall on row A's source strips and pass between row A's drains.
+set shift [expr {2 * int(ceil(($last_a - $last_b) / 4.0)) - 1}]
+set start_a [expr {max(0, -$shift)}]
+set start_b [expr {$start_a + $shift}]
+set row_end [expr {max($start_a + $last_a, $start_b + $last_b) * $pitch + $column_w}]
 
 # RISERS AND SIDE BLOCK
 set riser_x [expr {$row_end + 1.0}]
@@ -144,8 +171,11 @@ set ptap_length [format %.1f [expr {$side_x + 31.0 - $ptap_start}]]
 set ptap_top -12.2
 
 # KIT PARTS
-exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds \
-    boost_pmos=pmos:w=5u,l=1u,ng=1 \
+set unit_parts {}
+foreach ng [lsort -unique -integer [concat 1 $unit_fingers [lmap rest $rests {lindex $rest 1}]]] {
+    lappend unit_parts boost_pmos$ng=pmos:w=[expr {$finger_w * $ng}]u,l=1u,ng=$ng
+}
+exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds {*}$unit_parts \
     boost_pass_n=nmos:w=2u,l=0.13u,ng=1 \
     boost_pass_p=pmos:w=2u,l=0.13u,ng=1 \
     boost_hold=pmos:w=1u,l=0.13u,ng=1 \
@@ -166,18 +196,18 @@ gds readonly true
 gds read gotab_boost_parts.gds
 load gotab_boost
 
-# FINGERS
-# Each finger is its own one-finger PCell, since wider fingers leave the model's range.
-# The gate gets a poly contact on the outer side, and its metal1 drops to its gate track.
+# UNITS
+# Each unit is one kit PCell of 5 um fingers, since one finger of 20 um would leave the
+# model's range of 10 um. Its gates are joined by a poly bar on the outer side, and each pair
+# of fingers about a drain strip takes one contact bar and one riser to its gate track. The
+# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.074 mA against 0.16 mA
+# and 4.2 mA.
 array set gate_track {d 0 a 1 b 2}
 array set drain_track {d 0 a 1 b 2}
 
-proc finger {x bottom kind side drain_dx source_dx} {
-    global gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
-    place boost_pmos $x $bottom
-    set drain_x [expr {$x + $drain_dx}]
-    set source_x [expr {$x + $source_dx}]
-    set gate_x [expr {$x + 0.84}]
+proc unit {name ng x bottom side} {
+    global pitch column_w gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
+    place boost_pmos$ng $x $bottom
     if {$side eq "a"} {
         set poly_y1 -0.65; set poly_y2 -0.18
         set contact_y -0.5
@@ -194,38 +224,64 @@ proc finger {x bottom kind side drain_dx source_dx} {
         set drain_start [expr {$bottom + 0.1}]
         set gates $gate_b_y
     }
-    rect poly [expr {$x + 0.34}] $poly_y1 [expr {$x + 1.34}] $poly_y2
-    rect metal1 [expr {$x + 0.51}] [expr {$contact_y - 0.08}] [expr {$x + 1.17}] [expr {$contact_y + 0.08}]
-    rect pc [expr {$x + 0.56}] [expr {$contact_y - 0.08}] [expr {$x + 1.12}] [expr {$contact_y + 0.08}]
-    rect metal1 [expr {$source_x - 0.15}] $source_start [expr {$source_x + 0.15}] $source_end
-
-    if {$kind eq "x"} {
-        # Dummy: gate, drain and source all on vcc
-        rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $source_end
-        if {$side eq "a"} {
-            rect metal1 $x 4.9 [expr {$x + 1.68}] 5.3
-        } else {
-            rect metal1 $x [expr {$bottom - 0.3}] [expr {$x + 1.68}] [expr {$bottom + 0.1}]
-        }
-        return
+    # Dummy: gate, drain and source all on vcc
+    if {$name eq "x"} {
+        set gate_end $source_end
+    } else {
+        set gate_end [lindex $gates $gate_track($name)]
+        set channel [lindex $channel_y $drain_track($name)]
     }
-    set gate_y [lindex $gates $gate_track($kind)]
-    rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $gate_y
-    via1 $gate_x $gate_y
-    set channel [lindex $channel_y $drain_track($kind)]
-    rect metal1 [expr {$drain_x - 0.15}] $drain_start [expr {$drain_x + 0.15}] $channel
-    via1 $drain_x $channel
+    set half_w [expr {$column_w / 2.0}]
+
+    # Gates
+    rect poly [expr {$x + 0.34}] $poly_y1 [expr {$x + ($ng - 1) * $pitch + 1.34}] $poly_y2
+    for {set k 0} {$k < $ng} {incr k} {
+        set finger_x [expr {$x + $k * $pitch}]
+        rect pc [expr {$finger_x + 0.56}] [expr {$contact_y - 0.08}] [expr {$finger_x + 1.12}] [expr {$contact_y + 0.08}]
+    }
+    for {set k 0} {$k < $ng} {incr k 2} {
+        set last [expr {min($k + 1, $ng - 1)}]
+        rect metal1 [expr {$x + $k * $pitch + 0.51}] [expr {$contact_y - 0.08}] [expr {$x + $last * $pitch + 1.17}] [expr {$contact_y + 0.08}]
+        set gate_x [expr {$x + ($k + $last) * $pitch / 2.0 + 0.84}]
+        rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $gate_end
+        if {$name ne "x"} { via1 $gate_x $gate_end }
+    }
+
+    # Sources and drains
+    for {set j 0} {$j <= $ng} {incr j} {
+        set strip_x [expr {$x + $j * $pitch + 0.15}]
+        if {$name eq "x" || $j % 2 == 0} {
+            rect metal1 [expr {$strip_x - $half_w}] $source_start [expr {$strip_x + $half_w}] $source_end
+        } else {
+            rect metal1 [expr {$strip_x - $half_w}] $drain_start [expr {$strip_x + $half_w}] $channel
+            via1 $strip_x $channel
+        }
+    }
 }
 
-set x 0.0
-foreach kind $row_a {
-    finger $x 0.0 $kind a 1.53 0.15
-    set x [expr {$x + $pitch}]
+# PLACEMENT
+foreach name {d a b} {
+    set weight($name) 0
+    set moment_x($name) 0.0
+    set moment_y($name) 0.0
 }
-set x $offset_b
-foreach kind $row_b {
-    finger $x $row_b_y $kind b $drain_b $source_b
-    set x [expr {$x + $pitch}]
+foreach placed [list $placed_a $placed_b] start [list $start_a $start_b] bottom [list 0.0 $row_b_y] side {a b} {
+    foreach unit $placed {
+        lassign $unit name ng j
+        set x [expr {($start + $j) * $pitch}]
+        unit $name $ng $x $bottom $side
+        if {$name eq "x"} { continue }
+        incr weight($name) $ng
+        set moment_x($name) [expr {$moment_x($name) + $ng * ($x + $ng * $pitch / 2.0 + 0.15)}]
+        set moment_y($name) [expr {$moment_y($name) + $ng * ($bottom + 2.5)}]
+    }
+}
+
+# Centroids against the middle of the array
+foreach name {d a b} {
+    puts [format "gotab_boost centroid %s: %+.3f %+.3f um" $name \
+        [expr {$moment_x($name) / $weight($name) - $row_end / 2.0}] \
+        [expr {$moment_y($name) / $weight($name) - ($row_b_y + 5.0) / 2.0}]]
 }
 
 # TRACKS

@@ -11,7 +11,7 @@ set feedback {1 60}
 set couple_a 40                  ;# cmim side
 set couple_b 60
 set bypass_a {37 1}              ;# unit side and units a side, since MIM.g caps one cmim at 5625 um2
-set bypass_b {22 1}
+set bypass_b {10 1}
 set feedback_cap 20
 set switch {60 12}               ;# total w, fingers
 set pulldown_switch {2 1}

@@ -85,8 +85,8 @@ C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=37e-6 l=37e-6 
 comment="2.0 pF bypass. A larger one quietens rep_a further but costs boost benefit"}
 C {lab_pin.sym} 540 270 0 0 {name=l37 lab=rep_a}
 C {lab_pin.sym} 540 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X
-comment="0.73 pF bypass, opened in the low range. Thirty-six replica units already hold rep_b, and a larger bypass costs boost benefit"}
+C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X
+comment="0.15 pF bypass, opened in the low range. Thirty-six replica units already hold rep_b at the carrier, and a larger bypass costs boost benefit"}
 C {lab_pin.sym} 740 270 0 0 {name=l39 lab=rep_b}
 C {lab_pin.sym} 740 330 0 0 {name=l40 lab=bypass_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=60u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
