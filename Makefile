@@ -8,7 +8,7 @@ CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_ma
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := gotab_power gotab_boost gotab_driver gotab_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
-FOLDED := gotab_boost gotab_bias
+FOLDED := gotab_boost gotab_bias gotab_driver
 FOLDS := $(FOLDED:%=build/folded/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
@@ -36,7 +36,8 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
 
-# Magic's netlist of a PMOS array has a device a finger, so the arrays are folded for simulation
+# Magic's netlist of a PMOS array has a device a finger, so the arrays are folded for simulation,
+# and shorted dummies are dropped
 folds: $(FOLDS)
 
 build/folded/%.spice: build/layout/%.mag gotab/fold.py

@@ -170,3 +170,66 @@ to R16 from the schematic unless the row says extracted.
      - ``sparam`` delta_max, s11_low, s22_low and loop_low at every corner (rows delta_hi and
        delta_lo).
 
+
+Review of the third revision
+----------------------------
+
+The third revision draws the driver and the bias cell, grows replica B and sizes every DC path.
+Its reviewer worked cases by hand from the netlists and model cards and ran no simulation, so
+each row below names the run that now covers it. R18 to R20 belong to the power-down, vswr and
+input-match work that follows, and are not yet covered. Figures are from ``signoff run`` with
+all four active cells extracted (bias and boost folded, ``make folds``) unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Doubling replica A for the spread would push iq_lo over 4 mA, and the mirror_ratio row
+       was written for N = 10 in both groups.
+     - high
+     - Replica B alone grows to 36 units, with ref_b and boost_b tripled. mirror_ratio is
+       restated per group against its drawn ratio (10 and 120/36). The larger legs loaded the
+       low range and cost boost benefit (doc/failures.rst), which the steeper temperature
+       cell, the doubled driver feedback and the 0.15 pF replica B bypass took back.
+     - ``idle`` with 30 samples (iq_hi_spread), iq_lo, ``power_ratio`` rows mirror_ratio_a
+       and mirror_ratio_b, ``boost_cut``, ``rf_hi`` at every corner.
+   * - R18
+     - rshunt=1e9 on every node draws about 0.3 uA in power-down.
+     - medium
+     - Not yet changed. The power-down rows come with the next work.
+     - Not covered yet.
+   * - R19
+     - A zero-delay line for the vswr bench's phase k = 0 stops the transient.
+     - high
+     - Not yet built. The vswr bench comes with the next work.
+     - Not covered yet.
+   * - R20
+     - The kit's npn13G2 is a VBIC model whose avalanche grows when hot, so BVcer is lowest at
+       slow_hot.
+     - high
+     - Not yet built, as R19.
+     - Not covered yet.
+   * - R21
+     - Two more extracted cells raise the cost of every bench past 200 CPU-minutes.
+     - high
+     - Magic extracts a device a finger, and the bias and boost arrays came to 456 PSP
+       instances, which made rf_hi at slow_hot run past signoff's 30 minutes. gotab/fold.py
+       folds parallel fingers into one device a leg (23 instances), and every configuration
+       simulates the folded netlist. avg_wire_load now names boost_memory_tt, a twin of
+       boost_memory judged at tt alone.
+     - CPU minutes printed by ``.ci/run``. doc/records.rst keeps the bench times.
+   * - R22
+     - The output stage's emitter current left on a 6 um Metal3 line (12 mA) against about
+       80 mA at -5 dBm of drive, and the finger straps were short too.
+     - high
+     - Every DC path of the four drawn cells is sized for the worst corner at -4 dBm of drive.
+       The emitter, ground and collector returns of gotab_power and the vss and out pins of
+       gotab_power and gotab_driver are on TopMetal1.
+     - The table of paths in doc/records.rst, from ``make currents``.

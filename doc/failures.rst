@@ -183,5 +183,59 @@ benefit on the schematic, against 0.91 dB before the change. Moving a fifth of r
 boost_b gave only 0.74 dB, because the output is near saturation at the drive. Shrinking replica
 B's bypass from 49 to 35, 28 and 22 um squares gave 0.72, 0.80 and 0.88 dB, with 94, 107 and
 120 mV of carrier on rep_b at tt. The headroom's least instantaneous margin at slow_cold stays on
-leg A and read 22.1 mV with the 22 um bypass, against 20.0 mV with 49 um (schematic). The bypass is
-now 22 um.
+leg A and read 22.1 mV with the 22 um bypass, against 20.0 mV with 49 um (schematic). With the
+drawn driver and its doubled feedback (below) the output stage runs closer to saturation, and the
+CI-style run read 0.70 dB with the 22 um bypass. boost_cut at tt on the extracted core then gave
+0.76, 0.82 and 0.86 dB at -12 dBm with bypasses of 22, 16 and 10 um (and 0.78, 0.83 and 0.87 dB at
+-12.5 dBm). The bypass is now 10 um (0.15 pF), and the fixed drive stays at -12 dBm.
+
+Drawn driver's wiring cost a decibel at the drive
+-------------------------------------------------
+
+With gotab_driver drawn and all four active cells extracted, rf_hi at tt read 12.38 dBm and 26.2%
+PAE, and sparam 10.83 dB of low-range gain, against 13.44 dBm and 11.15 dB with the driver as a
+schematic without wire loads. The extracted driver has 92 fF on its collector, 54 fF on its base
+and about 30 fF of coupling between base, collector and the sense node. Runs with only its
+capacitors to vss, or only its couplings, added to the schematic driver cost 0.64 and 0.32 dB of
+output. Retuning the interstage feed to 3.6 or 3.3 nH won the output back (13.17 and 13.64 dBm)
+but lost low-range gain (10.49 and 9.99 dB at tt), and with the input shunt at 4.6 nH as well the
+low range read 9.28 dB at fast_cold. The driver's shunt feedback resistor was doubled to
+1.96 kohm instead (rsil 0.5 by 140 um), which raised the gain in both ranges: 11.50 dB of
+low-range gain at slow_hot, 13.93 dBm and 31.5% at tt. CF was halved to 0.25 pF to keep the
+time constant with which the driver's bias follows the drive.
+
+Sense current above an eighth under drive
+-----------------------------------------
+
+The sense path of gotab_driver was first sized for an eighth of the driver's current at -4 dBm
+(0.9 mA). A run of bench/currents.sp with the sense and driver currents probed read 1.49 mA at
+fast_cold, 21% of the driver's 7.20 mA, because the driver's collector swings into saturation
+while the sense collector sits at the quiet boost diode. The sense track is sized for 1.5 mA. The
+ratio row stays at the idle bias, where the ratio holds within 1%.
+
+Ballast contacts short of the finger current
+--------------------------------------------
+
+The 2 by 3 um rsil ballast of an output finger has a contact bar that counts as six contacts,
+1.8 mA against 2.72 mA in the hottest finger at -4 dBm (fast_cold). The ballast is now 4 by
+7.3 um, the same 15 ohm in the kit's model, with eleven contacts (3.3 mA). gotab_boost's series
+rsil RS went from 1 by 10 um to 2 by 21.2 um at the same 78 ohm for its 1.48 mA.
+
+Group A's mirror ratio at slow_hot
+----------------------------------
+
+Restated per group, power_ratio read group A 5.25% under its drawn ratio of 10 at slow_hot. About
+2% comes from the fingers' base current dropped across their 1.4 kohm feeds and 3% from that base
+current drawn from the replica's own feed (beta about 320 there). The combined row had read 9.49
+at the same corner against 9 to 11, so the restated rows keep that 10% band.
+
+Finger-level extraction too slow for the benches
+------------------------------------------------
+
+Magic extracts each gate stripe of a PMOS array as its own device, even inside a multi-finger
+PCell, so the drawn bias and boost arrays came to 202 and 254 PSP instances. With them extracted
+a 3 ns slice of rf_hi took 51 s at tt against 17 s with both as schematics, and rf_hi at slow_hot
+ran past signoff's 30 minutes. Redrawing the boost in four-finger units did not change the
+count. gotab/fold.py now folds parallel fingers into one device a leg (16 and 7 instances), which
+signoff checks against the schematic like any extracted netlist, and every configuration
+simulates the folded arrays. rf_hi at four corners then took 70 s on four cores.

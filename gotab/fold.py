@@ -4,7 +4,9 @@ Usage: python3 -m gotab.fold EXTRACTED.spice FOLDED.spice
 Magic extracts every gate stripe as its own device, so an array of 5 um fingers becomes hundreds
 of PSP instances that ngspice evaluates one by one. Fingers with the same gate, bulk, length,
 model and source and drain nets (in either order) become one device with their widths, finger
-counts and junction areas and perimeters summed. Every other line passes unchanged.
+counts and junction areas and perimeters summed. A device with every terminal on one net (a
+shorted dummy) carries no current and is dropped, since an npn13G2 with no current leaves its
+self-heating node singular. Every other line passes unchanged.
 """
 import re
 import sys
@@ -42,6 +44,13 @@ def parse_mos(line, where):
         if key not in params:
             raise FoldError(f"{where}: {name} has no {key}")
     return {"name": name, "nets": (drain, gate, source, bulk), "model": model, "params": params, "where": where}
+
+
+def shorted(line):
+    tokens = line.split()
+    params = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    nets = tokens[1:params - 1]
+    return len(nets) > 1 and len(set(nets)) == 1
 
 
 def fold_key(device):
@@ -99,6 +108,8 @@ def fold(text, source="netlist"):
             out.extend(folded_line(group) for group in groups.values())
             groups = {}
             inside = False
+        if inside and lowered[:1] == "x" and shorted(line):
+            continue
         device = parse_mos(line, where) if inside and lowered[:1] == "x" else None
         if device is None:
             out.append(line)

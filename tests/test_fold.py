@@ -18,6 +18,9 @@ X2 out_a gate vcc vcc sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=5u l=1u pre_layout=
 X3 out_b gate vcc vcc sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=5u l=1u pre_layout=0
 X4 out_a gate vcc vcc sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=5u l=2u pre_layout=0
 X5 out_a out_b vss rsil l=3u w=2u
+X6 vcc vcc vcc vcc sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=5u l=1u pre_layout=0
+X7 vss vss vss vss npn13g2 nx=1
+X8 out_a out_a vss vss npn13g2 nx=1
 Cw0 out_a vcc 1.5e-15
 .ends
 """
@@ -55,6 +58,12 @@ def test_other_lines_pass_unchanged():
     assert "Cw0 out_a vcc 1.5e-15" in folded
     lines = folded.splitlines()
     assert lines.index(".ends") > max(index for index, line in enumerate(lines) if line.startswith("X"))
+
+
+def test_shorted_dummies_dropped():
+    folded = fold.fold(CELL)
+    assert "X6 " not in folded and "X7 " not in folded
+    assert "X8 out_a out_a vss vss npn13g2 nx=1" in folded
 
 
 def test_single_fingers_keep_their_size():
