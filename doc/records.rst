@@ -220,6 +220,25 @@ gain_lo (at least 10 dB)
       gain lost when hot). sparam, drawn cells extracted, reads 11.18 dB at slow_hot and 12.33 dB
       at tt, so the row is met.
 
+iq_lo margin (aim: 10% under the 4 mA limit, with gain_lo at least 10.3 dB at every corner)
+   The low range's quiescent current is mostly group A (1.72 mA) and the driver (1.45 mA) at tt,
+   and both set the low-range gain. Each attempt trades one against the other.
+
+   1. Before the driver was drawn (schematic, ``--schematic``): the temperature cell steepened
+      (RT 35 um, MTI 11 fingers), MDL 23 and MAL 3 fingers read iq_lo 3.66 mA but gain_lo
+      10.24 dB at slow_hot. With MDL 25 alone, 3.73 mA and 10.68 dB at slow_hot, but 10.03 dB at
+      fast_cold. With RT 30 um, MTI 12 and MDL 24, 10.44 dB at slow_hot and 8.74 dB at
+      fast_cold. A steeper cell takes current from the cold corners.
+   2. With the drawn core and the doubled driver feedback (bias cell as schematic, the other
+      three extracted): MDL 23 read iq_lo 3.56 mA and gain_lo 10.46, 11.30 and 11.67 dB at
+      slow_hot, fast_cold and tt. The bias cell's extraction costs about 0.3 dB, which leaves
+      slow_hot under 10.3 dB.
+   3. The same with RT 70 um and MDL 28: iq_lo 3.47 mA, 10.92 dB at slow_hot, but 9.35 dB at
+      fast_cold.
+
+   MDL 24 was kept: iq_lo 3.67 mA (8% margin) with 10.91 dB at slow_hot and 11.79 dB at
+   fast_cold in the runs of attempt 2. The aim of 10% is not met.
+
 Model sweeps
 ------------
 
