@@ -56,6 +56,13 @@ the available power changed (bench rf_window).
      - 2.13 V
      - -6.39 dB
 
+With the four active cells drawn and the driver's feedback doubled (design of commit 4762320,
+``signoff sim signoff/gotab.toml rf_window``), slow_hot reads 10.28 and 10.96 dBm at -14 and
+-13.5 dBm, and 12.55 dBm at the fixed drive, and fast_cold reads 2.19 V and 2.22 V of peak Vce at
+-10 and -9.5 dBm. The window now runs from about -13.45 to about -9.8 dBm, and the fixed drive of
+-12 dBm stays 1.45 dB above its lower edge. The table above is the earlier design's, with
+gotab_power and gotab_boost extracted.
+
 The window runs from about -13.1 dBm to above -9 dBm, at least 4.1 dB wide. After the changes to
 the replica bypass, the supply decoupling and the driver's bias its lower edge rose from about
 -13.8 dBm, and the fixed drive of -12 dBm stays inside it, 1.1 dB above the lower edge. We kept
@@ -527,3 +534,156 @@ clean clone of fe4efe5 it read:
 Row boost_memory (at most 3.3 ns) fails at every corner, by the least margin at fast_cold, where
 the slip slows the lag 5.4 times. agree_db stays within 0.17 dB, so model_agree could not catch the
 slip, because the model is fitted to the faulty circuit as well.
+
+Current densities
+-----------------
+
+No check of signoff covers electromigration, so every path of DC current in the drawn cells is
+sized by hand against SG13G2 Process Specification, section Maximum Current Densities (Metal1
+1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a contact 0.3 mA, a Via1 to Via4 cut
+0.4 mA, a TopVia1 1.4 mA). The currents are the means over 20 to 40 ns of ``make currents``
+(bench/currents.sp, 0 V probes on every DC path that leaves a drawn cell, -4 dBm of drive, the
+four cells extracted), which read highest at fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - High range
+     - Low range
+   * - gotab_power out (collector feed)
+     - 91.5 mA
+     - 49.9 mA
+   * - gotab_power vss
+     - 99.4 mA
+     - 50.9 mA
+   * - hottest output finger
+     - 2.86 mA
+     - 6.23 mA
+   * - rep_b into gotab_power
+     - 7.01 mA
+     - 0.01 mA
+   * - rep_a into gotab_power
+     - 0.87 mA
+     - 0.99 mA
+   * - gotab_driver out, vss, sense
+     - 6.88, 8.69, 1.65 mA
+     - 8.30, 10.27, 1.84 mA
+   * - gotab_boost boost_b, boost_a, vcc
+     - 6.35, 0.80, 8.80 mA
+     - 0.00, 0.91, 2.74 mA
+   * - gotab_bias ref_b, ref_a, vcc
+     - 0.66, 0.07, 0.94 mA
+     - 0.00, 0.08, 0.32 mA
+
+The sizes, each with its current and limit beside it in the cell's script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Path
+     - Layer and size
+     - Limit
+   * - gotab_power
+     - finger emitter to ballast
+     - Metal2, 3.2 um
+     - 6.4 mA
+   * - gotab_power
+     - ballast contacts, each end
+     - 3.86 um bar, 11 contacts
+     - 3.3 mA
+   * - gotab_power
+     - finger collector strap
+     - Metal1, 3.2 um
+     - 3.2 mA
+   * - gotab_power
+     - emitter and ground bus, its exit and the vss pin
+     - TopMetal1, 8 um
+     - 120 mA
+   * - gotab_power
+     - stack under the bus, a slot of two fingers
+     - 48 TopVia1, 187 Via1 to Via4 cuts a level
+     - 67 mA
+   * - gotab_power
+     - collector bus, each side
+     - TopMetal1, 9 um
+     - 135 mA
+   * - gotab_power
+     - collector join and the out pin
+     - TopMetal1, 10 um
+     - 150 mA
+   * - gotab_power
+     - rep_b line, each way
+     - Metal2, 1.6 um
+     - 3.2 mA (short, see below)
+   * - gotab_driver
+     - QD collector strap
+     - Metal1, 1.28 um, 42 Via1 and 42 Via2
+     - 1.28 mA
+   * - gotab_driver
+     - out bus and vss bus
+     - Metal3, 6 um
+     - 12 mA
+   * - gotab_driver
+     - out and vss pins
+     - TopMetal1 6.8 um on 156 cuts a level and 49 TopVia1
+     - 62 mA
+   * - gotab_driver
+     - sense track
+     - Metal3, 1.5 um
+     - 3 mA
+   * - gotab_boost
+     - boost_b track
+     - Metal2, 3.0 um
+     - 6.0 mA (short, see below)
+   * - gotab_boost
+     - diode track
+     - Metal2, 0.8 um
+     - 1.6 mA (short, see below)
+   * - gotab_boost
+     - vcc strap and riser, each row
+     - Metal2 and Metal3, 2.2 um
+     - 4.4 mA
+   * - gotab_boost
+     - RS contacts, each end
+     - 1.86 um bar, 6 contacts
+     - 1.8 mA (short in the low range)
+   * - gotab_bias
+     - vcc straps and riser
+     - Metal2 and Metal3, 1.0 um
+     - 2.0 mA
+   * - gotab_bias
+     - ref_b track
+     - Metal2, 0.8 um
+     - 1.6 mA
+
+The first sizing used the currents of the design before the driver's feedback was doubled, which
+raised the sense current and with it the boost's and replica B's. Four paths are short of the
+currents above and stand in signoff/pending: the boost_b and diode tracks of gotab_boost, the
+rep_b lines of gotab_power and, in the low range only, the output fingers of group A, whose
+6.2 mA exceeds the PCell's own emitter plate. The vcc strap and riser of gotab_boost carry 4.40
+against 4.4 mA.
+
+CPU time of the benches
+-----------------------
+
+With the four active cells extracted and the bias and boost arrays folded, on the design of
+commit 4762320 (``/usr/bin/time`` around ``signoff sim signoff/gotab.toml BENCH --corner tt -j 1``,
+user and system time of every child, on an 8-core machine shared with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU-minutes
+   * - rf_hi
+     - 1.2
+   * - idle with its 30 mismatch samples
+     - 5.3
+   * - model (four ngspice runs)
+     - 9.7
+
+The whole ``signoff run signoff/gotab.toml``, with its two faults, took 78 CPU-minutes and
+12.6 minutes of wall time on eight cores. Before the arrays were folded, rf_hi at slow_hot ran past
+signoff's 30-minute limit (doc/failures.rst).

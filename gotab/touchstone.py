@@ -7,7 +7,7 @@ import skrf
 from gotab.power import MeasureError, find_plot, vector
 
 RANGES = {"hi": "high", "lo": "low"}
-DRAWN = ("gotab_power", "gotab_boost")
+DRAWN = ("gotab_driver", "gotab_bias", "gotab_boost", "gotab_power")
 Z0 = 50.0
 
 
@@ -43,7 +43,8 @@ def merged_network(folder, band, name):
 
 # VIEW OF THE DRAWN CELLS
 # signoff writes every cell's netlist into the run folder under a title line that says whether the
-# layout was extracted. The file's comment is taken from there, so a --schematic run says so.
+# layout was extracted, by Magic or (folded) by the project. The file's comment is taken from
+# there, so a --schematic run says so.
 
 def cell_views(folder):
     path = Path(folder) / "cells.spice"
@@ -54,7 +55,7 @@ def cell_views(folder):
 
     views = {}
     for cell in DRAWN:
-        if f"* {cell}, extracted by Magic" in titles:
+        if f"* {cell}, extracted by Magic" in titles or f"* {cell}, extracted by the project" in titles:
             views[cell] = "extracted"
         elif f"* {cell}" in titles:
             views[cell] = "schematic"
@@ -65,7 +66,7 @@ def cell_views(folder):
 
 def comments(band, corner, views):
     if len(set(views.values())) == 1:
-        view = f"{' and '.join(views)} {next(iter(views.values()))}"
+        view = f"{', '.join(views)} {next(iter(views.values()))}"
     else:
         view = " and ".join(f"{cell} {kind}" for cell, kind in views.items())
     return "\n".join([

@@ -37,11 +37,14 @@ def write_raw(path, frequency, columns):
     path.write_bytes(("\n".join(header) + "\n").encode() + pairs.astype("<f8").tobytes())
 
 
-def write_cells(folder, boost="extracted by Magic"):
+def write_cells(folder, boost="extracted by the project"):
+    # A cell that the project extracts (folded) carries its schematic's own title line after signoff's.
     (folder / "cells.spice").write_text(
         "* The cells of bench sparam\n"
-        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n"
-        f"* gotab_boost{', ' + boost if boost else ''}\n.subckt gotab_boost sense avg\n.ends\n")
+        "* gotab_driver, extracted by the project\n* gotab_driver\n.subckt gotab_driver in out\n.ends\n"
+        "* gotab_bias, extracted by the project\n* gotab_bias\n.subckt gotab_bias iref drv\n.ends\n"
+        f"* gotab_boost{', ' + boost if boost else ''}\n* gotab_boost\n.subckt gotab_boost sense avg\n.ends\n"
+        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n")
 
 
 def known_s(band, frequency=FREQUENCY):
@@ -61,7 +64,7 @@ def write_sweep(path, frequency, band):
     write_raw(path, frequency, {"s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1], "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0]})
 
 
-def run_folder(folder, boost="extracted by Magic"):
+def run_folder(folder, boost="extracted by the project"):
     for band in touchstone.RANGES:
         write_sweep(folder / f"sparam_{band}.raw", WIDE, band)
         write_sweep(folder / f"sparam_{band}_band.raw", BAND, band)
@@ -90,7 +93,7 @@ def test_delayed_pad_reads_back(tmp_path, capsys):
         assert np.allclose(network.z0, 50.0)
         assert np.allclose(network.s, known_s(band), rtol=1e-8, atol=1e-10)
         assert f"{name} range" in network.comments
-        assert "sparam testbench at corner tt, with gotab_power and gotab_boost extracted" in network.comments
+        assert "sparam testbench at corner tt, with gotab_driver, gotab_bias, gotab_boost, gotab_power extracted" in network.comments
 
     # 6.02 dB and 36 degrees of lag per 1 GHz in the high range, at a wide and an in-band point
     network = skrf.Network(str(outdir / "gotab_hi_tt.s2p"))
@@ -147,7 +150,7 @@ def test_schematic_cell_named(tmp_path, capsys):
     assert touchstone.main([str(run_folder(tmp_path, boost="")), str(outdir), "slow_hot"]) == 0
     capsys.readouterr()
     network = skrf.Network(str(outdir / "gotab_lo_slow_hot.s2p"))
-    assert "corner slow_hot, with gotab_power extracted and gotab_boost schematic" in network.comments
+    assert "corner slow_hot, with gotab_driver extracted and gotab_bias extracted and gotab_boost schematic and gotab_power extracted" in network.comments
 
 
 # FAILURES

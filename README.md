@@ -41,59 +41,69 @@ with no drive applied.
 ## Results
 
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
--12 dBm available power. gotab_power and gotab_boost are the extracted layouts (capacitance only)
-and every other cell is the schematic, with estimated wire loads between cells. Each figure comes
-from `signoff run signoff/gotab.toml` in `bash .ci/run` on a clean clone of commit fe4efe5
-(build/signoff/gotab/spec/values.csv), which ended SIGNOFF PASS on all three configurations in
-1145 s. The model's rows are the model bench's, fitted to the same netlists.
+-12 dBm available power. The four drawn cells are the extracted layouts (capacitance only, with the
+PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
+schematics, and estimated wire loads stand between cells. Each figure comes from
+`signoff run signoff/gotab.toml` on the design of commit 4762320 (build/signoff/gotab/report.json),
+which ended SIGNOFF PASS, as did the four cells' own configurations. The model's rows are the model
+bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.41 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.42 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -5.93 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 26.0% | fast_cold | rf_hi |
-| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 1.94 V | tt | rf_hi |
-| Boost settling | at most 10 ns | 6.3 ns | slow_hot | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.94 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 69.4 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 16.13 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 11.18 dB | slow_hot | sparam |
-| Rollett K, high range | above 1 | 2.30 | slow_hot | sparam |
-| Rollett K, low range | above 1 | 1.60 | slow_cold | sparam |
-| abs(Delta), high and low range | below 1 | 0.9935 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.19 / 3.88 mA | tt | idle |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.06% | tt | idle |
+| Output at the fixed drive, high range | at least 11 dBm | 12.55 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.94 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -4.84 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 28.7% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 31.7% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 2.03 V | fast_cold | rf_hi |
+| Boost settling | at most 10 ns | 5.12 ns | fast_cold | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.86 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 70.5 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 17.41 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 10.99 dB | slow_hot | sparam |
+| Rollett K, high range | above 1 | 1.61 | slow_hot | sparam |
+| Rollett K, low range | above 1 | 1.56 | slow_cold | sparam |
+| abs(Delta), high and low range | below 1 | 0.9932 | fast_cold | sparam |
+| Quiescent current, high / low range | at most 16 / 4 mA | 9.13 / 3.67 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.71% | tt | idle |
 
 Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 45.5 mV | tt | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 22.0 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0073 / 0.0036 | slow_cold / tt | kick |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 53.3 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 19.0 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0111 / 0.0037 | slow_hot / tt | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0104 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0112 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
-extraction: the output collector current over the replica current (signoff/gotab_power.toml,
-9.49 at slow_hot against 9 to 11) and the boost legs' current against their finger ratio
-(signoff/gotab_boost.toml, -2.56% at slow_cold against 5%).
+extraction, from their runs on the same design:
 
-The boost lifts the replica current by 1.75 (slow_cold) to 2.01 (tt), and the replica nodes sit 3
-to 19 mV above idle at the drive, so they no longer sag (rf_hi). The least mean base current of an
-output finger stays positive, 0.59 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both
-ports reflect almost without loss and abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst,
-R16). The crossings of the supply, temperature and process ranges are in doc/records.rst.
+| Configuration | Row | Limit | Worst | Corner |
+|---|---|---|---|---|
+| gotab_power | group A collector current over replica A's, against 10 | within 10% | -5.25% | slow_hot |
+| gotab_power | group B collector current over replica B's, against 120/36 | within 10% | -3.40% | slow_hot |
+| gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.57% | slow_cold |
+| gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.92% | fast_cold |
+| gotab_bias | ref_b leg current over iref, against 108/8 | within 5% | -2.23% | slow_cold |
+
+The idle run's 30 samples put the low range's spread at 5.0% sigma over mean (no row). The boost
+lifts the replica current by 1.40 (slow_cold) to 1.93 (fast_cold). At the drive replica A sits 7
+to 16 mV above idle, and replica B between 21 mV below (slow_cold) and 0.5 mV above, since its
+bypass is now small. The least mean base current of an output finger stays positive, 1.06 uA at
+fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and
+abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst, R16). The crossings of the supply,
+temperature and process ranges are in doc/records.rst.
 
 The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.17 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 9.32 dBm | slow_hot | model |
-| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.36 ns | slow_hot | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.15 dB | slow_cold | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 9.14 dBm | slow_hot | model |
+| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.29 ns | slow_hot | model |
+| The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.12 ns | tt | model |
 
 signoff/pending lists rows and parts not yet met, and `make check` prints it. It is empty.
 
@@ -107,24 +117,24 @@ term rises with a knee share of the drive (the bias lift of the class AB stage a
 of a Rapp limiter, two Saleh phase terms give the AM-PM, and the supply current grows with the
 output swing. The model bench fits it at every corner from .ac, .noise and a stepped-drive
 transient of the core, leaving out the steps within 1 dB of the fixed drive, so its output there
-is a prediction. `make sweeps` gave these figures (model bench, gotab_power and gotab_boost
-extracted), and the CI run above printed the same.
+is a prediction. `make sweeps` gave these figures on the design of commit 4762320 (model bench, the
+four active cells extracted), and its signoff run printed the same agreement.
 
 | Corner | Agreement | P1dB high, against small-signal / peak gain | P1dB low, against small-signal / peak gain | AM-PM at -12 dBm, high | Boost adds to P1dB, high / low |
 |---|---|---|---|---|---|
-| tt | 0.13 dB | 16.05 / 15.29 dBm | 11.59 / 11.05 dBm | -16.0 deg | 1.20 / 1.29 dB |
-| slow_cold | 0.17 dB | 15.46 / 14.78 dBm | 10.88 / 10.32 dBm | -12.3 deg | 0.96 / 1.25 dB |
-| slow_hot | 0.13 dB | 14.43 / 13.87 dBm | 9.32 / 8.94 dBm | -15.8 deg | 1.13 / 1.24 dB |
-| fast_cold | 0.03 dB | 17.15 / 16.26 dBm | 13.45 / 12.53 dBm | -10.3 deg | 1.43 / 1.12 dB |
+| tt | 0.08 dB | 16.13 / 15.21 dBm | 11.39 / 10.77 dBm | -20.6 deg | 1.57 / 1.11 dB |
+| slow_cold | 0.15 dB | 15.46 / 14.52 dBm | 10.63 / 10.09 dBm | -14.1 deg | 1.30 / 1.01 dB |
+| slow_hot | 0.14 dB | 14.50 / 13.77 dBm | 9.14 / 8.71 dBm | -18.1 deg | 1.23 / 1.13 dB |
+| fast_cold | 0.12 dB | 17.23 / 16.22 dBm | 13.22 / 12.27 dBm | -17.6 deg | 1.85 / 1.19 dB |
 
 The output noise floor is an estimate from .noise, since ngspice's devices make no noise in a
-transient: -151.2 dBm/Hz in the high range and -156.8 dBm/Hz in the low range at tt.
+transient: -150.0 dBm/Hz in the high range and -157.2 dBm/Hz in the low range at tt.
 
 ## Fixed drive
 
 The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs
-from the drive at which slow_hot gives 11 dBm (about -13.1 dBm) to the drive at which fast_cold
-reaches 2.2 V of peak Vce (above -9 dBm, where rf_hi reads 2.18 V). Compression stays negative
+from the drive at which slow_hot gives 11 dBm (about -13.45 dBm) to the drive at which fast_cold
+reaches 2.2 V of peak Vce (about -9.8 dBm), from rf_window runs on the design of commit 4762320. Compression stays negative
 over the window, since the output stage expands. `make window` runs the edges, and
 doc/records.rst keeps them.
 
@@ -140,10 +150,13 @@ device a finger, so `make folds` folds the bias and boost arrays into one device
 
 | Cell | Size | Arrangement |
 |---|---|---|
-| gotab_power | 260 by 305 um | 32 fingers in two rows about a central emitter bus, group A in the middle, the 16 replica units among them point-symmetric about the centre, base feeds in two banks, caps and switches beside |
-| gotab_boost | 175 by 30 um | diode and both legs interdigitated in two rows with end dummies, averaging parts beside |
+| gotab_driver | 300 by 44 um | one column of 34 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 8 replica units at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
+| gotab_bias | 206 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
+| gotab_boost | 225 by 34 um | diode and both legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
+| gotab_power | 237 by 320 um | 32 fingers in two rows about a central emitter bus on TopMetal1, group A in the middle, the 40 replica units (paired in their slots) among them point-symmetric about the centre, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
 
-![gotab_power](doc/gotab_power.png) ![gotab_boost](doc/gotab_boost.png)
+![gotab_driver](doc/gotab_driver.png) ![gotab_bias](doc/gotab_bias.png)
+![gotab_boost](doc/gotab_boost.png) ![gotab_power](doc/gotab_power.png)
 
 The PNGs are generated by `make pictures` (layout/picture.py) and are committed.
 
