@@ -7,8 +7,8 @@ second reading of the plan added two cases (P1 and P2), which we ran against the
 first cut was then read as netlists and waveforms, which gave R9 to R16.
 The table keeps each failing case, its severity, the fix and the run that covers it. Runs named
 ``bench`` are ``signoff sim signoff/gotab.toml BENCH --corner CORNER``, and ``signoff run`` is the
-whole configuration in CI. Both now simulate gotab_power and gotab_boost extracted and the other
-cells schematic. Figures in R1 to R8, P1 and P2 come from the schematic first cut, and those in R9
+whole configuration in CI. Both now simulate the four active cells extracted and the three
+matches schematic. Figures in R1 to R8, P1 and P2 come from the schematic first cut, and those in R9
 to R16 from the schematic unless the row says extracted.
 
 .. list-table::

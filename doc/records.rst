@@ -108,10 +108,11 @@ replica nodes sit 3 to 19 mV above idle at the drive.
 Crossings
 ---------
 
-Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``.
-slow_cold is a corner of signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot:
-ff at 1.14 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt at
-bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
+Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``,
+on the design of commit 4762320 with the four active cells extracted. slow_cold is a corner of
+signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot and fast_high_hot: ff at
+1.14 and 1.26 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt
+at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -119,59 +120,70 @@ bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
    * - Figure
      - slow_cold
      - fast_low_hot
+     - fast_high_hot
      - ss_passives_bcs
      - ff_passives_wcs
    * - iq_hi / iq_lo (mA)
-     - 7.87 / 3.63
-     - 8.37 / 4.08
-     - 8.30 / 3.64
-     - 7.99 / 4.00
+     - 8.74 / 3.41
+     - 9.33 / 3.89
+     - 9.50 / 4.00
+     - 9.23 / 3.42
+     - 8.94 / 3.80
    * - Gain high / low (dB)
-     - 18.99 / 13.36
-     - 15.44 / 10.16
-     - 16.81 / 10.54
-     - 18.06 / 13.06
+     - 20.28 / 12.90
+     - 17.20 / 10.40
+     - 17.44 / 10.90
+     - 18.71 / 10.59
+     - 19.37 / 12.71
    * - K least, high / low
-     - 2.37 / 1.60
-     - 3.08 / 2.17
-     - 3.13 / 2.35
-     - 2.26 / 1.48
+     - 1.63 / 1.56
+     - 2.16 / 2.23
+     - 2.14 / 2.13
+     - 2.24 / 2.46
+     - 1.56 / 1.45
    * - Output (dBm)
-     - 12.96
-     - 13.00
-     - 12.93
-     - 13.19
+     - 13.12
+     - 13.85
+     - 14.53
+     - 13.92
+     - 13.52
    * - PAE (%)
-     - 30.0
-     - 30.9
-     - 29.3
-     - 29.4
+     - 30.5
+     - 32.9
+     - 32.4
+     - 32.3
+     - 29.9
    * - Peak Vce (V)
-     - 1.87
-     - 1.84
-     - 1.90
-     - 1.95
+     - 1.89
+     - 1.91
+     - 2.09
+     - 1.98
+     - 1.98
    * - Boost settling (ns)
-     - 4.1
-     - 8.6
-     - 4.2
-     - 8.4
+     - 3.8
+     - 6.6
+     - 10.7
+     - 2.2
+     - 9.9
    * - Carrier on vcc (mV)
-     - 40
-     - 48
-     - 48
      - 41
+     - 54
+     - 58
+     - 54
+     - 43
    * - Headroom, mean / least (mV)
-     - 69 / 22
-     - 165 / 113
-     - 180 / 127
-     - 167 / 120
+     - 70 / 19
+     - 161 / 102
+     - 277 / 215
+     - 176 / 114
+     - 168 / 118
 
-Every block works at every crossing, and every figure meets its row's limit. The thinnest case is
-the low-range gain at fast_low_hot, 10.16 dB against 10 dB. There the bcs rppd lets the
-temperature cell's resistor draw more, so the low-range driver current is lower than at slow_hot.
-iq_lo is judged at tt only, where it reads 3.88 mA. Both passives crossings settle the boost
-within 8.4 ns.
+Every block works at every crossing. The boost settling at fast_high_hot, 10.7 ns against the
+10 ns of row boost_settle, misses and stands in signoff/pending, and ff_passives_wcs reads 9.9 ns.
+Both have ff transistors, and the cause was not traced here. The earlier design (gotab_power
+and gotab_boost extracted) read 8.6 ns at fast_low_hot and 8.4 ns at ff_passives_wcs, and
+fast_cold reads 5.1 ns in the signoff run. The low-range gain is thinnest at fast_low_hot,
+10.40 dB. iq_lo is judged at tt only, where it reads 3.67 mA.
 
 Low-range overdrive
 -------------------
@@ -249,181 +261,69 @@ iq_lo margin (aim: 10% under the 4 mA limit, with gain_lo at least 10.3 dB at ev
 Model sweeps
 ------------
 
-``make sweeps`` runs the model bench at every corner (gotab_power and gotab_boost extracted) and
-sweeps each fitted range from -30 to +5 dBm of available power. P1dB is read against the
-small-signal gain and against the peak gain. AM-PM is against the small-signal phase.
+``make sweeps`` runs the model bench at every corner and sweeps each fitted range from -30 to
++5 dBm of available power. P1dB is read against the small-signal gain and against the peak gain,
+and AM-PM against the small-signal phase. The figures below are its output on the design of
+commit 4762320, with the four active cells extracted (``python3 -m gotab.sweeps build/sweeps``).
+The model agrees with the transistors at the fixed drive within 0.08 dB (tt), 0.15 dB
+(slow_cold), 0.14 dB (slow_hot) and 0.12 dB (fast_cold).
 
-.. list-table::
-   :header-rows: 1
+::
 
-   * - Corner
-     - Range, boost
-     - Small-signal gain
-     - Peak gain (at drive)
-     - P1dB, small-signal
-     - P1dB, peak
-     - AM-PM at -12 dBm
-     - Output at -12 dBm
-   * - tt
-     - hi, on
-     - 17.80 dB
-     - 25.26 dB (-11.9 dBm)
-     - 16.05 dBm
-     - 15.29 dBm
-     - -16.0 deg
-     - 13.26 dBm
-   * - tt
-     - hi, held
-     - 17.81 dB
-     - 24.42 dB (-11.5 dBm)
-     - 14.85 dBm
-     - 14.46 dBm
-     - -12.4 deg
-     - 12.39 dBm
-   * - tt
-     - lo, on
-     - 12.45 dB
-     - 22.69 dB (-13.3 dBm)
-     - 11.59 dBm
-     - 11.05 dBm
-     - -22.1 deg
-     - 10.43 dBm
-   * - tt
-     - lo, held
-     - 12.45 dB
-     - 21.87 dB (-12.7 dBm)
-     - 10.30 dBm
-     - 10.20 dBm
-     - -19.7 deg
-     - 9.74 dBm
-   * - slow_cold
-     - hi, on
-     - 19.03 dB
-     - 24.79 dB (-12.0 dBm)
-     - 15.46 dBm
-     - 14.78 dBm
-     - -12.3 deg
-     - 12.79 dBm
-   * - slow_cold
-     - hi, held
-     - 19.03 dB
-     - 24.17 dB (-11.8 dBm)
-     - 14.50 dBm
-     - 14.09 dBm
-     - -8.7 deg
-     - 12.17 dBm
-   * - slow_cold
-     - lo, on
-     - 13.41 dB
-     - 21.69 dB (-13.3 dBm)
-     - 10.88 dBm
-     - 10.32 dBm
-     - -16.2 deg
-     - 9.50 dBm
-   * - slow_cold
-     - lo, held
-     - 13.41 dB
-     - 21.19 dB (-12.0 dBm)
-     - 9.62 dBm
-     - 9.62 dBm
-     - -14.3 deg
-     - 9.19 dBm
-   * - slow_hot
-     - hi, on
-     - 16.21 dB
-     - 24.26 dB (-12.0 dBm)
-     - 14.43 dBm
-     - 13.87 dBm
-     - -15.8 deg
-     - 12.26 dBm
-   * - slow_hot
-     - hi, held
-     - 16.21 dB
-     - 23.49 dB (-11.7 dBm)
-     - 13.30 dBm
-     - 13.06 dBm
-     - -11.8 deg
-     - 11.47 dBm
-   * - slow_hot
-     - lo, on
-     - 11.27 dB
-     - 20.35 dB (-12.9 dBm)
-     - 9.32 dBm
-     - 8.94 dBm
-     - -15.5 deg
-     - 8.21 dBm
-   * - slow_hot
-     - lo, held
-     - 11.28 dB
-     - 19.34 dB (-12.5 dBm)
-     - 8.08 dBm
-     - 7.95 dBm
-     - -14.0 deg
-     - 7.28 dBm
-   * - fast_cold
-     - hi, on
-     - 18.03 dB
-     - 24.60 dB (-10.5 dBm)
-     - 17.15 dBm
-     - 16.26 dBm
-     - -10.3 deg
-     - 12.41 dBm
-   * - fast_cold
-     - hi, held
-     - 18.04 dB
-     - 23.60 dB (-10.2 dBm)
-     - 15.72 dBm
-     - 15.24 dBm
-     - -7.8 deg
-     - 11.30 dBm
-   * - fast_cold
-     - lo, on
-     - 11.91 dB
-     - 23.08 dB (-12.6 dBm)
-     - 13.45 dBm
-     - 12.53 dBm
-     - -22.9 deg
-     - 11.04 dBm
-   * - fast_cold
-     - lo, held
-     - 11.93 dB
-     - 22.06 dB (-12.1 dBm)
-     - 12.32 dBm
-     - 11.75 dBm
-     - -20.4 deg
-     - 10.05 dBm
+   Model sweep from -30 to 5 dBm of available power, fixed drive -12 dBm
 
-What the boost buys, boost on minus held, from the same runs:
+   corner    range boost    ss_gain peak_gain   peak_at   p1db_ss p1db_peak  ampm_fix ampm_p1db  pout_fix
+                                 dB        dB       dBm       dBm       dBm       deg       deg       dBm
+   tt        hi    on         19.31     26.02    -12.90     16.13     15.21    -20.62    -24.63     13.93
+   tt        hi    held       19.31     25.14    -12.92     14.56     14.03    -17.63    -17.13     13.03
+   tt        lo    on         12.20     22.38    -13.40     11.39     10.77    -21.82     -2.32     10.12
+   tt        lo    held       12.21     21.31    -13.00     10.28      9.89    -19.35     -1.24      9.15
+   slow_cold hi    on         20.28     25.09    -12.99     15.46     14.52    -14.12    -21.71     13.01
+   slow_cold hi    held       20.28     24.60    -13.06     14.16     13.62    -11.83    -13.38     12.50
+   slow_cold lo    on         12.90     21.19    -13.03     10.63     10.09    -15.06      0.49      9.07
+   slow_cold lo    held       12.90     20.28    -12.54      9.62      9.35    -13.03      1.55      8.25
+   slow_hot  hi    on         17.41     24.52    -12.59     14.50     13.77    -18.13    -10.72     12.48
+   slow_hot  hi    held       17.41     23.84    -12.51     13.26     12.87    -15.38     -6.40     11.80
+   slow_hot  lo    on         10.99     19.91    -12.82      9.14      8.71    -14.88      8.94      7.81
+   slow_hot  lo    held       10.99     18.72    -12.56      8.01      7.68    -13.32      6.81      6.67
+   fast_cold hi    on         20.01     26.00    -12.11     17.23     16.22    -17.56    -32.77     14.00
+   fast_cold hi    held       20.01     24.88    -12.37     15.38     14.70    -15.23    -23.18     12.87
+   fast_cold lo    on         11.78     23.25    -13.04     13.22     12.27    -25.19    -23.12     11.13
+   fast_cold lo    held       11.79     22.16    -12.53     12.03     11.45    -22.47    -18.16     10.13
 
-.. list-table::
-   :header-rows: 1
+   Boost on minus held: gain at -12 dBm and P1dB (small-signal reference)
 
-   * - Corner
-     - Gain at -12 dBm, high / low
-     - P1dB, high / low
-   * - tt
-     - 0.87 / 0.69 dB
-     - 1.20 / 1.29 dB
-   * - slow_cold
-     - 0.62 / 0.31 dB
-     - 0.96 / 1.25 dB
-   * - slow_hot
-     - 0.79 / 0.92 dB
-     - 1.13 / 1.24 dB
-   * - fast_cold
-     - 1.11 / 0.99 dB
-     - 1.43 / 1.12 dB
+   corner    range       gain      p1db
+                           dB        dB
+   tt        hi          0.90      1.57
+   tt        lo          0.96      1.11
+   slow_cold hi          0.52      1.30
+   slow_cold lo          0.83      1.01
+   slow_hot  hi          0.68      1.23
+   slow_hot  lo          1.14      1.13
+   fast_cold hi          1.13      1.85
+   fast_cold lo          1.00      1.19
 
-The model's output at the fixed drive against the transistors' step there (agree_db) is 0.13 dB
-at tt, 0.17 dB at slow_cold, 0.13 dB at slow_hot and 0.03 dB at fast_cold, the model low at every
-corner. The largest AM-AM fit residual is 0.13 dB and the largest AM-PM residual 2.4 deg. The
-model's AM-PM past P1dB turns back with the transistors' but is only good to a few degrees there.
+   Worst corner of each figure (AM-PM by magnitude)
+
+   figure                                    hi on          hi held            lo on          lo held       hi on-held       lo on-held
+   small-signal gain, dB            slow_hot 17.41   slow_hot 17.41   slow_hot 10.99   slow_hot 10.99
+   peak gain, dB                    slow_hot 24.52   slow_hot 23.84   slow_hot 19.91   slow_hot 18.72
+   drive at peak gain, dBm        slow_cold -12.99 slow_cold -13.06        tt -13.40        tt -13.00
+   P1dB, small-signal gain, dBm     slow_hot 14.50   slow_hot 13.26    slow_hot 9.14    slow_hot 8.01
+   P1dB, peak gain, dBm             slow_hot 13.77   slow_hot 12.87    slow_hot 8.71    slow_hot 7.68
+   AM-PM at fixed drive, deg             tt -20.62        tt -17.63 fast_cold -25.19 fast_cold -22.47
+   AM-PM at P1dB, deg             fast_cold -32.77 fast_cold -23.18 fast_cold -23.12 fast_cold -18.16
+   output at fixed drive, dBm       slow_hot 12.48   slow_hot 11.80    slow_hot 7.81    slow_hot 6.67
+   boost gain at fixed drive, dB                                                                        slow_cold 0.52   slow_cold 0.83
+   boost P1dB, dB                                                                                        slow_hot 1.23   slow_cold 1.01
 
 Drive sweep against the model
 -----------------------------
 
 ``make drive-sweep`` runs rf_hi at tt with only the available power changed (bench rf_window) and
-compares it with the model of ``make sweeps`` at tt.
+compares it with the model of ``make sweeps`` at tt. It was last run on the earlier design (commit fe4efe5, gotab_power and
+gotab_boost extracted) and has not been run on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +386,8 @@ PAE by at most 1.32 points (at -11 dBm). Near the fixed drive the supply-current
 Range pins equal
 ----------------
 
-``make states`` runs both pins high and both pins low at tt (bench states).
+``make states`` runs both pins high and both pins low at tt (bench states), here on the design
+of commit 4762320 with the four active cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -495,11 +396,11 @@ Range pins equal
      - Idle current
      - At -12 dBm
    * - 0, 0
-     - 0.051 mA
-     - -49.6 dBm out, 0.051 mA
+     - 0.050 mA
+     - -49.4 dBm out, 0.050 mA
    * - 1, 1
-     - 10.7 mA
-     - 14.3 dBm out, 67.9 mA
+     - 13.9 mA
+     - 14.7 dBm out, 72.9 mA
 
 Planted fault avg_wire_load
 ---------------------------
