@@ -105,7 +105,11 @@ The model bench's rows, from the same run:
 | Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.29 ns | slow_hot | model |
 | The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.12 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. It is empty.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds rows of our
+own: four DC paths short of the process specification's current density at -4 dBm of drive (the
+boost_b and diode tracks of gotab_boost, the rep_b lines of gotab_power, and group A's fingers in
+the low range), and the boost settling at the crossing ff, 1.26 V, 85 C (10.7 ns against 10 ns).
+doc/records.rst gives the figures.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
