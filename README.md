@@ -45,8 +45,10 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
 `signoff run signoff/gotab.toml` on the design of commit 4762320 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS, as did the four cells' own configurations. The model's rows are the model
-bench's, fitted to the same netlists.
+which ended SIGNOFF PASS, as did the four cells' own configurations. `bash .ci/run` on a clean
+clone of commit f8ea05a printed the same figures for every row, ended SIGNOFF PASS on all five
+configurations, and took 770 s and 74.7 CPU-minutes. The model's rows are the model bench's,
+fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
