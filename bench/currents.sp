@@ -69,13 +69,25 @@ foreach range $names
   end
   tran 2p 40n 0 2p
 
+  * A failed meas keeps the vector's old value, so each starts from a sentinel and a miss
+  * prints "failed" in place of a figure.
+  let supply = 1e30
   meas tran supply avg i(vsup) from=20n to=40n
   let supply_ma = -supply * 1e3
-  echo "supply_{$range}_ma = $&supply_ma"
+  if supply > 1e29
+    echo "supply_{$range}_ma = failed"
+  else
+    echo "supply_{$range}_ma = $&supply_ma"
+  end
   foreach probe $probes
+    let mean = 1e30
     meas tran mean avg i(v.xdut.v$probe) from=20n to=40n
     let mean_ma = abs(mean) * 1e3
-    echo "{$probe}_{$range}_ma = $&mean_ma"
+    if mean > 1e29
+      echo "{$probe}_{$range}_ma = failed"
+    else
+      echo "{$probe}_{$range}_ma = $&mean_ma"
+    end
   end
 
   * FINGER SHARE
@@ -83,16 +95,27 @@ foreach range $names
   * finger's share of the output current.
   let drop_sum = 0
   let drop_max = 0
+  let misses = 0
   foreach finger $fingers
+    let drop = 1e30
     meas tran drop avg v(xdut.xpower.emit_$finger) from=20n to=40n
-    let drop_sum = drop_sum + drop
-    if drop > drop_max
-      let drop_max = drop
+    if drop > 1e29
+      let misses = misses + 1
+    else
+      let drop_sum = drop_sum + drop
+      if drop > drop_max
+        let drop_max = drop
+      end
     end
   end
+  let output = 1e30
   meas tran output avg i(v.xdut.vpower_out) from=20n to=40n
   let finger_max_ma = abs(output) * 1e3 * drop_max / drop_sum
-  echo "finger_max_{$range}_ma = $&finger_max_ma"
+  if misses > 0 | output > 1e29
+    echo "finger_max_{$range}_ma = failed"
+  else
+    echo "finger_max_{$range}_ma = $&finger_max_ma"
+  end
   alterparam hi_level = 0
   reset
 end
