@@ -7,8 +7,8 @@ set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
 set ra_length 12
-set rs_width 2                   ;# RS, 6 contacts an end: 1.5 mA against 1.8 mA
-set rs_length 21.2
+set rs_width 2.4                 ;# RS, 7 contacts an end: 1.84 mA against 2.1 mA
+set rs_length 25.65              ;# more than in proportion, since RS's end resistance falls as it widens
 set cs_side 15
 set ca_side 12
 
@@ -16,21 +16,21 @@ set ca_side 12
 # Sized for fast_cold at -4 dBm of drive, the worst corner, against the process specification's
 # maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it
 # at minimum pitch.
-set channel_w {0.8 0.5 3.0}      ;# drain tracks d a b, metal2: 1.5, 0.7, 5.5 mA against 1.6, 1.0, 6.0 mA
-set strap_w 2.2                  ;# vcc strap over each tap row, metal2: 3.9 mA against 4.4 mA
-set vcc_riser {2.2 2.0}          ;# metal3 width, landing height of 16 via2 a strap: 3.9 mA against 4.4 mA
-set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.5 mA against 2.4 mA
-set head_pad 1.0                 ;# metal1 beyond RS's diode end, 8 via1 and 12 via2: 1.5 mA against 3.2 mA
-set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.074 mA against 0.3 and 0.4 mA
+set channel_w {1.1 0.5 3.6}      ;# drain tracks d a b, metal2: 1.84, 0.91, 6.35 mA against 2.2, 1.0, 7.2 mA
+set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 4.40 mA against 4.8 mA
+set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 4.40 mA against 4.8 mA
+set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.84 mA against 2.4 mA
+set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.84 mA against 2.36 mA
+set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.092 mA against 0.3 and 0.4 mA
 
 # FLOOR PLAN (um)
 set pitch 1.38                   ;# strip pitch of the kit's PCell at l = 1 um
-set row_b_y 10.0
+set row_b_y 11.0
 set gate_a_y {-1.3 -2.1 -2.9}
-set channel_y {5.7 6.6 8.6}
-set gate_b_y {16.3 17.1 17.9}
+set channel_y {5.7 6.75 9.05}
+set gate_b_y {17.3 18.1 18.9}
 set ntap_a_top -4.2
-set ntap_b_top 20.0
+set ntap_b_top 21.1
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -200,7 +200,7 @@ load gotab_boost
 # Each unit is one kit PCell of 5 um fingers, since one finger of 20 um would leave the
 # model's range of 10 um. Its gates are joined by a poly bar on the outer side, and each pair
 # of fingers about a drain strip takes one contact bar and one riser to its gate track. The
-# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.074 mA against 0.16 mA
+# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.092 mA against 0.16 mA
 # and 4.2 mA.
 array set gate_track {d 0 a 1 b 2}
 array set drain_track {d 0 a 1 b 2}

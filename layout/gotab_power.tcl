@@ -1,7 +1,7 @@
 # SIZES (um)
 set finger_nx 5
 set replica_nx 1
-set ballast {4 7.3}              ;# w l, 15 ohm. 11 contacts an end: 3 mA against 3.3 mA
+set ballast {4 7.3}              ;# w l, 15 ohm. 11 contacts an end: 2.9 mA against 3.3 mA
 set replica_ballast {0.5 4.2}
 set feed {0.5 100}
 set series_a {10 2}
@@ -18,18 +18,19 @@ set pulldown_switch {2 1}
 set feedback_switch {20 4}
 
 # DC PATHS (um)
-# Sized for fast_cold at -4 dBm of drive, the worst corner: 87 mA into out, 94 mA out of vss,
-# 2.7 mA in the hottest finger and 6.2 mA into rep_b. Limits are the process specification's
+# Sized for fast_cold at -4 dBm of drive in the high range, the worst corner: 92 mA into out,
+# 99 mA out of vss, 2.9 mA in the hottest finger and 7.0 mA into rep_b, which splits each way
+# at its pin. rep_a takes at most 1.0 mA in either range. Limits are the process specification's
 # maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it at
 # minimum pitch, which is 11 in a 3.86 um bar.
-set emitter_strap 3.2            ;# finger emitter to ballast, metal2: 3 mA against 6.4 mA
-set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 3 mA against 8.4 mA
-set collector_strap 3.2          ;# finger collector to the bus, metal1: 3 mA against 3.2 mA
-set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 94 mA against 120 mA
+set emitter_strap 3.2            ;# finger emitter to ballast, metal2: 2.9 mA against 6.4 mA
+set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 2.9 mA against 8.4 mA
+set collector_strap 3.2          ;# finger collector to the bus, metal1: 2.9 mA against 3.2 mA
+set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 99 mA against 120 mA
 set island_half 2.6              ;# stack under the bus, 48 TopVia1 a slot: 6 mA against 67 mA
-set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 45 mA a side against 135 mA
-set join_height 10.0             ;# collector join and out, topmetal1: 90 mA against 150 mA
-set track_w 1.6                  ;# replica lines and tracks, metal2: 3.1 mA each way from rep_b against 3.2 mA
+set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 46 mA a side against 135 mA
+set join_height 10.0             ;# collector join and out, topmetal1: 92 mA against 150 mA
+set track_w 2.0                  ;# rep_b each way, metal2: 3.5 mA against 4.0 mA
 
 # Column from bottom to top, the same in both rows (a palindrome, so the array is
 # point-symmetric). A and B are fingers. A pair of replica units shares a slot, the
@@ -43,8 +44,10 @@ set ballast_u 5.0                ;# inner end of every ballast body
 set device_u 13.6                ;# finger's outline
 set replica_u 10.6               ;# outline of the inner replica unit
 set replica_gap 0.7
-set track_u 28.3                 ;# base_b, base_a, rep_b, rep_a outward
-set track_pitch 2.0
+# The outermost track, rep_a's, must end clear of the collector stacks at collector_u's inner
+# edge: an overlap shorts rep_a to out.
+set track_u 27.1                 ;# base_b, base_a, rep_b, rep_a outward
+set track_pitch 2.4
 set bank_u 47.8
 set bank_pitch 1.4
 set run_end [expr {$bank_u + 24.5}]
@@ -293,6 +296,8 @@ rect metal6 -$c_out $join_bottom $c_out $join_top
 # GROUP LINES BELOW THE ROWS
 # Each track drops to its own line, and an inner track ends above the outer lines, so no
 # line crosses a track. Upwards a track reaches its metal4 run to the feed bank.
+# The first line's top stands 0.23 above the rows' lower edge, which puts the 1.6 um pins of
+# rep_a and rep_b at the facing edges of their lines.
 lassign $feed feed_w feed_l
 set bank_bottom [expr {-$feed_l / 2.0}]
 set bank_top [expr {$feed_l / 2.0}]
@@ -301,13 +306,13 @@ set run_y [dict create 0 [expr {$bank_bottom - 3.9}] 1 [expr {$bank_bottom - 2.0
 foreach k {0 1 2 3} {
     set t_in [expr {$track_u + $track_pitch * $k}]
     set line_end($k) [expr {$t_in + $track_w}]
-    set line_top [expr {$row_bottom - 0.97 - $track_pitch * $k}]
-    set line_bottom($k) [expr {$line_top - $track_w}]
+    set line_top($k) [expr {$row_bottom + 0.23 - $track_pitch * $k}]
+    set line_bottom($k) [expr {$line_top($k) - $track_w}]
     set top [expr {max($track_top($k), [dict get $run_y $k] + 1.5)}]
     foreach s {-1 1} {
         srect $s metal2 $t_in $line_bottom($k) $line_end($k) $top
     }
-    rect metal2 -$line_end($k) $line_bottom($k) $line_end($k) $line_top
+    rect metal2 -$line_end($k) $line_bottom($k) $line_end($k) $line_top($k)
 }
 
 # FEED BANKS
@@ -518,8 +523,8 @@ rect metal3 $switch_vss_x [expr {$vss_y - 2.0}] [expr {$switch_vss_x + 4.0}] [ex
 # PORTS
 pin in 1 metal2 $left_end [expr {$in_y - 1.0}] [expr {$left_end + 2.0}] [expr {$in_y + 1.0}]
 pin out 2 metal6 -10.0 $join_bottom 10.0 $join_top
-pin rep_a 3 metal2 -2.0 $line_bottom(3) 2.0 [expr {$line_bottom(3) + $track_w}]
-pin rep_b 4 metal2 -2.0 $line_bottom(2) 2.0 [expr {$line_bottom(2) + $track_w}]
+pin rep_a 3 metal2 -2.0 [expr {$line_top(3) - 1.6}] 2.0 $line_top(3)
+pin rep_b 4 metal2 -2.0 $line_bottom(2) 2.0 [expr {$line_bottom(2) + 1.6}]
 pin hi 5 metal2 [expr {$hi_x - 0.1}] [expr {$hi_y - 0.75}] [expr {$hi_x + 0.6}] [expr {$hi_y + 0.75}]
 pin hi_b 6 metal2 [expr {$hi_b_x - 0.1}] [expr {$hi_b_y - 0.75}] [expr {$hi_b_x + 0.6}] [expr {$hi_b_y + 0.75}]
 pin vss 7 metal6 -$bus_half [expr {$vss_y - 4.0}] $bus_half [expr {$vss_y + 4.0}]
