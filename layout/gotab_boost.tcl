@@ -3,12 +3,10 @@ set fingers_d 40    ;# diode MD
 set fingers_a 21    ;# leg MA, boost_a
 set fingers_b 186   ;# leg MB, boost_b
 set unit_fingers 4  ;# fingers of a full unit
-set finger_w 4.25   ;# um
-set finger_l 0.85   ;# um
-set pass_w 8        ;# um, MSB1 and MSB2
+set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
-set ra_length 3
+set ra_length 12
 set rs_width 2.4                 ;# RS, 7 contacts an end: 1.84 mA against 2.1 mA
 set rs_length 25.65              ;# more than in proportion, since RS's end resistance falls as it widens
 set cs_side 15
@@ -26,13 +24,13 @@ set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across
 set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.092 mA against 0.3 and 0.4 mA
 
 # FLOOR PLAN (um)
-set pitch 1.23                   ;# strip pitch of the kit's PCell at l = 0.85 um
-set row_b_y 10.25
+set pitch 1.38                   ;# strip pitch of the kit's PCell at l = 1 um
+set row_b_y 11.0
 set gate_a_y {-1.3 -2.1 -2.9}
-set channel_y {4.95 6.0 8.3}
-set gate_b_y {15.8 16.6 17.4}
+set channel_y {5.7 6.75 9.05}
+set gate_b_y {17.3 18.1 18.9}
 set ntap_a_top -4.2
-set ntap_b_top 19.6
+set ntap_b_top 21.1
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -71,8 +69,7 @@ proc port_label {name layer x y number} {
 # odd full unit of a leg and row B the smaller unit. Half of a row's units is spread by largest
 # deficit and mirrored, the odd and smaller units go in the middle, and row B's middle runs
 # the other way to row A's, so every leg has its centroid at the middle of the array. Only
-# boost_a's falls 0.6 um toward row A, since its 21 fingers split 12 to 9 between the rows,
-# and the space after boost_a's lone finger moves its centroid and the diode's 0.1 um sideways.
+# boost_a's falls 0.7 um toward row A, since its 21 fingers split 12 to 9 between the rows.
 proc spread {counts} {
     set half {}
     set total 0
@@ -124,16 +121,15 @@ puts "gotab_boost row A: [lmap unit $row_a {join $unit {}}]"
 puts "gotab_boost row B: [lmap unit $row_b {join $unit {}}]"
 
 # STRIPS
-# Neighbouring units share their outer source strip. A unit that ends on a drain gets three
-# strips of space after it, so the next one starts on its own diffusion and sources keep their
-# parity. One strip would leave the two PCells' pSD 0.22 um apart, under pSD.b's 0.31 um.
+# Neighbouring units share their outer source strip. A unit that ends on a drain gets a strip
+# of space after it, so the next one starts on its own diffusion and sources keep their parity.
 proc strips {units} {
     set j 0
     set shared 1
     set placed {}
     foreach unit $units {
         lassign $unit name ng
-        if {!$shared} { incr j 3 }
+        if {!$shared} { incr j }
         lappend placed [list $name $ng $j]
         incr j $ng
         set shared [expr {$name eq "x" || $ng % 2 == 0}]
@@ -177,11 +173,11 @@ set ptap_top -12.2
 # KIT PARTS
 set unit_parts {}
 foreach ng [lsort -unique -integer [concat 1 $unit_fingers [lmap rest $rests {lindex $rest 1}]]] {
-    lappend unit_parts boost_pmos$ng=pmos:w=[expr {$finger_w * $ng}]u,l=${finger_l}u,ng=$ng
+    lappend unit_parts boost_pmos$ng=pmos:w=[expr {$finger_w * $ng}]u,l=1u,ng=$ng
 }
 exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds {*}$unit_parts \
-    boost_pass_n=nmos:w=${pass_w}u,l=0.13u,ng=1 \
-    boost_pass_p=pmos:w=${pass_w}u,l=0.13u,ng=1 \
+    boost_pass_n=nmos:w=2u,l=0.13u,ng=1 \
+    boost_pass_p=pmos:w=2u,l=0.13u,ng=1 \
     boost_hold=pmos:w=1u,l=0.13u,ng=1 \
     boost_rs=rsil:w=${rs_width}u,l=${rs_length}u \
     boost_ra=rsil:w=1u,l=${ra_length}u \
@@ -201,26 +197,26 @@ gds read gotab_boost_parts.gds
 load gotab_boost
 
 # UNITS
-# Each unit is one kit PCell of 2.5 um fingers. Its gates are joined by a poly bar on the outer
-# side, and each pair of fingers about a drain strip takes one contact bar and one riser to its
-# gate track, both in line with the drain strip, since at this pitch metal over the fingers would
-# sit closer than 0.18 um to the source strips. The kit's strips are 0.16 um of metal1 with 7
-# contacts: two fingers, 0.092 mA against 0.16 mA and 2.1 mA.
+# Each unit is one kit PCell of 5 um fingers, since one finger of 20 um would leave the
+# model's range of 10 um. Its gates are joined by a poly bar on the outer side, and each pair
+# of fingers about a drain strip takes one contact bar and one riser to its gate track. The
+# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.092 mA against 0.16 mA
+# and 4.2 mA.
 array set gate_track {d 0 a 1 b 2}
 array set drain_track {d 0 a 1 b 2}
 
 proc unit {name ng x bottom side} {
-    global pitch finger_w finger_l column_w gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
+    global pitch column_w gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
     place boost_pmos$ng $x $bottom
     if {$side eq "a"} {
         set poly_y1 -0.65; set poly_y2 -0.18
         set contact_y -0.5
         set source_end [expr {$ntap_a_top - 0.2}]
         set source_start 0.1
-        set drain_start [expr {$finger_w - 0.1}]
+        set drain_start 4.9
         set gates $gate_a_y
     } else {
-        set top [expr {$bottom + $finger_w}]
+        set top [expr {$bottom + 5.0}]
         set poly_y1 [expr {$top + 0.18}]; set poly_y2 [expr {$top + 0.65}]
         set contact_y [expr {$top + 0.5}]
         set source_end [expr {$ntap_b_top - 0.8}]
@@ -238,25 +234,18 @@ proc unit {name ng x bottom side} {
     set half_w [expr {$column_w / 2.0}]
 
     # Gates
-    set bar_end [expr {$x + ($ng - 1) * $pitch + 0.34 + $finger_l}]
-    if {$name eq "x"} {
-        # A dummy has no drain strip, so its contact and riser sit over the finger at minimum width.
-        set gate_x [expr {$x + 0.34 + $finger_l / 2.0}]
-        rect pc [expr {$gate_x - 0.08}] [expr {$contact_y - 0.08}] [expr {$gate_x + 0.08}] [expr {$contact_y + 0.08}]
-        rect metal1 [expr {$gate_x - 0.08}] [expr {$contact_y - 0.13}] [expr {$gate_x + 0.08}] [expr {$contact_y + 0.13}]
-        rect metal1 [expr {$gate_x - 0.08}] $contact_y [expr {$gate_x + 0.08}] $gate_end
-    } else {
-        for {set k 0} {$k < $ng} {incr k 2} {
-            set gate_x [expr {$x + ($k + 1) * $pitch + 0.15}]
-            rect pc [expr {$gate_x - 0.25}] [expr {$contact_y - 0.08}] [expr {$gate_x + 0.25}] [expr {$contact_y + 0.08}]
-            rect metal1 [expr {$gate_x - 0.3}] [expr {$contact_y - 0.08}] [expr {$gate_x + 0.3}] [expr {$contact_y + 0.08}]
-            rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $gate_end
-            via1 $gate_x $gate_end
-        }
-        # A lone last finger's bar runs on to the contact over its drain strip.
-        set bar_end [expr {max($bar_end, $gate_x + 0.32)}]
+    rect poly [expr {$x + 0.34}] $poly_y1 [expr {$x + ($ng - 1) * $pitch + 1.34}] $poly_y2
+    for {set k 0} {$k < $ng} {incr k} {
+        set finger_x [expr {$x + $k * $pitch}]
+        rect pc [expr {$finger_x + 0.56}] [expr {$contact_y - 0.08}] [expr {$finger_x + 1.12}] [expr {$contact_y + 0.08}]
     }
-    rect poly [expr {$x + 0.34}] $poly_y1 $bar_end $poly_y2
+    for {set k 0} {$k < $ng} {incr k 2} {
+        set last [expr {min($k + 1, $ng - 1)}]
+        rect metal1 [expr {$x + $k * $pitch + 0.51}] [expr {$contact_y - 0.08}] [expr {$x + $last * $pitch + 1.17}] [expr {$contact_y + 0.08}]
+        set gate_x [expr {$x + ($k + $last) * $pitch / 2.0 + 0.84}]
+        rect metal1 [expr {$gate_x - 0.15}] $contact_y [expr {$gate_x + 0.15}] $gate_end
+        if {$name ne "x"} { via1 $gate_x $gate_end }
+    }
 
     # Sources and drains
     for {set j 0} {$j <= $ng} {incr j} {
@@ -284,7 +273,7 @@ foreach placed [list $placed_a $placed_b] start [list $start_a $start_b] bottom 
         if {$name eq "x"} { continue }
         incr weight($name) $ng
         set moment_x($name) [expr {$moment_x($name) + $ng * ($x + $ng * $pitch / 2.0 + 0.15)}]
-        set moment_y($name) [expr {$moment_y($name) + $ng * ($bottom + $finger_w / 2.0)}]
+        set moment_y($name) [expr {$moment_y($name) + $ng * ($bottom + 2.5)}]
     }
 }
 
@@ -292,7 +281,7 @@ foreach placed [list $placed_a $placed_b] start [list $start_a $start_b] bottom 
 foreach name {d a b} {
     puts [format "gotab_boost centroid %s: %+.3f %+.3f um" $name \
         [expr {$moment_x($name) / $weight($name) - $row_end / 2.0}] \
-        [expr {$moment_y($name) / $weight($name) - ($row_b_y + $finger_w) / 2.0}]]
+        [expr {$moment_y($name) / $weight($name) - ($row_b_y + 5.0) / 2.0}]]
 }
 
 # TRACKS
@@ -307,7 +296,7 @@ foreach y $gate_b_y end $ends {
     via2 $end $y
 }
 foreach y $channel_y width $channel_w end [list [expr {$x_diode + $diode_w / 2.0}] $row_end $row_end] {
-    rect metal2 -0.3 [expr {$y - $width / 2.0}] [expr {$end + 0.15}] [expr {$y + $width / 2.0}]
+    rect metal2 -0.3 [expr {$y - $width / 2.0}] [expr {$end + 0.2}] [expr {$y + $width / 2.0}]
 }
 rect via2 [expr {$x_diode - $diode_w / 2.0 + 0.05}] [expr {[lindex $channel_y 0] - $diode_landing / 2.0}] \
     [expr {$x_diode + $diode_w / 2.0 - 0.05}] [expr {[lindex $channel_y 0] + $diode_landing / 2.0}]
@@ -335,28 +324,26 @@ rect metal3 [expr {$x_gate_b - 0.2}] [expr {[lindex $gate_a_y 2] - 0.15}] [expr 
 rect metal3 [expr {$x_vcc - $vcc_w / 2.0}] [expr {$ntap_a_top - 0.5 - $strap_w / 2.0}] [expr {$x_vcc + $vcc_w / 2.0}] [expr {$ntap_b_top - 0.5 + $strap_w / 2.0}]
 
 # GATE SWITCH
-# MSB2 and MSB3 sit in the array's well, MSB1 outside it with its own tap. MSB3 stands at the
-# top of the pass gates, so that the three gate heads line up and its drain meets the gate_b line.
-# The avg line keeps above the diode track, which ends 0.2 um short of it.
+# MSB2 and MSB3 sit in the array's well, MSB1 outside it with its own tap.
 set pass_y 3.0
-set hold_y [expr {$pass_y + $pass_w - 1.0}]
-set head_y [expr {$pass_y + $pass_w + 0.18}]
-set avg_y [expr {$pass_y + 1.35}]
-set gate_b_line [expr {$hold_y + 0.65}]
+set avg_y 3.35
+set gate_b_line 4.65
 set vcc_line 2.2
-set hi_line [expr {$head_y + 0.8}]
+set hi_line 5.98
 place boost_pass_p $side_x $pass_y
-place boost_hold [expr {$side_x + 2.0}] $hold_y
+place boost_hold [expr {$side_x + 2.0}] [expr {$pass_y + 1.0}]
 place boost_pass_n [expr {$side_x + 5.5}] $pass_y
 
-proc gate_head {x top} {
+proc gate_head {x} {
+    global pass_y
+    set top [expr {$pass_y + 2.18}]
     rect poly [expr {$x + 0.34}] [expr {$top - 0.01}] [expr {$x + 0.47}] [expr {$top + 0.3}]
     rect poly [expr {$x + 0.255}] [expr {$top + 0.27}] [expr {$x + 0.555}] [expr {$top + 0.57}]
     rect metal1 [expr {$x + 0.2}] [expr {$top + 0.22}] [expr {$x + 0.61}] [expr {$top + 1.02}]
     rect pc [expr {$x + 0.325}] [expr {$top + 0.34}] [expr {$x + 0.485}] [expr {$top + 0.5}]
 }
 foreach dx {0.0 2.0 5.5} {
-    gate_head [expr {$side_x + $dx}] $head_y
+    gate_head [expr {$side_x + $dx}]
     via1 [expr {$side_x + $dx + 0.66}] $gate_b_line
 }
 via1 [expr {$side_x + 0.15}] $avg_y
@@ -371,15 +358,14 @@ via2 $x_gate_b $gate_b_line
 rect metal2 [expr {$side_x + 2.2}] [expr {$hi_line - 0.2}] [expr {$side_x + 6.1}] [expr {$hi_line + 0.2}]
 
 # MSB3 source to vcc
-rect metal1 [expr {$side_x + 2.0}] [expr {$vcc_line - 0.15}] [expr {$side_x + 2.3}] [expr {$hold_y + 0.1}]
+rect metal1 [expr {$side_x + 2.0}] [expr {$vcc_line - 0.15}] [expr {$side_x + 2.3}] [expr {$pass_y + 1.1}]
 via1 [expr {$side_x + 2.15}] $vcc_line
 rect metal2 [expr {$x_vcc - 0.2}] [expr {$vcc_line - 0.2}] [expr {$side_x + 2.3}] [expr {$vcc_line + 0.2}]
 via2 $x_vcc $vcc_line
 
-# MSB1 tap, beside the middle of its finger and dropped to the vss tap row
-set pass_tap_y [expr {$pass_y + $pass_w / 2.0 - 0.5}]
-place boost_ptap_pass [expr {$side_x + 7.3}] $pass_tap_y
-rect metal1 [expr {$side_x + 7.6}] [expr {$ptap_top - 0.2}] [expr {$side_x + 8.0}] [expr {$pass_tap_y + 0.5}]
+# MSB1 tap, dropped to the vss tap row
+place boost_ptap_pass [expr {$side_x + 7.3}] $pass_y
+rect metal1 [expr {$side_x + 7.6}] [expr {$ptap_top - 0.2}] [expr {$side_x + 8.0}] [expr {$pass_y + 0.5}]
 
 # RESISTORS
 # RA and RS lie under the array. RA's diode end rises to the diode gate track, and RS's
@@ -432,7 +418,7 @@ port_label boost_a metal2 0.0 [lindex $channel_y 1] 2
 port_label boost_b metal2 0.0 [lindex $channel_y 2] 3
 port_label avg metal3 $x_avg 0.0 4
 port_label hi metal2 [expr {$side_x + 4.0}] $hi_line 5
-port_label hi_b metal1 [expr {$side_x + 0.405}] [expr {$head_y + 0.62}] 6
+port_label hi_b metal1 [expr {$side_x + 0.405}] [expr {$pass_y + 2.8}] 6
 port_label vcc metal3 $x_vcc 1.0 7
 rect metal1 [expr {$ptap_start + 2.0}] [expr {$ptap_top - 0.7}] [expr {$ptap_start + 3.0}] [expr {$ptap_top - 0.3}]
 port_label vss metal1 [expr {$ptap_start + 2.5}] [expr {$ptap_top - 0.5}] 8

@@ -25,40 +25,40 @@ C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=2.4e-6 l=25.65e-6 model=rsil body
 comment="80 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.84 mA through the seven contacts of each end"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=170u l=0.85u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="diode, low Vsg keeps the sense collector above 0.5 V. The mirror gates charge through its 1/gm, so the mirror is 0.85 um long, as short as MB's headroom allows"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="diode, low Vsg keeps the sense collector above 0.5 V"}
 C {lab_pin.sym} 260 -130 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 220 -100 0 0 {name=l6 lab=diode}
 C {lab_pin.sym} 260 -70 0 1 {name=l7 lab=diode}
 C {lab_pin.sym} 260 -100 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="30 ohm, small beside the diode's 1/gm, which with the mirror gates sets the settling"}
+C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=12e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="90 ohm, second pole near 0.3 ns with the mirror gates"}
 C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=diode}
 C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=avg}
 C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
-comment="0.22 pF beside several pF of mirror gates"}
+comment="0.22 pF beside about 3 pF of mirror gates"}
 C {lab_pin.sym} 440 -130 0 0 {name=l11 lab=avg}
 C {lab_pin.sym} 440 -70 0 0 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=89.25u l=0.85u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=105u l=1u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X
 comment="21/40 of the diode, about half of replica A's idle current"}
 C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=790.5u l=0.85u ng=186 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=930u l=1u ng=186 m=1 model=sg13_lv_pmos spiceprefix=X
 comment="93/20 of the diode, about half of replica B's idle current over its 36 units"}
 C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
 C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}
 C {lab_pin.sym} 740 -100 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 120 0 0 {name=MSB1 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-comment="pass gate, wide so that MB's gate follows avg within a nanosecond"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 120 0 0 {name=MSB1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+comment="pass gate, carries gate charge only"}
 C {lab_pin.sym} 80 90 0 1 {name=l21 lab=avg}
 C {lab_pin.sym} 40 120 0 0 {name=l22 lab=hi}
 C {lab_pin.sym} 80 150 0 1 {name=l23 lab=gate_b}
 C {lab_pin.sym} 80 120 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 120 0 0 {name=MSB2 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="pass gate, wide so that MB's gate follows avg within a nanosecond"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 120 0 0 {name=MSB2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="pass gate, carries gate charge only"}
 C {lab_pin.sym} 240 90 0 1 {name=l25 lab=avg}
 C {lab_pin.sym} 200 120 0 0 {name=l26 lab=hi_b}
 C {lab_pin.sym} 240 150 0 1 {name=l27 lab=gate_b}
