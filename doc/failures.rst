@@ -239,3 +239,47 @@ ran past signoff's 30 minutes. Redrawing the boost in four-finger units did not 
 count. gotab/fold.py now folds parallel fingers into one device a leg (16 and 7 instances), which
 signoff checks against the schematic like any extracted netlist, and every configuration
 simulates the folded arrays. rf_hi at four corners then took 70 s on four cores.
+
+Group A's fingers past their emitter metal in the low range
+-----------------------------------------------------------
+
+In the low range the drive goes to group A alone. ``make currents`` read 6.2 mA of DC in each of
+its 8 fingers at -4 dBm of drive (fast_cold), and ``signoff sim signoff/gotab.toml currents
+--corner fast_cold --at drive_dbm=-12`` read 4.6 mA at the fixed drive. A finger's emitter current
+runs along the PCell's own metal2 plate, 1.56 um wide (3.1 mA), and leaves on a 3.2 um collector
+strap (3.2 mA) and an 11-contact ballast bar (3.3 mA). Three changes were tried:
+
+* A 30 ohm ballast (schematic, fast_cold): 5.3 mA, but 1.37 dB less low-range gain at slow_hot.
+* 24 fingers in group A over 12 replica units, the same ratio (schematic): 1.13 dB less
+  low-range gain at slow_hot.
+* 16 fingers over 8 replica units, drawn, with the emitter strap over the whole plate, a 3.9 um
+  collector strap and 4.8 by 9.0 um ballasts (13 contacts an end) whose inner ends sit under the
+  bus island. The hottest finger then carried 3.26 mA against limits of 3.9 mA, and the cell
+  passed DRC and LVS. On the schematic the output at slow_hot rose from 13.60 to 13.78 dBm, but
+  with the cell extracted the out net carried 217 fF more wiring, and ``signoff run
+  signoff/gotab.toml`` read pout_hi 11.11 dBm and PAE 23.7% at slow_hot, PAE 26.8% at tt and
+  gain_lo 9.79 dB at fast_cold, which misses its row. The matches were not retuned.
+
+On the first LVS of the 16-finger cell out was shorted to rep_a. The metal4 runs that join the
+group tracks to the feed banks crossed a collector stack of the longer column. They were moved
+into the gaps between the stacks. The cell stays at 8 fingers, and the low range's limit stands
+in signoff/pending. At -16 dBm of drive the hottest finger carries 2.61 mA at fast_cold.
+
+Boost mirror gates charged through the diode
+--------------------------------------------
+
+At the crossing ff, 1.26 V, 85 C the boost settled in 10.7 ns. A probed run showed MB's gate
+lagging v(avg) by tens of millivolts for 20 ns: the 2 um pass gates (about 0.7 kohm) charge about
+12 pF of MB's gate. With 24 um pass gates the gate followed, but v(avg) then carried the whole
+mirror's gate charge through the diode's 1/gm and settled in 11.9 ns. At a fixed overdrive that
+time constant goes as the square of the channel length, so the mirror was shortened:
+
+* 0.5 um (widths halved): 4.3 ns at the crossing, but the instantaneous headroom at slow_cold
+  read -32 mV, because the shorter legs' current keeps rising with Vsd.
+* 0.85 um, with RA cut to 30 ohm and 8 um pass gates: 9.2 ns at the crossing and 6.3 mV of
+  headroom, but the signoff run read boost_settle 12.1 ns at slow_hot, where the diode's 1/gm is
+  highest.
+
+The mirror went back to 1 um channels, 2 um pass gates and the 90 ohm RA. A faster boost needs a
+larger sense current into the diode for the same output, which lowers the mirror ratio, rather
+than a shorter mirror.

@@ -225,6 +225,22 @@ boost_settle (at most 10 ns)
       recharge time constant from 2.6 ns to 0.6 ns. signoff run reads 7.0 ns at tt, 5.3 ns at
       slow_cold, 8.9 ns at slow_hot and 5.8 ns at fast_cold, so the row is met.
 
+boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
+   The figure there was 10.7 ns. Each attempt ran rf_hi at that crossing (bench/crossings.toml)
+   with the four cells extracted and the boost's netlist changed as listed, and headroom at
+   slow_cold. doc/failures.rst (Boost mirror gates charged through the diode) gives the cause.
+
+   1. Pass gates MSB1 and MSB2 at 24 um: 11.9 ns. MB's gate follows v(avg), which then carries
+      the whole mirror's gate charge. With RA shortened from 12 to 1.5 um as well, 10.4 ns.
+   2. Mirror at 0.5 um with the widths halved and 8 um pass gates: 4.3 ns, but
+      headroom_instant read -32 mV at slow_cold. With the widths 1.5 times that, -30 mV.
+   3. Mirror at 0.85 um, 8 um pass gates and a 30 ohm RA, drawn (commit ec78a19): 9.2 ns and
+      6.3 mV of headroom, but ``signoff run signoff/gotab.toml`` read boost_settle 12.1 ns at
+      slow_hot and 8.5 ns at the best corner. At 0.75 um the headroom was -1.8 mV, at 0.8 um
+      with 1.1 times the width 4.96 mV and 8.8 ns.
+
+   The mirror stays at 1 um with 2 um pass gates, and the crossing stands in signoff/pending.
+
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
       low-range gain with K above 1 in both ranges (first cut at tt: 11.2 dB).
@@ -444,7 +460,7 @@ sized by hand against SG13G2 Process Specification, section Maximum Current Dens
 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a contact 0.3 mA, a Via1 to Via4 cut
 0.4 mA, a TopVia1 1.4 mA). The currents are the means over 20 to 40 ns of ``make currents``
 (bench/currents.sp, 0 V probes on every DC path that leaves a drawn cell, -4 dBm of drive, the
-four cells extracted), which read highest at fast_cold:
+four cells extracted) on the design of this page's commit. They read highest at fast_cold:
 
 .. list-table::
    :header-rows: 1
@@ -453,31 +469,34 @@ four cells extracted), which read highest at fast_cold:
      - High range
      - Low range
    * - gotab_power out (collector feed)
-     - 91.5 mA
-     - 49.9 mA
+     - 91.3 mA
+     - 49.8 mA
    * - gotab_power vss
-     - 99.4 mA
-     - 50.9 mA
+     - 99.2 mA
+     - 50.8 mA
    * - hottest output finger
      - 2.86 mA
-     - 6.23 mA
+     - 6.22 mA
    * - rep_b into gotab_power
-     - 7.01 mA
+     - 7.00 mA
      - 0.01 mA
    * - rep_a into gotab_power
      - 0.87 mA
      - 0.99 mA
    * - gotab_driver out, vss, sense
-     - 6.88, 8.69, 1.65 mA
-     - 8.30, 10.27, 1.84 mA
+     - 6.87, 8.67, 1.65 mA
+     - 8.26, 10.24, 1.84 mA
    * - gotab_boost boost_b, boost_a, vcc
-     - 6.35, 0.80, 8.80 mA
+     - 6.34, 0.80, 8.79 mA
      - 0.00, 0.91, 2.74 mA
    * - gotab_bias ref_b, ref_a, vcc
      - 0.66, 0.07, 0.94 mA
      - 0.00, 0.08, 0.32 mA
 
-The sizes, each with its current and limit beside it in the cell's script:
+The hottest low-range finger reads 4.87 mA at tt and 3.61 mA at slow_hot. At fast_cold it reads
+4.65 mA at the fixed drive of -12 dBm and 2.61 mA at -16 dBm (``signoff sim signoff/gotab.toml
+currents --corner fast_cold --at drive_dbm=...``). The sizes, each with its current and limit
+beside it in the cell's script:
 
 .. list-table::
    :header-rows: 1
@@ -491,13 +510,17 @@ The sizes, each with its current and limit beside it in the cell's script:
      - Metal2, 3.2 um
      - 6.4 mA
    * - gotab_power
+     - the PCell's emitter plate, along the finger
+     - Metal2, 1.56 um
+     - 3.1 mA (short in the low range)
+   * - gotab_power
      - ballast contacts, each end
      - 3.86 um bar, 11 contacts
-     - 3.3 mA
+     - 3.3 mA (short in the low range)
    * - gotab_power
      - finger collector strap
      - Metal1, 3.2 um
-     - 3.2 mA
+     - 3.2 mA (short in the low range)
    * - gotab_power
      - emitter and ground bus, its exit and the vss pin
      - TopMetal1, 8 um
@@ -516,8 +539,8 @@ The sizes, each with its current and limit beside it in the cell's script:
      - 150 mA
    * - gotab_power
      - rep_b line, each way
-     - Metal2, 1.6 um
-     - 3.2 mA (short, see below)
+     - Metal2, 2.0 um
+     - 4.0 mA
    * - gotab_driver
      - QD collector strap
      - Metal1, 1.28 um, 42 Via1 and 42 Via2
@@ -536,20 +559,24 @@ The sizes, each with its current and limit beside it in the cell's script:
      - 3 mA
    * - gotab_boost
      - boost_b track
-     - Metal2, 3.0 um
-     - 6.0 mA (short, see below)
+     - Metal2, 3.6 um
+     - 7.2 mA
    * - gotab_boost
      - diode track
-     - Metal2, 0.8 um
-     - 1.6 mA (short, see below)
+     - Metal2, 1.1 um
+     - 2.2 mA
+   * - gotab_boost
+     - boost_a track
+     - Metal2, 0.5 um
+     - 1.0 mA
    * - gotab_boost
      - vcc strap and riser, each row
-     - Metal2 and Metal3, 2.2 um
-     - 4.4 mA
+     - Metal2 and Metal3, 2.4 um, 20 Via2
+     - 4.8 mA
    * - gotab_boost
      - RS contacts, each end
-     - 1.86 um bar, 6 contacts
-     - 1.8 mA (short in the low range)
+     - 2.26 um bar, 7 contacts
+     - 2.1 mA
    * - gotab_bias
      - vcc straps and riser
      - Metal2 and Metal3, 1.0 um
@@ -559,12 +586,13 @@ The sizes, each with its current and limit beside it in the cell's script:
      - Metal2, 0.8 um
      - 1.6 mA
 
-The first sizing used the currents of the design before the driver's feedback was doubled, which
-raised the sense current and with it the boost's and replica B's. Four paths are short of the
-currents above and stand in signoff/pending: the boost_b and diode tracks of gotab_boost, the
-rep_b lines of gotab_power and, in the low range only, the output fingers of group A, whose
-6.2 mA exceeds the PCell's own emitter plate. The vcc strap and riser of gotab_boost carry 4.40
-against 4.4 mA.
+In the high range every path is within its limit at -4 dBm. The thinnest are the finger
+collector strap (2.86 against 3.2 mA), boost_a's track (0.91 against 1.0 mA, in the low range)
+and the vcc straps of gotab_boost (4.40 against 4.8 mA, with vcc reaching the riser between the
+two straps). In the low range group A's fingers are short by a factor of two at -4 dBm, so the
+datasheet limits the low range's continuous drive to -16 dBm. doc/failures.rst (Group A's fingers
+past their emitter metal in the low range) gives the three attempts, and the item stands in
+signoff/pending.
 
 CPU time of the benches
 -----------------------
