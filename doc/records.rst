@@ -109,7 +109,7 @@ Crossings
 ---------
 
 Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``,
-on the design of commit 4762320 with the four active cells extracted. slow_cold is a corner of
+on the design of commit 7c106d9 with the four active cells extracted. slow_cold is a corner of
 signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot and fast_high_hot: ff at
 1.14 and 1.26 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt
 at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
@@ -130,60 +130,59 @@ at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C
      - 9.23 / 3.42
      - 8.94 / 3.80
    * - Gain high / low (dB)
-     - 20.28 / 12.90
-     - 17.20 / 10.40
-     - 17.44 / 10.90
-     - 18.71 / 10.59
-     - 19.37 / 12.71
+     - 20.25 / 12.86
+     - 17.18 / 10.37
+     - 17.42 / 10.87
+     - 18.69 / 10.56
+     - 19.35 / 12.68
    * - K least, high / low
-     - 1.63 / 1.56
-     - 2.16 / 2.23
-     - 2.14 / 2.13
-     - 2.24 / 2.46
+     - 1.63 / 1.57
+     - 2.15 / 2.25
+     - 2.13 / 2.14
+     - 2.23 / 2.47
      - 1.56 / 1.45
    * - Output (dBm)
-     - 13.12
-     - 13.85
-     - 14.53
-     - 13.92
-     - 13.52
+     - 13.08
+     - 13.83
+     - 14.50
+     - 13.89
+     - 13.48
    * - PAE (%)
-     - 30.5
-     - 32.9
-     - 32.4
+     - 30.4
+     - 32.8
      - 32.3
-     - 29.9
+     - 32.2
+     - 29.8
    * - Peak Vce (V)
      - 1.89
-     - 1.91
-     - 2.09
+     - 1.90
+     - 2.08
      - 1.98
-     - 1.98
+     - 1.97
    * - Boost settling (ns)
      - 3.8
-     - 6.6
+     - 6.7
      - 10.7
-     - 2.2
+     - 2.1
      - 9.9
    * - Carrier on vcc (mV)
      - 41
-     - 54
-     - 58
-     - 54
+     - 53
+     - 57
+     - 53
      - 43
    * - Headroom, mean / least (mV)
-     - 70 / 19
-     - 161 / 102
-     - 277 / 215
-     - 176 / 114
-     - 168 / 118
+     - 71 / 18
+     - 161 / 100
+     - 278 / 214
+     - 176 / 112
+     - 169 / 117
 
 Every block works at every crossing. The boost settling at fast_high_hot, 10.7 ns against the
 10 ns of row boost_settle, misses and stands in signoff/pending, and ff_passives_wcs reads 9.9 ns.
-Both have ff transistors, and the cause was not traced here. The earlier design (gotab_power
-and gotab_boost extracted) read 8.6 ns at fast_low_hot and 8.4 ns at ff_passives_wcs, and
-fast_cold reads 5.1 ns in the signoff run. The low-range gain is thinnest at fast_low_hot,
-10.40 dB. iq_lo is judged at tt only, where it reads 3.67 mA.
+Both have ff transistors and a low sense current, and the boost mirror's gate charge sets the
+time (attempts below). The low-range gain is thinnest at fast_low_hot, 10.37 dB. iq_lo is
+judged at tt only, where it reads 3.67 mA.
 
 Low-range overdrive
 -------------------

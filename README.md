@@ -44,27 +44,25 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 -12 dBm available power. The four drawn cells are the extracted layouts (capacitance only, with the
 PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
-`signoff run signoff/gotab.toml` on the design of commit 4762320 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS, as did the four cells' own configurations. `bash .ci/run` on a clean
-clone of commit f8ea05a printed the same figures for every row, ended SIGNOFF PASS on all five
-configurations, and took 770 s and 74.7 CPU-minutes. The model's rows are the model bench's,
-fitted to the same netlists.
+`signoff run signoff/gotab.toml` on the design of commit 7c106d9 (build/signoff/gotab/report.json),
+which ended SIGNOFF PASS. The model's rows are the
+model bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.55 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.94 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -4.84 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 28.7% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 31.7% | tt | rf_hi |
+| Output at the fixed drive, high range | at least 11 dBm | 12.51 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.90 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -4.82 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 28.6% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 31.5% | tt | rf_hi |
 | Peak Vce of any output finger | at most 2.2 V | 2.03 V | fast_cold | rf_hi |
-| Boost settling | at most 10 ns | 5.12 ns | fast_cold | rf_hi |
+| Boost settling | at most 10 ns | 5.14 ns | fast_cold | rf_hi |
 | Boost benefit, cut minus on | at least 0.8 dB at tt | 0.86 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 70.5 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 17.41 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 10.99 dB | slow_hot | sparam |
-| Rollett K, high range | above 1 | 1.61 | slow_hot | sparam |
-| Rollett K, low range | above 1 | 1.56 | slow_cold | sparam |
+| Boost mirror headroom (mean) | at least 0 mV | 70.7 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 17.39 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 10.97 dB | slow_hot | sparam |
+| Rollett K, high range | above 1 | 1.60 | slow_hot | sparam |
+| Rollett K, low range | above 1 | 1.57 | slow_cold | sparam |
 | abs(Delta), high and low range | below 1 | 0.9932 | fast_cold | sparam |
 | Quiescent current, high / low range | at most 16 / 4 mA | 9.13 / 3.67 mA | tt | idle |
 | High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.71% | tt | idle |
@@ -73,9 +71,9 @@ Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 53.3 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 19.0 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0111 / 0.0037 | slow_hot / tt | kick |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 52.9 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 17.9 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0108 / 0.0037 | slow_hot / tt | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
 | Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0112 | tt | boost_cut |
 
@@ -91,9 +89,9 @@ extraction, from their runs on the same design:
 | gotab_bias | ref_b leg current over iref, against 108/8 | within 5% | -2.23% | slow_cold |
 
 The idle run's 30 samples put the low range's spread at 5.0% sigma over mean (no row). The boost
-lifts the replica current by 1.40 (slow_cold) to 1.93 (fast_cold). At the drive replica A sits 7
+lifts the replica current by 1.40 (slow_cold) to 1.92 (fast_cold). At the drive replica A sits 7
 to 16 mV above idle, and replica B between 21 mV below (slow_cold) and 0.5 mV above, since its
-bypass is now small. The least mean base current of an output finger stays positive, 1.06 uA at
+bypass is now small. The least mean base current of an output finger stays positive, 1.04 uA at
 fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and
 abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst, R16). The crossings of the supply,
 temperature and process ranges are in doc/records.rst.
@@ -103,15 +101,15 @@ The model bench's rows, from the same run:
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
 | Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.15 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 9.14 dBm | slow_hot | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 9.13 dBm | slow_hot | model |
 | Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.29 ns | slow_hot | model |
 | The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.12 ns | tt | model |
 
 signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds rows of our
-own: four DC paths short of the process specification's current density at -4 dBm of drive (the
-boost_b and diode tracks of gotab_boost, the rep_b lines of gotab_power, and group A's fingers in
-the low range), and the boost settling at the crossing ff, 1.26 V, 85 C (10.7 ns against 10 ns).
-doc/records.rst gives the figures.
+own, each with three recorded attempts: group A's fingers in the low range, whose emitter metal
+carries 6.2 mA against 3.1 mA at -4 dBm of drive (fast_cold), so the datasheet limits the low
+range's continuous drive to -16 dBm, and the boost settling at the crossing ff, 1.26 V, 85 C
+(10.7 ns against 10 ns). doc/records.rst and doc/failures.rst give the figures.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -158,7 +156,7 @@ device a finger, so `make folds` folds the bias and boost arrays into one device
 |---|---|---|
 | gotab_driver | 300 by 44 um | one column of 34 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 8 replica units at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
 | gotab_bias | 206 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
-| gotab_boost | 225 by 34 um | diode and both legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
+| gotab_boost | 226 by 35 um | diode and both legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
 | gotab_power | 237 by 320 um | 32 fingers in two rows about a central emitter bus on TopMetal1, group A in the middle, the 40 replica units (paired in their slots) among them point-symmetric about the centre, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
 
 ![gotab_driver](doc/gotab_driver.png) ![gotab_bias](doc/gotab_bias.png)
