@@ -45,8 +45,10 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
 `signoff run signoff/gotab.toml` on the design of commit 7c106d9 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS. The model's rows are the
-model bench's, fitted to the same netlists.
+which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit f6c7598 printed the same
+figures for every row, ended SIGNOFF PASS on all five configurations, the four cells' included,
+and took 823 s and 80.5 CPU-minutes. The model's rows are the model bench's, fitted to the same
+netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -78,7 +80,7 @@ Rows of our own run with them.
 | Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0112 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
-extraction, from their runs on the same design:
+extraction, from the same CI run:
 
 | Configuration | Row | Limit | Worst | Corner |
 |---|---|---|---|---|
