@@ -243,33 +243,35 @@ simulates the folded arrays. rf_hi at four corners then took 70 s on four cores.
 Group A's fingers past their emitter metal in the low range
 -----------------------------------------------------------
 
-In the low range the drive goes to group A alone. ``make currents`` read 6.2 mA of DC in each of
-its 8 fingers at -4 dBm of drive (fast_cold), and ``signoff sim signoff/gotab.toml currents
+In the low range the drive goes to group A alone. ``make currents`` on the design of commit
+7c106d9 (four cells extracted) read 6.2 mA of DC in each of its 8 fingers at -4 dBm of drive
+(fast_cold), and ``signoff sim signoff/gotab.toml currents
 --corner fast_cold --at drive_dbm=-12`` read 4.6 mA at the fixed drive. A finger's emitter current
 runs along the PCell's own metal2 plate, 1.56 um wide (3.1 mA), and leaves on a 3.2 um collector
 strap (3.2 mA) and an 11-contact ballast bar (3.3 mA). Three changes were tried:
 
-* A 30 ohm ballast (schematic, fast_cold): 5.3 mA, but 1.37 dB less low-range gain at slow_hot.
-* 24 fingers in group A over 12 replica units, the same ratio (schematic): 1.13 dB less
-  low-range gain at slow_hot.
+* A 30 ohm ballast: 5.3 mA, but 1.37 dB less low-range gain at slow_hot. This and the next
+  attempt ran currents and sparam with ``--schematic`` on edited copies of gotab_power's netlist.
+* 24 fingers in group A over 12 replica units, the same ratio: 1.13 dB less low-range gain at
+  slow_hot.
 * 16 fingers over 8 replica units, drawn, with the emitter strap over the whole plate, a 3.9 um
   collector strap and 4.8 by 9.0 um ballasts (13 contacts an end) whose inner ends sit under the
-  bus island. The hottest finger then carried 3.26 mA against limits of 3.9 mA, and the cell
-  passed DRC and LVS. On the schematic the output at slow_hot rose from 13.60 to 13.78 dBm, but
-  with the cell extracted the out net carried 217 fF more wiring, and ``signoff run
-  signoff/gotab.toml`` read pout_hi 11.11 dBm and PAE 23.7% at slow_hot, PAE 26.8% at tt and
+  bus island. This design was never committed. With it extracted, ``make currents`` read
+  3.26 mA in the hottest finger against limits of 3.9 mA, and the cell passed DRC and LVS. On
+  the schematic (rf_hi ``--schematic``) the output at slow_hot rose from 13.60 to 13.78 dBm, but
+  the extracted out net carried 217 fF more wiring, and ``signoff run signoff/gotab.toml`` read pout_hi 11.11 dBm and PAE 23.7% at slow_hot, PAE 26.8% at tt and
   gain_lo 9.79 dB at fast_cold, which misses its row. The matches were not retuned.
 
 On the first LVS of the 16-finger cell out was shorted to rep_a. The metal4 runs that join the
 group tracks to the feed banks crossed a collector stack of the longer column. They were moved
 into the gaps between the stacks. The cell stays at 8 fingers, and the low range's limit stands
-in signoff/pending. At -16 dBm of drive the hottest finger carries 2.61 mA at fast_cold.
+in signoff/pending. At -16 dBm of drive the hottest finger carries 2.58 mA at fast_cold (design of commit 7c106d9).
 
 Boost mirror gates charged through the diode
 --------------------------------------------
 
-At the crossing ff, 1.26 V, 85 C the boost settled in 10.7 ns. A probed run showed MB's gate
-lagging v(avg) by tens of millivolts for 20 ns: the 2 um pass gates (about 0.7 kohm) charge about
+At the crossing ff, 1.26 V, 85 C the boost settled in 10.7 ns. A copy of that rf_hi run with
+MB's gate saved (design of commit c1ffc54, four cells extracted) showed the gate lagging v(avg) by tens of millivolts for 20 ns: the 2 um pass gates (about 0.7 kohm) charge about
 12 pF of MB's gate. With 24 um pass gates the gate followed, but v(avg) then carried the whole
 mirror's gate charge through the diode's 1/gm and settled in 11.9 ns. At a fixed overdrive that
 time constant goes as the square of the channel length, so the mirror was shortened:

@@ -226,8 +226,11 @@ boost_settle (at most 10 ns)
 
 boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
    The figure there was 10.7 ns. Each attempt ran rf_hi at that crossing (bench/crossings.toml)
-   with the four cells extracted and the boost's netlist changed as listed, and headroom at
-   slow_cold. doc/failures.rst (Boost mirror gates charged through the diode) gives the cause.
+   and headroom at slow_cold, with the four cells extracted. In attempts 1 and 2 the device sizes
+   in the boost's extracted netlist were edited by hand, so its wiring is that of the drawn 1 um
+   mirror, and the first runs of attempt 1 were copies of the rf_hi run folder (design of commit
+   c1ffc54) run by ngspice directly. Attempt 3 was drawn. doc/failures.rst (Boost mirror gates
+   charged through the diode) gives the cause.
 
    1. Pass gates MSB1 and MSB2 at 24 um: 11.9 ns. MB's gate follows v(avg), which then carries
       the whole mirror's gate charge. With RA shortened from 12 to 1.5 um as well, 10.4 ns.
@@ -459,7 +462,7 @@ sized by hand against SG13G2 Process Specification, section Maximum Current Dens
 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a contact 0.3 mA, a Via1 to Via4 cut
 0.4 mA, a TopVia1 1.4 mA). The currents are the means over 20 to 40 ns of ``make currents``
 (bench/currents.sp, 0 V probes on every DC path that leaves a drawn cell, -4 dBm of drive, the
-four cells extracted) on the design of this page's commit. They read highest at fast_cold:
+four cells extracted) on the design of commit 7c106d9. They read highest at fast_cold:
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +496,7 @@ four cells extracted) on the design of this page's commit. They read highest at 
      - 0.00, 0.08, 0.32 mA
 
 The hottest low-range finger reads 4.87 mA at tt and 3.61 mA at slow_hot. At fast_cold it reads
-4.65 mA at the fixed drive of -12 dBm and 2.61 mA at -16 dBm (``signoff sim signoff/gotab.toml
+4.62 mA at the fixed drive of -12 dBm and 2.58 mA at -16 dBm (``signoff sim signoff/gotab.toml
 currents --corner fast_cold --at drive_dbm=...``). The sizes, each with its current and limit
 beside it in the cell's script:
 

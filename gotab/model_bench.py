@@ -35,8 +35,9 @@ POINTS_PER_PERIOD = 64
 RUNS = (("hi", "on"), ("lo", "on"), ("hi", "cut"), ("lo", "cut"))
 
 # A 9.4 nF hold on the mirror gate, as in the boost_cut testbench, freezes the boost at its idle level.
-# It is an ideal capacitor: the kit's cap_cmim at m=2500 puts 22 micro-ohms in series, and with it
-# the high-range cut run at tt factored its matrix 30 times slower and ran past signoff's limit.
+# It is an ideal capacitor, since the kit's cap_cmim at m=2500 puts 22 micro-ohms in series. With
+# that part, one output stage's high-range cut run at tt factored its matrix 30 times slower and
+# ran past signoff's 30 minutes.
 HOLD = "chold avg vcc 9.4n"
 
 

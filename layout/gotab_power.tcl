@@ -18,11 +18,13 @@ set pulldown_switch {2 1}
 set feedback_switch {20 4}
 
 # DC PATHS (um)
-# Sized for fast_cold at -4 dBm of drive in the high range, the worst corner: 92 mA into out,
+# Sized for fast_cold at -4 dBm of drive in the high range, the worst corner: 91 mA into out,
 # 99 mA out of vss, 2.9 mA in the hottest finger and 7.0 mA into rep_b, which splits each way
-# at its pin. rep_a takes at most 1.0 mA in either range. Limits are the process specification's
-# maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it at
-# minimum pitch, which is 11 in a 3.86 um bar.
+# at its pin. rep_a takes at most 1.0 mA in either range. In the low range group A's fingers take
+# 6.2 mA each at that drive, more than the finger paths below, so that range's drive is limited to
+# -16 dBm. Limits are the process specification's maximum current densities. A contact bar
+# counts as the 0.16 um contacts that would fit in it at minimum pitch, which is 11 in a 3.86 um
+# bar.
 set emitter_strap 3.2            ;# finger emitter to ballast, metal2: 2.9 mA against 6.4 mA
 set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 2.9 mA against 8.4 mA
 set collector_strap 3.2          ;# finger collector to the bus, metal1: 2.9 mA against 3.2 mA

@@ -22,7 +22,7 @@ comment="0.34 pF, first pole near 0.2 ns with the diode"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=2.4e-6 l=25.65e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="80 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.84 mA through the seven contacts of each end"}
+comment="78 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.84 mA through the seven contacts of each end"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
