@@ -2,7 +2,7 @@ GOTAB bias ref_b leg against iref in the high range
 
 * FINGER COUNTS
 .param fingers_d = 8
-.param fingers_b = 108
+.param fingers_b = 48
 .param iref_sink = 50u
 .csparam nominal_b = {fingers_b / fingers_d}
 .csparam iref_sink = {iref_sink}

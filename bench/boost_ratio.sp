@@ -2,8 +2,8 @@ GOTAB boost mirror ratio with a fixed sense current
 
 * FINGER COUNTS
 .param fingers_d = 40
-.param fingers_a = 21
-.param fingers_b = 186
+.param fingers_a = 84
+.param fingers_b = 83
 .csparam nominal_a = {fingers_a / fingers_d}
 .csparam nominal_b = {fingers_b / fingers_d}
 

@@ -53,7 +53,7 @@ xdut rfin rfout vcc 0 iref hi hi_b gotab_probed
 
 .control
 set num_threads=1
-set fingers = ( a_0x a_1x a_2x a_3x a_4x a_5x a_6x a_7x b_0x b_1x b_2x b_3x b_4x b_5x b_6x b_7x b_8x b_9x b_10x b_11x b_12x b_13x b_14x b_15x b_16x b_17x b_18x b_19x b_20x b_21x b_22x b_23x )
+set fingers = ( a_0x a_1x a_2x a_3x a_4x a_5x a_6x a_7x a_8x a_9x a_10x a_11x a_12x a_13x a_14x a_15x b_0x b_1x b_2x b_3x b_4x b_5x b_6x b_7x b_8x b_9x b_10x b_11x b_12x b_13x b_14x b_15x )
 set probes = ( driver_out driver_sense driver_drv driver_vss power_out power_rep_a power_rep_b power_vss boost_a boost_b boost_vcc bias_a bias_b bias_vcc bias_vss )
 
 * Each probe's mean over the settled drive, in mA, named after its source and the range.

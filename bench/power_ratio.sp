@@ -1,14 +1,14 @@
 GOTAB output stage collector current over replica current, each group against its drawn ratio
 
 * DRAWN RATIOS
-* Finger area over replica area: 8 x Nx 5 over 4 x Nx 1 in group A, 24 x Nx 5 over 36 x Nx 1 in group B
-.csparam drawn_a = {40 / 4}
-.csparam drawn_b = {120 / 36}
+* Finger area over replica area: 16 x Nx 5 over 16 x Nx 1 in each group
+.csparam drawn_a = {80 / 16}
+.csparam drawn_b = {80 / 16}
 
 * REPLICA CURRENTS
 * One replica is fed at a time, so the other group is off and the collector current is one group's.
-.param irep_a = 155u
-.param irep_b = 1.41m
+.param irep_a = 600u
+.param irep_b = 600u
 .param on_a = 1
 .param on_b = 0
 ifeed_a 0 rep_a {on_a * irep_a}

@@ -23,20 +23,20 @@ C {lab_pin.sym} 80 -330 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 40 -300 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 80 -270 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 80 -300 0 1 {name=l4 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="75 uA, about half of replica A in the high range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA w=120u l=1u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="150 uA, about half of replica A in the low range"}
 C {lab_pin.sym} 280 -330 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 240 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 280 -270 0 1 {name=l7 lab=ref_a}
 C {lab_pin.sym} 280 -300 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAL w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="6 uA more for group A in the low range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=MAH w=120u l=1u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="150 uA more in the high range, where group A's fingers run at group B's density"}
 C {lab_pin.sym} 440 -330 0 1 {name=l9 lab=vcc}
-C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_lo}
+C {lab_pin.sym} 400 -300 0 0 {name=l10 lab=gate_hi}
 C {lab_pin.sym} 440 -270 0 1 {name=l11 lab=ref_a}
 C {lab_pin.sym} 440 -300 0 1 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=540u l=1u ng=108 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="675 uA, about half of replica B's 36 units, high range only"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 0 {name=MB w=240u l=1u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="300 uA, about half of replica B's 16 units, high range only"}
 C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}

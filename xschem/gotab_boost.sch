@@ -39,18 +39,24 @@ C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 
 comment="0.22 pF beside about 3 pF of mirror gates"}
 C {lab_pin.sym} 440 -130 0 0 {name=l11 lab=avg}
 C {lab_pin.sym} 440 -70 0 0 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=105u l=1u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="21/40 of the diode, about half of replica A's idle current"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=210u l=1u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="21/20 of the diode, about half of replica A's idle current in the low range"}
 C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=930u l=1u ng=186 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="93/20 of the diode, about half of replica B's idle current over its 36 units"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=415u l=1u ng=83 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="83/40 of the diode, about half of replica B's idle current over its 16 units"}
 C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
 C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}
 C {lab_pin.sym} 740 -100 0 1 {name=l20 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=MAH w=210u l=1u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="as MA, high range only, for replica A's higher idle current there"}
+C {lab_pin.sym} 900 -130 0 1 {name=lah1 lab=vcc}
+C {lab_pin.sym} 860 -100 0 0 {name=lah2 lab=gate_b}
+C {lab_pin.sym} 900 -70 0 1 {name=lah3 lab=boost_a}
+C {lab_pin.sym} 900 -100 0 1 {name=lah4 lab=vcc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 120 0 0 {name=MSB1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 comment="pass gate, carries gate charge only"}
 C {lab_pin.sym} 80 90 0 1 {name=l21 lab=avg}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {GROUP A, 8 FINGERS} 0 -420 0 0 0.3 0.3 {}
-T {GROUP B, 24 FINGERS} 0 -120 0 0 0.3 0.3 {}
+T {GROUP A, 16 FINGERS} 0 -420 0 0 0.3 0.3 {}
+T {GROUP B, 16 FINGERS} 0 -120 0 0 0.3 0.3 {}
 T {REPLICAS} 0 180 0 0 0.3 0.3 {}
 T {RANGE SWITCHING} 700 180 0 0 0.3 0.3 {}
-T {Replica units are Nx 1 against Nx 5 fingers with five times the ballast. The drawn ratio is 40/4 = 10 in group A and 120/36 in group B.
+T {Replica units are Nx 1 against Nx 5 fingers with five times the ballast. The drawn ratio is 80/16 = 5 in both groups, so group A runs at group B's density in the high range.
 RFO and CFO put shunt feedback around the stage, which holds K above 1 near 2 GHz at the fast and cold corner.} 0 -520 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=out}
@@ -21,21 +21,21 @@ C {sg13g2_pr/rsil.sym} 40 -300 0 0 {name=RSA w=10e-6 l=2e-6 model=rsil body=vss 
 comment="2.3 ohm, group A needs little damping"}
 C {lab_pin.sym} 40 -330 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 40 -270 0 0 {name=l2 lab=couple_a}
-C {sg13g2_pr/cap_cmim.sym} 140 -300 0 0 {name=CCA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
-comment="2.4 pF coupling, 27 ohm at the carrier"}
+C {sg13g2_pr/cap_cmim.sym} 140 -300 0 0 {name=CCA model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X
+comment="4.6 pF coupling, 14 ohm at the carrier, sized for the low range's gain"}
 C {lab_pin.sym} 140 -330 0 0 {name=l3 lab=couple_a}
 C {lab_pin.sym} 140 -270 0 0 {name=l4 lab=base_a}
-C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=QA[7:0] model=npn13G2 spiceprefix=X Nx=5
-comment="0.2 mA idle, 4 mA peak a finger"}
+C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=QA[15:0] model=npn13G2 spiceprefix=X Nx=5
+comment="0.2 mA idle, 4 mA peak a finger in the high range"}
 C {lab_pin.sym} 300 -330 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 260 -300 0 0 {name=l6 lab=base_a}
-C {lab_pin.sym} 300 -270 0 1 {name=l7 lab=emit_a[7:0]}
+C {lab_pin.sym} 300 -270 0 1 {name=l7 lab=emit_a[15:0]}
 C {lab_pin.sym} 300 -300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rsil.sym} 440 -300 0 0 {name=REA[7:0] w=4e-6 l=7.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="15 ohm ballast, 60 mV at the peak current. 4 um wide so each end's contact bar carries 3 mA"}
-C {lab_pin.sym} 440 -330 0 0 {name=l9 lab=emit_a[7:0]}
+C {sg13g2_pr/rsil.sym} 440 -300 0 0 {name=REA[15:0] w=4.8e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast, 60 mV at the peak current. 4.8 um wide so each end's contact bar carries 3.9 mA"}
+C {lab_pin.sym} 440 -330 0 0 {name=l9 lab=emit_a[15:0]}
 C {lab_pin.sym} 440 -270 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/rsil.sym} 560 -300 0 0 {name=RFA[7:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rsil.sym} 560 -300 0 0 {name=RFA[15:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
 comment="1.4 kohm base feed: avalanche current drops under 20 mV"}
 C {lab_pin.sym} 560 -330 0 0 {name=l11 lab=rep_a}
 C {lab_pin.sym} 560 -270 0 0 {name=l12 lab=base_a}
@@ -43,50 +43,50 @@ C {sg13g2_pr/rsil.sym} 40 0 0 0 {name=RSB w=10e-6 l=3e-6 model=rsil body=vss spi
 comment="3 ohm, a little damping on group B"}
 C {lab_pin.sym} 40 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 40 30 0 0 {name=l14 lab=couple_b}
-C {sg13g2_pr/cap_cmim.sym} 140 0 0 0 {name=CCB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X
-comment="5.4 pF coupling, 12 ohm at the carrier"}
+C {sg13g2_pr/cap_cmim.sym} 140 0 0 0 {name=CCB model=cap_cmim w=49e-6 l=49e-6 m=1 spiceprefix=X
+comment="3.6 pF coupling, 18 ohm at the carrier"}
 C {lab_pin.sym} 140 -30 0 0 {name=l15 lab=couple_b}
 C {lab_pin.sym} 140 30 0 0 {name=l16 lab=base_b}
-C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=QB[23:0] model=npn13G2 spiceprefix=X Nx=5
-comment="0.2 mA idle, 4 mA peak a finger"}
+C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=QB[15:0] model=npn13G2 spiceprefix=X Nx=5
+comment="0.2 mA idle, 4 mA peak a finger in the high range"}
 C {lab_pin.sym} 300 -30 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 260 0 0 0 {name=l18 lab=base_b}
-C {lab_pin.sym} 300 30 0 1 {name=l19 lab=emit_b[23:0]}
+C {lab_pin.sym} 300 30 0 1 {name=l19 lab=emit_b[15:0]}
 C {lab_pin.sym} 300 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/rsil.sym} 440 0 0 0 {name=REB[23:0] w=4e-6 l=7.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="15 ohm ballast, 4 um wide for 3 mA through each end's contact bar"}
-C {lab_pin.sym} 440 -30 0 0 {name=l21 lab=emit_b[23:0]}
+C {sg13g2_pr/rsil.sym} 440 0 0 0 {name=REB[15:0] w=4.8e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast, 4.8 um wide for 3.9 mA through each end's contact bar"}
+C {lab_pin.sym} 440 -30 0 0 {name=l21 lab=emit_b[15:0]}
 C {lab_pin.sym} 440 30 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/rsil.sym} 560 0 0 0 {name=RFB[23:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rsil.sym} 560 0 0 0 {name=RFB[15:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
 comment="1.4 kohm base feed"}
 C {lab_pin.sym} 560 -30 0 0 {name=l23 lab=rep_b}
 C {lab_pin.sym} 560 30 0 0 {name=l24 lab=base_b}
-C {sg13g2_pr/npn13G2.sym} 60 300 0 0 {name=QRA[3:0] model=npn13G2 spiceprefix=X Nx=1
-comment="4 units against 8 x Nx 5"}
+C {sg13g2_pr/npn13G2.sym} 60 300 0 0 {name=QRA[15:0] model=npn13G2 spiceprefix=X Nx=1
+comment="16 units against 16 x Nx 5. Group A's 16 fingers keep the low range's overdrive current within each finger's metal"}
 C {lab_pin.sym} 80 270 0 1 {name=l25 lab=rep_a}
 C {lab_pin.sym} 40 300 0 0 {name=l26 lab=rep_a}
-C {lab_pin.sym} 80 330 0 1 {name=l27 lab=emit_ra[3:0]}
+C {lab_pin.sym} 80 330 0 1 {name=l27 lab=emit_ra[15:0]}
 C {lab_pin.sym} 80 300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rsil.sym} 180 300 0 0 {name=RERA[3:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rsil.sym} 180 300 0 0 {name=RERA[15:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
 comment="75 ohm, five times a finger's ballast"}
-C {lab_pin.sym} 180 270 0 0 {name=l29 lab=emit_ra[3:0]}
+C {lab_pin.sym} 180 270 0 0 {name=l29 lab=emit_ra[15:0]}
 C {lab_pin.sym} 180 330 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QRB[35:0] model=npn13G2 spiceprefix=X Nx=1
-comment="36 units against 24 x Nx 5, so the replicas weigh 1/32 in the mirror spread"}
+C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QRB[15:0] model=npn13G2 spiceprefix=X Nx=1
+comment="16 units against 16 x Nx 5, so the replicas weigh 1/32 in the mirror spread"}
 C {lab_pin.sym} 320 270 0 1 {name=l31 lab=rep_b}
 C {lab_pin.sym} 280 300 0 0 {name=l32 lab=rep_b}
-C {lab_pin.sym} 320 330 0 1 {name=l33 lab=emit_rb[35:0]}
+C {lab_pin.sym} 320 330 0 1 {name=l33 lab=emit_rb[15:0]}
 C {lab_pin.sym} 320 300 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/rsil.sym} 420 300 0 0 {name=RERB[35:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rsil.sym} 420 300 0 0 {name=RERB[15:0] w=0.5e-6 l=4.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1
 comment="75 ohm"}
-C {lab_pin.sym} 420 270 0 0 {name=l35 lab=emit_rb[35:0]}
+C {lab_pin.sym} 420 270 0 0 {name=l35 lab=emit_rb[15:0]}
 C {lab_pin.sym} 420 330 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 540 300 0 0 {name=CRA model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X
 comment="2.0 pF bypass. A larger one quietens rep_a further but costs boost benefit"}
 C {lab_pin.sym} 540 270 0 0 {name=l37 lab=rep_a}
 C {lab_pin.sym} 540 330 0 0 {name=l38 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 740 300 0 0 {name=CRB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X
-comment="0.15 pF bypass, opened in the low range. Thirty-six replica units already hold rep_b at the carrier, and a larger bypass costs boost benefit"}
+comment="0.15 pF bypass, opened in the low range. Sixteen replica units already hold rep_b at the carrier, and a larger bypass costs boost benefit"}
 C {lab_pin.sym} 740 270 0 0 {name=l39 lab=rep_b}
 C {lab_pin.sym} 740 330 0 0 {name=l40 lab=bypass_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MSW w=60u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
