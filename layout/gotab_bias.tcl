@@ -1,8 +1,8 @@
 # FINGER COUNTS
 set fingers_md 8      ;# iref diode
-set fingers_ma 12     ;# ref_a
-set fingers_mal 1     ;# ref_a, low range
-set fingers_mb 108    ;# ref_b, high range
+set fingers_ma 24     ;# ref_a
+set fingers_mah 24    ;# ref_a, high range
+set fingers_mb 48     ;# ref_b, high range
 set fingers_mdr 25    ;# drv, high range
 set fingers_mti 5     ;# tnode, low range
 set fingers_mt 4      ;# tref diode
@@ -13,12 +13,12 @@ set rt_length 84      ;# RT, um
 
 # CURRENT PATHS (um, cuts)
 # Worst corner of either range, extracted cell with its outputs held at their idle levels.
-set vcc_strap 1.0     ;# 0.96 mA, metal2 2 mA/um
-set vcc_riser 1.0     ;# 0.96 mA, metal3 2 mA/um
-set vcc_via 0.8       ;# 2 by 2 via2 cuts a strap, 0.96 mA against 0.4 mA a cut
-set ref_b_width 0.8   ;# 0.68 mA, metal2 2 mA/um
+set vcc_strap 1.0     ;# 0.81 mA, metal2 2 mA/um
+set vcc_riser 1.0     ;# 0.81 mA, metal3 2 mA/um
+set vcc_via 0.8       ;# 2 by 2 via2 cuts a strap, 0.81 mA against 0.4 mA a cut
+set ref_b_width 0.8   ;# 0.30 mA, metal2 2 mA/um
 set drv_width 0.4     ;# 0.22 mA, metal2 2 mA/um
-set ref_a_width 0.4   ;# 0.08 mA, metal2 2 mA/um
+set ref_a_width 0.4   ;# 0.30 mA, metal2 2 mA/um
 set iref_width 0.4    ;# 0.05 mA, metal2 and metal3 2 mA/um
 set tnode_width 0.4   ;# under 0.07 mA, metal2 and metal3 2 mA/um
 set tref_width 0.4    ;# under 0.07 mA, metal2 and metal3 2 mA/um
@@ -122,10 +122,10 @@ proc rows {counts} {
     return [list [concat x [spread $counts_a] x] [concat x [spread $counts_b] x]]
 }
 
-# Legs: d MD, a MA, l MAL, b MB, r MDR, t MTI, m MT, k MDL, x dummy
-array set gate_slot {d 0 a 0 l 2 b 1 r 1 t 2 m 0 k 0}
-array set drain_slot {d 0 a 1 l 1 b 2 r 3 t 4 m 0 k 3}
-lassign [rows [list d $fingers_md a $fingers_ma l $fingers_mal b $fingers_mb r $fingers_mdr t $fingers_mti]] main_a main_b
+# Legs: d MD, a MA, h MAH, b MB, r MDR, t MTI, m MT, k MDL, x dummy
+array set gate_slot {d 0 a 0 h 1 b 1 r 1 t 2 m 0 k 0}
+array set drain_slot {d 0 a 1 h 1 b 2 r 3 t 4 m 0 k 3}
+lassign [rows [list d $fingers_md a $fingers_ma h $fingers_mah b $fingers_mb r $fingers_mdr t $fingers_mti]] main_a main_b
 lassign [rows [list m $fingers_mt k $fingers_mdl]] tref_a tref_b
 puts "gotab_bias main A: [join $main_a {}]"
 puts "gotab_bias main B: [join $main_b {}]"

@@ -1,7 +1,8 @@
 # FINGER COUNTS
 set fingers_d 40    ;# diode MD
-set fingers_a 21    ;# leg MA, boost_a
-set fingers_b 186   ;# leg MB, boost_b
+set fingers_a 42    ;# leg MA, boost_a
+set fingers_b 83    ;# leg MB, boost_b
+set fingers_h 42    ;# leg MAH, boost_a, gate on gate_b
 set unit_fingers 4  ;# fingers of a full unit
 set finger_w 5      ;# um
 
@@ -15,10 +16,12 @@ set ca_side 12
 # DC PATHS (um)
 # Sized for fast_cold at -4 dBm of drive, the worst corner, against the process specification's
 # maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it
-# at minimum pitch.
-set channel_w {1.1 0.5 3.6}      ;# drain tracks d a b, metal2: 1.84, 0.91, 6.35 mA against 2.2, 1.0, 7.2 mA
-set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 4.40 mA against 4.8 mA
-set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 4.40 mA against 4.8 mA
+# at minimum pitch. The boost_a and boost_b tracks are wider than the estimates need, because
+# with fewer fingers a leg's finger can carry up to the diode's 41 uA in the high range, against
+# the 34 uA that MB's fingers carried at 186.
+set channel_w {1.1 1.8 1.8}      ;# drain tracks d a b, metal2: 1.84, 2.9, 2.8 mA against 2.2, 3.6, 3.6 mA
+set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 3.9 mA against 4.8 mA
+set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 3.9 mA against 4.8 mA
 set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.84 mA against 2.4 mA
 set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.84 mA against 2.36 mA
 set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.092 mA against 0.3 and 0.4 mA
@@ -27,7 +30,8 @@ set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: t
 set pitch 1.38                   ;# strip pitch of the kit's PCell at l = 1 um
 set row_b_y 11.0
 set gate_a_y {-1.3 -2.1 -2.9}
-set channel_y {5.7 6.75 9.05}
+set channel_y {5.05 6.75 9.05}
+set drain_via_y {5.4 6.75 9.05}  ;# the diode's clear of row A's source strips, which end at 5 um
 set gate_b_y {17.3 18.1 18.9}
 set ntap_a_top -4.2
 set ntap_b_top 21.1
@@ -66,10 +70,14 @@ proc port_label {name layer x y number} {
 
 # INTERDIGITATION
 # A leg is drawn in units of four fingers and one smaller unit for the rest. Row A takes the
-# odd full unit of a leg and row B the smaller unit. Half of a row's units is spread by largest
-# deficit and mirrored, the odd and smaller units go in the middle, and row B's middle runs
-# the other way to row A's, so every leg has its centroid at the middle of the array. Only
-# boost_a's falls 0.7 um toward row A, since its 21 fingers split 12 to 9 between the rows.
+# odd full unit of a leg and row B the smaller unit. Half of a row's full units is spread by
+# largest deficit and mirrored, and the odd and smaller units go in the middle. Row B must sit
+# an odd number of strips over row A (see STRIPS), which centres the rows on each other only
+# when their lengths differ by two strips modulo four. Otherwise the shorter row's middle takes
+# a dummy of two fingers. Every order of the two middles is tried, and the one that puts the
+# legs' centroids nearest the middle of the array is drawn. With 40, 42, 83 and 42 fingers every
+# leg comes within 0.14 um of the middle along the rows. MA, MB and MAH sit 0.2 to 0.3 um toward
+# row B, which holds their smaller units.
 proc spread {counts} {
     set half {}
     set total 0
@@ -93,32 +101,20 @@ proc spread {counts} {
     return $half
 }
 
-proc arrange {counts rests flip} {
-    global unit_fingers
-    set half {}
-    foreach name [spread $counts] { lappend half [list $name $unit_fingers] }
-    set middle {}
-    foreach {name count} $counts {
-        if {$count % 2} { lappend middle [list $name $unit_fingers] }
+proc permutations {items} {
+    if {[llength $items] <= 1} { return [list $items] }
+    set orders {}
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        foreach rest [permutations [lreplace $items $i $i]] {
+            lappend orders [concat [list [lindex $items $i]] $rest]
+        }
     }
-    if {$flip} { set middle [lreverse $middle] }
-    set middle [linsert $middle [expr {[llength $middle] / 2}] {*}$rests]
-    return [concat {{x 1}} $half $middle [lreverse $half] {{x 1}}]
+    return $orders
 }
 
-set full_a {}
-set full_b {}
-set rests {}
-foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b] {
-    set full [expr {$count / $unit_fingers}]
-    lappend full_a $name [expr {($full + 1) / 2}]
-    lappend full_b $name [expr {$full / 2}]
-    if {$count % $unit_fingers} { lappend rests [list $name [expr {$count % $unit_fingers}]] }
+proc row {half middle} {
+    return [concat {{x 1}} $half $middle [lreverse $half] {{x 1}}]
 }
-set row_a [arrange $full_a {} 0]
-set row_b [arrange $full_b $rests 1]
-puts "gotab_boost row A: [lmap unit $row_a {join $unit {}}]"
-puts "gotab_boost row B: [lmap unit $row_b {join $unit {}}]"
 
 # STRIPS
 # Neighbouring units share their outer source strip. A unit that ends on a drain gets a strip
@@ -136,15 +132,90 @@ proc strips {units} {
     }
     return [list $placed $j]
 }
-lassign [strips $row_a] placed_a last_a
-lassign [strips $row_b] placed_b last_b
 
 # Row B is set an odd number of strips over, the one nearest to centring it on row A, so that
 # its drains fall on row A's source strips and pass between row A's drains.
-set shift [expr {2 * int(ceil(($last_a - $last_b) / 4.0)) - 1}]
-set start_a [expr {max(0, -$shift)}]
-set start_b [expr {$start_a + $shift}]
-set row_end [expr {max($start_a + $last_a, $start_b + $last_b) * $pitch + $column_w}]
+proc rows {row_a row_b} {
+    global pitch column_w
+    lassign [strips $row_a] placed_a last_a
+    lassign [strips $row_b] placed_b last_b
+    set shift [expr {2 * int(ceil(($last_a - $last_b) / 4.0)) - 1}]
+    set start_a [expr {max(0, -$shift)}]
+    set start_b [expr {$start_a + $shift}]
+    set row_end [expr {max($start_a + $last_a, $start_b + $last_b) * $pitch + $column_w}]
+    return [list $placed_a $placed_b $start_a $start_b $row_end]
+}
+
+# Centroid of each leg against the middle of the array, x and y
+proc centroids {row_a row_b} {
+    global pitch row_b_y
+    lassign [rows $row_a $row_b] placed_a placed_b start_a start_b row_end
+    foreach placed [list $placed_a $placed_b] start [list $start_a $start_b] bottom [list 0.0 $row_b_y] {
+        foreach unit $placed {
+            lassign $unit name ng j
+            if {$name eq "x"} { continue }
+            if {![info exists weight($name)]} { lassign {0 0.0 0.0} weight($name) moment_x($name) moment_y($name) }
+            set x [expr {($start + $j) * $pitch}]
+            incr weight($name) $ng
+            set moment_x($name) [expr {$moment_x($name) + $ng * ($x + $ng * $pitch / 2.0 + 0.15)}]
+            set moment_y($name) [expr {$moment_y($name) + $ng * ($bottom + 2.5)}]
+        }
+    }
+    set offsets {}
+    foreach name [lsort [array names weight]] {
+        lappend offsets $name [expr {$moment_x($name) / $weight($name) - $row_end / 2.0}] \
+            [expr {$moment_y($name) / $weight($name) - ($row_b_y + 5.0) / 2.0}]
+    }
+    return $offsets
+}
+
+# Units of each row
+set full_a {}
+set full_b {}
+set rests {}
+foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b h $fingers_h] {
+    set full [expr {$count / $unit_fingers}]
+    lappend full_a $name [expr {($full + 1) / 2}]
+    lappend full_b $name [expr {$full / 2}]
+    if {$count % $unit_fingers} { lappend rests [list $name [expr {$count % $unit_fingers}]] }
+}
+foreach side {a b} {
+    set counts [set full_$side]
+    set half_$side [lmap name [spread $counts] {list $name $unit_fingers}]
+    set middle_$side {}
+    foreach {name count} $counts {
+        if {$count % 2} { lappend middle_$side [list $name $unit_fingers] }
+    }
+}
+lappend middle_b {*}$rests
+
+# Centring dummy
+set length_a [lindex [strips [row $half_a $middle_a]] 1]
+set length_b [lindex [strips [row $half_b $middle_b]] 1]
+if {($length_a - $length_b) % 4 == 0} {
+    if {$length_a < $length_b} { lappend middle_a {x 2} } else { lappend middle_b {x 2} }
+}
+
+# Middle orders
+set best_offset ""
+foreach order_a [permutations $middle_a] {
+    set candidate_a [row $half_a $order_a]
+    foreach order_b [permutations $middle_b] {
+        set candidate_b [row $half_b $order_b]
+        set offset 0.0
+        foreach {name dx dy} [centroids $candidate_a $candidate_b] {
+            set offset [expr {max($offset, abs($dx))}]
+        }
+        if {$best_offset eq "" || $offset < $best_offset - 1e-9} {
+            set best_offset $offset
+            set row_a $candidate_a
+            set row_b $candidate_b
+        }
+    }
+}
+puts "gotab_boost row A: [lmap unit $row_a {join $unit {}}]"
+puts "gotab_boost row B: [lmap unit $row_b {join $unit {}}]"
+lassign [rows $row_a $row_b] placed_a placed_b start_a start_b row_end
 
 # RISERS AND SIDE BLOCK
 set riser_x [expr {$row_end + 1.0}]
@@ -172,7 +243,7 @@ set ptap_top -12.2
 
 # KIT PARTS
 set unit_parts {}
-foreach ng [lsort -unique -integer [concat 1 $unit_fingers [lmap rest $rests {lindex $rest 1}]]] {
+foreach ng [lsort -unique -integer [lmap unit [concat $row_a $row_b] {lindex $unit 1}]] {
     lappend unit_parts boost_pmos$ng=pmos:w=[expr {$finger_w * $ng}]u,l=1u,ng=$ng
 }
 exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_boost_parts.gds {*}$unit_parts \
@@ -202,11 +273,11 @@ load gotab_boost
 # of fingers about a drain strip takes one contact bar and one riser to its gate track. The
 # kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.092 mA against 0.16 mA
 # and 4.2 mA.
-array set gate_track {d 0 a 1 b 2}
-array set drain_track {d 0 a 1 b 2}
+array set gate_track {d 0 a 1 b 2 h 2}
+array set drain_track {d 0 a 1 b 2 h 1}
 
 proc unit {name ng x bottom side} {
-    global pitch column_w gate_a_y gate_b_y channel_y gate_track drain_track ntap_a_top ntap_b_top
+    global pitch column_w gate_a_y gate_b_y drain_via_y gate_track drain_track ntap_a_top ntap_b_top
     place boost_pmos$ng $x $bottom
     if {$side eq "a"} {
         set poly_y1 -0.65; set poly_y2 -0.18
@@ -229,7 +300,7 @@ proc unit {name ng x bottom side} {
         set gate_end $source_end
     } else {
         set gate_end [lindex $gates $gate_track($name)]
-        set channel [lindex $channel_y $drain_track($name)]
+        set channel [lindex $drain_via_y $drain_track($name)]
     }
     set half_w [expr {$column_w / 2.0}]
 
@@ -260,28 +331,14 @@ proc unit {name ng x bottom side} {
 }
 
 # PLACEMENT
-foreach name {d a b} {
-    set weight($name) 0
-    set moment_x($name) 0.0
-    set moment_y($name) 0.0
-}
 foreach placed [list $placed_a $placed_b] start [list $start_a $start_b] bottom [list 0.0 $row_b_y] side {a b} {
     foreach unit $placed {
         lassign $unit name ng j
-        set x [expr {($start + $j) * $pitch}]
-        unit $name $ng $x $bottom $side
-        if {$name eq "x"} { continue }
-        incr weight($name) $ng
-        set moment_x($name) [expr {$moment_x($name) + $ng * ($x + $ng * $pitch / 2.0 + 0.15)}]
-        set moment_y($name) [expr {$moment_y($name) + $ng * ($bottom + 2.5)}]
+        unit $name $ng [expr {($start + $j) * $pitch}] $bottom $side
     }
 }
-
-# Centroids against the middle of the array
-foreach name {d a b} {
-    puts [format "gotab_boost centroid %s: %+.3f %+.3f um" $name \
-        [expr {$moment_x($name) / $weight($name) - $row_end / 2.0}] \
-        [expr {$moment_y($name) / $weight($name) - ($row_b_y + 5.0) / 2.0}]]
+foreach {name dx dy} [centroids $row_a $row_b] {
+    puts [format "gotab_boost centroid %s: %+.3f %+.3f um" $name $dx $dy]
 }
 
 # TRACKS

@@ -1,15 +1,15 @@
 # SIZES (um)
 set finger_nx 5
 set replica_nx 1
-set ballast {4 7.3}              ;# w l, 15 ohm. 11 contacts an end: 2.9 mA against 3.3 mA
-set replica_ballast {0.5 4.2}
+set ballast {5.6 10.5}           ;# w l, 15 ohm. 16 contacts an end: 4.0 mA against 4.8 mA
+set replica_ballast {0.5 4.2}    ;# one contact an end: 0.25 mA against 0.3 mA
 set feed {0.5 100}
 set series_a {10 2}
 set series_b {10 3}
 set pulldown {0.5 140}
 set feedback {1 60}
-set couple_a 40                  ;# cmim side
-set couple_b 60
+set couple_a 56                  ;# cmim side
+set couple_b 49
 set bypass_a {37 1}              ;# unit side and units a side, since MIM.g caps one cmim at 5625 um2
 set bypass_b {10 1}
 set feedback_cap 20
@@ -18,31 +18,31 @@ set pulldown_switch {2 1}
 set feedback_switch {20 4}
 
 # DC PATHS (um)
-# Sized for fast_cold at -4 dBm of drive in the high range, the worst corner: 91 mA into out,
-# 99 mA out of vss, 2.9 mA in the hottest finger and 7.0 mA into rep_b, which splits each way
-# at its pin. rep_a takes at most 1.0 mA in either range. In the low range group A's fingers take
-# 6.2 mA each at that drive, more than the finger paths below, so that range's drive is limited to
-# -16 dBm. Limits are the process specification's maximum current densities. A contact bar
-# counts as the 0.16 um contacts that would fit in it at minimum pitch, which is 11 in a 3.86 um
-# bar.
-set emitter_strap 3.2            ;# finger emitter to ballast, metal2: 2.9 mA against 6.4 mA
-set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 2.9 mA against 8.4 mA
-set collector_strap 3.2          ;# finger collector to the bus, metal1: 2.9 mA against 3.2 mA
+# Sized for fast_cold at -4 dBm of drive in either range, the worst corner: 91 mA into out and
+# 99 mA out of vss. The hottest finger carries 4.0 mA in the low range, where group A alone takes
+# 65 mA, and 2.9 mA in the high range. rep_a and rep_b each take up to 3.5 mA, which splits
+# each way at the pin. Limits are the process specification's maximum current densities. A
+# contact bar counts as the 0.16 um contacts that would fit in it at minimum pitch, which is 16
+# in the ballast's 5.46 um bar.
+set emitter_strap 3.2            ;# finger emitter to ballast, metal2 over the whole plate: 4.0 mA against 6.4 mA
+set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 4.0 mA against 8.4 mA
+set collector_strap 3.9          ;# finger collector to the bus, metal1 and metal5: 4.0 mA against 11.7 mA
 set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 99 mA against 120 mA
-set island_half 2.6              ;# stack under the bus, 48 TopVia1 a slot: 6 mA against 67 mA
+set island_half 2.6              ;# stack under the bus, 48 TopVia1 a slot: 8.0 mA against 67 mA
 set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 46 mA a side against 135 mA
-set join_height 10.0             ;# collector join and out, topmetal1: 92 mA against 150 mA
-set track_w 2.0                  ;# rep_b each way, metal2: 3.5 mA against 4.0 mA
+set join_height 10.0             ;# collector join and out, topmetal1: 91 mA against 150 mA
+set track_w 2.0                  ;# rep_a and rep_b each way, metal2: 1.7 mA against 4.0 mA
 
 # Column from bottom to top, the same in both rows (a palindrome, so the array is
 # point-symmetric). A and B are fingers. A pair of replica units shares a slot, the
-# first one nearer the bus.
-set column {B {RB RB} B B {RB RB} B {RB RB} B B {RB RB} {RA RB} A A
-            A A {RA RB} {RB RB} B B {RB RB} B {RB RB} B B {RB RB} B}
+# first one nearer the bus. Each half holds as many inner RA units as inner RB units.
+set column {A B {RA RB} {RB RA} B A {RB RA} B A B A {RA RB}
+            {RA RB} A B A B {RB RA} A B {RB RA} {RA RB} B A}
 
 # PLACEMENT GRID (um)
 set pitch 7.8
-set ballast_u 5.0                ;# inner end of every ballast body
+set ballast_u 1.8                ;# inner end of a finger's ballast body, under the bus island
+set replica_ballast_u 5.0
 set device_u 13.6                ;# finger's outline
 set replica_u 10.6               ;# outline of the inner replica unit
 set replica_gap 0.7
@@ -198,8 +198,9 @@ set finger_in [expr {$origin - 0.925}]
 set finger_out [expr {$origin + $span + 0.925}]
 set pad_in [expr {$ballast_u + $ballast_l + 0.07}]
 set pad_out [expr {$ballast_u + $ballast_l + 0.35 + $ballast_pad}]
-set replica_pad [expr {$ballast_u + $replica_l + 0.07}]
+set replica_pad [expr {$replica_ballast_u + $replica_l + 0.07}]
 set first_finger 1000
+set stacks {}
 foreach s {-1 1} {
     for {set k 0} {$k < $slots} {incr k} {
         set slot [lindex $column $k]
@@ -212,23 +213,30 @@ foreach s {-1 1} {
             set t_out [expr {$t_in + $track_w}]
             place power_finger [expr {$s > 0 ? $origin : -$origin - $span}] $y
 
-            # emitter plate to the ballast's outer end, inner end to the bus
+            # emitter plate to the ballast's outer end
+            # The strap covers the whole plate, which alone is too narrow for the finger's current.
             lay_ballast power_ballast $s $ballast_u $ballast_l $ballast_w $y
             set head_y1 [expr {$y - $ballast_w / 2.0 + 0.02}]
             set head_y2 [expr {$y + $ballast_w / 2.0 - 0.02}]
-            srect $s metal1 [expr {$bus_half - 0.1}] $head_y1 [expr {$ballast_u - 0.07}] $head_y2
             srect $s metal1 $pad_in $head_y1 $pad_out $head_y2
             srect $s via1 [expr {$pad_in + 0.38}] [expr {$y - 1.5}] [expr {$pad_out - 0.05}] [expr {$y + 1.5}]
-            srect $s metal2 [expr {$pad_in + 0.28}] [expr {$y - $emitter_strap / 2.0}] [expr {$finger_in + 0.6}] [expr {$y + $emitter_strap / 2.0}]
+            srect $s metal2 [expr {$pad_in + 0.28}] [expr {$y - $emitter_strap / 2.0}] $finger_out [expr {$y + $emitter_strap / 2.0}]
             emitter_label $kind $s [expr {($pad_out + $finger_in) / 2.0}] $y
 
             # collector over the finger to the bus, base to its group's track
             set strap_y1 [expr {$y + 1.02}]
             set strap_y2 [expr {$strap_y1 + $collector_strap}]
             srect $s metal1 $finger_in $strap_y1 [expr {$c_out - 0.1}] $strap_y2
+
+            # A metal5 run doubles the strap to the bus. On metal5 it adds the least capacitance
+            # to the base tracks that it crosses.
+            srect $s metal5 $finger_in $strap_y1 $c_in $strap_y2
+            set via_y1 [expr {$y + $emitter_strap / 2.0 + 0.3}]
+            stack 1 5 [expr {$s * ($finger_in + 0.2)}] $via_y1 [expr {$s * $finger_out}] [expr {$strap_y2 - 0.1}]
             stack 1 5 [expr {$s * $c_in}] $strap_y1 [expr {$s * $c_out}] $strap_y2
             srect $s via5 [expr {$c_in + 0.5}] [expr {$strap_y1 + 0.05}] [expr {$c_out - 0.5}] [expr {$strap_y2 - 0.05}]
             set first_finger [expr {min($first_finger, $strap_y1)}]
+            lappend stacks $strap_y1 $strap_y2
             srect $s metal1 [expr {$finger_out - 0.3}] [expr {$y - 1.42}] $t_out [expr {$y - 1.02}]
             srect $s via1 [expr {$t_in + 0.05}] [expr {$y - 1.37}] [expr {$t_out - 0.05}] [expr {$y - 1.07}]
             set track_top($track) [expr {max($track_top($track), $y - 0.72)}]
@@ -246,10 +254,10 @@ foreach s {-1 1} {
             set plate_in [expr {$centre - 0.925}]
             set plate_out [expr {$centre + 0.925}]
 
-            lay_ballast power_replica_ballast $s $ballast_u $replica_l $replica_w $ballast_y
+            lay_ballast power_replica_ballast $s $replica_ballast_u $replica_l $replica_w $ballast_y
             set head_y1 [expr {$ballast_y - $replica_w / 2.0 + 0.02}]
             set head_y2 [expr {$ballast_y + $replica_w / 2.0 - 0.02}]
-            srect $s metal1 [expr {$bus_half - 0.1}] $head_y1 [expr {$ballast_u - 0.07}] $head_y2
+            srect $s metal1 [expr {$bus_half - 0.1}] $head_y1 [expr {$replica_ballast_u - 0.07}] $head_y2
             srect $s metal1 $replica_pad $head_y1 [expr {$replica_pad + 0.93}] $head_y2
             srect $s via1 [expr {$replica_pad + 0.43}] [expr {$ballast_y - 0.13}] [expr {$replica_pad + 0.88}] [expr {$ballast_y + 0.13}]
             set strap_in [expr {$replica_pad + 0.38}]
@@ -303,9 +311,14 @@ rect metal6 -$c_out $join_bottom $c_out $join_top
 lassign $feed feed_w feed_l
 set bank_bottom [expr {-$feed_l / 2.0}]
 set bank_top [expr {$feed_l / 2.0}]
-set run_y [dict create 0 [expr {$bank_bottom - 3.9}] 1 [expr {$bank_bottom - 2.0}] \
-    2 [expr {$bank_top + 3.5}] 3 [expr {$bank_top + 1.0}]]
+# A metal4 run over a collector stack shorts its net to out, so the script stops on one.
+set run_y [dict create 0 [expr {$bank_bottom - 3.2}] 1 [expr {$bank_bottom - 1.0}] \
+    2 [expr {$bank_top - 2.0}] 3 $bank_top]
 foreach k {0 1 2 3} {
+    set y1 [dict get $run_y $k]
+    foreach {low high} $stacks {
+        if {$y1 < $high + 0.3 && $y1 + 1.3 > $low} {error "metal4 run $k at $y1 meets a collector stack"}
+    }
     set t_in [expr {$track_u + $track_pitch * $k}]
     set line_end($k) [expr {$t_in + $track_w}]
     set line_top($k) [expr {$row_bottom + 0.23 - $track_pitch * $k}]
@@ -334,7 +347,7 @@ foreach s {-1 1} {
     set b_start [expr {$bank_u + $bank_pitch * $a_feeds}]
     set b_end [expr {$bank_u + $bank_pitch * ($a_feeds + $b_feeds - 1) + $feed_w}]
     srect $s metal2 $bank_u [expr {$bank_top - 0.1}] $a_end [expr {$bank_top + 2.5}]
-    srect $s metal2 $b_start [expr {$bank_top - 0.1}] $b_end [expr {$bank_top + 5.0}]
+    srect $s metal2 $b_start [expr {$bank_top - 2.5}] $b_end [expr {$bank_top + 0.5}]
     srect $s metal2 $bank_u [expr {$bank_bottom + 0.1}] $a_end [expr {$bank_bottom - 2.5}]
     srect $s metal2 $b_start [expr {$bank_bottom + 0.1}] $b_end [expr {$bank_bottom - 5.0}]
 
@@ -395,10 +408,10 @@ set bypass_a_side [array_side {*}$bypass_a]
 set bypass_b_x [expr {-$bypass_u - $bypass_b_side}]
 cap_array power_bypass_b {*}$bypass_b $bypass_b_x [expr {-$bypass_b_side / 2.0}]
 cap_array power_bypass_a {*}$bypass_a $bypass_u [expr {-$bypass_a_side / 2.0}]
-set rep_b_y [expr {$bank_top + 3.5}]
+set rep_b_y [dict get $run_y 2]
 stack 4 6 -$run_end [expr {$rep_b_y - 0.5}] [expr {2.5 - $run_end}] [expr {$rep_b_y + 2.0}]
 rect metal6 [expr {-$bypass_u - 2.0}] [expr {min($rep_b_y - 0.5, $bypass_b_side / 2.0 - 5.0)}] [expr {2.5 - $run_end}] [expr {$rep_b_y + 2.0}]
-set rep_a_y [expr {$bank_top + 1.0}]
+set rep_a_y [dict get $run_y 3]
 stack 4 6 [expr {$run_end - 2.5}] [expr {$rep_a_y - 0.5}] $run_end [expr {$rep_a_y + 2.0}]
 rect metal6 [expr {$run_end - 2.5}] [expr {min($rep_a_y - 0.5, $bypass_a_side / 2.0 - 5.0)}] [expr {$bypass_u + 2.0}] [expr {$rep_a_y + 2.0}]
 

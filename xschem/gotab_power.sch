@@ -31,8 +31,8 @@ C {lab_pin.sym} 300 -330 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 260 -300 0 0 {name=l6 lab=base_a}
 C {lab_pin.sym} 300 -270 0 1 {name=l7 lab=emit_a[15:0]}
 C {lab_pin.sym} 300 -300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rsil.sym} 440 -300 0 0 {name=REA[15:0] w=4.8e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="15 ohm ballast, 60 mV at the peak current. 4.8 um wide so each end's contact bar carries 3.9 mA"}
+C {sg13g2_pr/rsil.sym} 440 -300 0 0 {name=REA[15:0] w=5.6e-6 l=10.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast, 60 mV at the peak current. 5.6 um wide so each end's contact bar carries 4.8 mA"}
 C {lab_pin.sym} 440 -330 0 0 {name=l9 lab=emit_a[15:0]}
 C {lab_pin.sym} 440 -270 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/rsil.sym} 560 -300 0 0 {name=RFA[15:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
@@ -53,8 +53,8 @@ C {lab_pin.sym} 300 -30 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 260 0 0 0 {name=l18 lab=base_b}
 C {lab_pin.sym} 300 30 0 1 {name=l19 lab=emit_b[15:0]}
 C {lab_pin.sym} 300 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/rsil.sym} 440 0 0 0 {name=REB[15:0] w=4.8e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="15 ohm ballast, 4.8 um wide for 3.9 mA through each end's contact bar"}
+C {sg13g2_pr/rsil.sym} 440 0 0 0 {name=REB[15:0] w=5.6e-6 l=10.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="15 ohm ballast, 5.6 um wide for 4.8 mA through each end's contact bar"}
 C {lab_pin.sym} 440 -30 0 0 {name=l21 lab=emit_b[15:0]}
 C {lab_pin.sym} 440 30 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/rsil.sym} 560 0 0 0 {name=RFB[15:0] w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1
