@@ -7,7 +7,7 @@ set unit_fingers 4  ;# fingers of a full unit
 set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
-set ra_length 12
+set ra_length 5
 set rs_width 2.4                 ;# RS, 7 contacts an end: 1.84 mA against 2.1 mA
 set rs_length 25.65              ;# more than in proportion, since RS's end resistance falls as it widens
 set cs_side 15

@@ -31,8 +31,8 @@ C {lab_pin.sym} 260 -130 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 220 -100 0 0 {name=l6 lab=diode}
 C {lab_pin.sym} 260 -70 0 1 {name=l7 lab=diode}
 C {lab_pin.sym} 260 -100 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=12e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="90 ohm, second pole near 0.3 ns with the mirror gates"}
+C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=RA w=1e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="38 ohm, second pole near 0.15 ns with the mirror gates. At 90 ohm the boost settled in 10.1 ns at ff, 1.26 V, 85 C"}
 C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=diode}
 C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=avg}
 C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
