@@ -233,3 +233,38 @@ otherwise.
        The emitter, ground and collector returns of gotab_power and the vss and out pins of
        gotab_power and gotab_driver are on TopMetal1.
      - The table of paths in doc/records.rst, from ``make currents``.
+
+
+Regrouping of the output stage
+------------------------------
+
+Group A grew from 8 to 16 fingers so that the low range's overdrive current fits each finger's
+metal, and group B shrank from 24 to 16. Both replicas now have 16 units (N = 5), and the bias
+and boost cells gained a high-range leg for replica A. No separate reviewer worked this change.
+The cases below were met in our own runs and are in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Group A at half of group B's density carried half of the drive on a quarter of the bias,
+       and boost_benefit fell to 0.93 dB on the schematic (1.17 dB before).
+     - high
+     - Replica A has 16 units, and MAH legs in the bias and boost cells double rep_a in the high
+       range only, so both groups run at one density there.
+     - ``boost_cut`` at tt (row boost_benefit), ``power_ratio`` rows mirror_ratio_a and
+       mirror_ratio_b, ``idle`` with 30 samples (iq_hi_spread) and iq_lo.
+   * - R24
+     - With 16 fingers the low range draws 65 mA at -4 dBm of drive (fast_cold), 4.05 mA a finger,
+       more than the 3.9 mA collector strap.
+     - high
+     - 5.6 by 10.5 um ballasts and a Metal5 run beside each collector strap. On Metal3 the run
+       cost 0.36 dB of output through its capacitance to the base tracks.
+     - ``make currents`` and the table of paths in doc/records.rst, ``rf_hi`` at every corner.
+

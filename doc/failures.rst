@@ -264,8 +264,24 @@ strap (3.2 mA) and an 11-contact ballast bar (3.3 mA). Three changes were tried:
 
 On the first LVS of the 16-finger cell out was shorted to rep_a. The metal4 runs that join the
 group tracks to the feed banks crossed a collector stack of the longer column. They were moved
-into the gaps between the stacks. The cell stays at 8 fingers, and the low range's limit stands
-in signoff/pending. At -16 dBm of drive the hottest finger carries 2.58 mA at fast_cold (design of commit 7c106d9).
+into the gaps between the stacks, and the script now stops if a run meets a stack.
+
+The three attempts kept group A at half of group B's density. Two more cuts in that form lost
+boost benefit on the schematic (``boost_cut`` at tt, ``--schematic``, against 1.17 dB before):
+16 and 16 fingers over 8 and 24 replica units read 0.93 dB, and 16 and 24 fingers over 8 and 36
+units 1.07 dB. Group A then carried half of the drive on a quarter of the bias, and its fingers'
+base current pulled rep_a 25 mV down under drive. A larger rep_a bypass (3 to 6 pF) raised the
+output but lowered the benefit further (0.87 to 0.83 dB).
+
+The fix makes the two groups alike in the high range. Each has 16 fingers over 16 replica units
+(N = 5), and a leg of the bias cell (MAH) and one of the boost (MAH, on MB's switched gate) are
+added for replica A in the high range only, so group A runs at group B's density there and at
+its old total current in the low range. On the schematic at tt the benefit read 1.22 dB, gain_lo
+12.9 dB and iq_lo 3.78 mA. The low range then draws 65 mA at -4 dBm of drive (fast_cold, four
+cells extracted), 4.05 mA a finger, since more fingers saturate harder. The ballasts grew to 5.6
+by 10.5 um (16 contacts an end, 4.8 mA), and a Metal5 run joined over the finger doubles each
+collector strap to the bus. The first cut of that run was on Metal3, where its capacitance to
+the base tracks that it crosses cost 0.36 dB of output at tt. On Metal5 the cost was 0.09 dB.
 
 Boost mirror gates charged through the diode
 --------------------------------------------
@@ -284,4 +300,6 @@ time constant goes as the square of the channel length, so the mirror was shorte
 
 The mirror went back to 1 um channels, 2 um pass gates and the 90 ohm RA. A faster boost needs a
 larger sense current into the diode for the same output, which lowers the mirror ratio, rather
-than a shorter mirror.
+than a shorter mirror. The regrouped output stage lowered the ratio (835 um of legs on the 200 um
+diode in place of 1035 um) and the crossing read 10.1 ns. RA at 38 ohm then brought it to 8.4 ns
+with no loss of headroom (doc/records.rst, Attempts on rows).

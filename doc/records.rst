@@ -109,7 +109,7 @@ Crossings
 ---------
 
 Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``,
-on the design of commit 7c106d9 with the four active cells extracted. slow_cold is a corner of
+on the design of commit 2fe1666 with the four active cells extracted. slow_cold is a corner of
 signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot and fast_high_hot: ff at
 1.14 and 1.26 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt
 at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
@@ -124,65 +124,65 @@ at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C
      - ss_passives_bcs
      - ff_passives_wcs
    * - iq_hi / iq_lo (mA)
-     - 8.74 / 3.41
-     - 9.33 / 3.89
-     - 9.50 / 4.00
-     - 9.23 / 3.42
-     - 8.94 / 3.80
+     - 8.48 / 3.52
+     - 9.06 / 4.00
+     - 9.22 / 4.11
+     - 8.97 / 3.51
+     - 8.67 / 3.94
    * - Gain high / low (dB)
-     - 20.25 / 12.86
-     - 17.18 / 10.37
-     - 17.42 / 10.87
-     - 18.69 / 10.56
-     - 19.35 / 12.68
+     - 20.17 / 13.08
+     - 17.28 / 10.44
+     - 17.52 / 10.94
+     - 18.74 / 10.45
+     - 19.33 / 13.04
    * - K least, high / low
-     - 1.63 / 1.57
-     - 2.15 / 2.25
-     - 2.13 / 2.14
-     - 2.23 / 2.47
-     - 1.56 / 1.45
+     - 1.50 / 1.50
+     - 2.03 / 2.14
+     - 2.01 / 2.03
+     - 2.12 / 2.40
+     - 1.46 / 1.34
    * - Output (dBm)
-     - 13.08
-     - 13.83
-     - 14.50
-     - 13.89
-     - 13.48
+     - 12.69
+     - 13.67
+     - 14.30
+     - 13.63
+     - 13.14
    * - PAE (%)
-     - 30.4
-     - 32.8
-     - 32.3
+     - 29.0
      - 32.2
-     - 29.8
+     - 31.6
+     - 31.1
+     - 28.7
    * - Peak Vce (V)
-     - 1.89
-     - 1.90
-     - 2.08
-     - 1.98
-     - 1.97
+     - 1.84
+     - 1.87
+     - 2.04
+     - 1.93
+     - 1.93
    * - Boost settling (ns)
-     - 3.8
-     - 6.7
-     - 10.7
-     - 2.1
-     - 9.9
+     - 4.0
+     - 6.5
+     - 8.4
+     - 3.9
+     - 8.3
    * - Carrier on vcc (mV)
+     - 39
+     - 52
+     - 56
+     - 51
      - 41
-     - 53
-     - 57
-     - 53
-     - 43
    * - Headroom, mean / least (mV)
-     - 71 / 18
-     - 161 / 100
-     - 278 / 214
-     - 176 / 112
-     - 169 / 117
+     - 82 / 27
+     - 165 / 106
+     - 281 / 221
+     - 186 / 124
+     - 173 / 121
 
-Every block works at every crossing. The boost settling at fast_high_hot, 10.7 ns against the
-10 ns of row boost_settle, misses and stands in signoff/pending, and ff_passives_wcs reads 9.9 ns.
-Both have ff transistors and a low sense current, and the boost mirror's gate charge sets the
-time (attempts below). The low-range gain is thinnest at fast_low_hot, 10.37 dB. iq_lo is
-judged at tt only, where it reads 3.67 mA.
+Every block works at every crossing and meets every row there. The boost settles slowest at
+fast_high_hot (8.4 ns) and ff_passives_wcs (8.3 ns), where ff transistors give a low sense
+current. With the averaging resistor RA at 90 ohm (design of commit 7b88d9f) they read 10.1 and
+10.0 ns (attempts below). The low-range gain is thinnest at fast_low_hot, 10.44 dB. iq_lo is
+judged at tt only, where it reads 3.78 mA, and it passes 4 mA at fast_low_hot and fast_high_hot.
 
 Low-range overdrive
 -------------------
@@ -241,7 +241,15 @@ boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
       slow_hot and 8.5 ns at the best corner. At 0.75 um the headroom was -1.8 mV, at 0.8 um
       with 1.1 times the width 4.96 mV and 8.8 ns.
 
-   The mirror stays at 1 um with 2 um pass gates, and the crossing stands in signoff/pending.
+   The mirror stayed at 1 um with 2 um pass gates.
+
+   4. With the output stage regrouped (16 and 16 fingers, commit 7b88d9f) the mirror's switched
+      gate carries 625 um of legs in place of 930 um, and the crossing read 10.1 ns. RA was then
+      shortened by hand in both the schematic and the extracted boost netlist: at 8 um (60 ohm)
+      9.2 ns at the crossing and 9.0 ns at ff_passives_wcs, at 5 um (38 ohm) 8.4 and 8.3 ns, with
+      4.5 ns at slow_hot, 26.8 mV of instantaneous headroom at slow_cold and 1.08 dB of boost
+      benefit. RA is drawn at 5 um (commit 2fe1666), and ``make crossings`` on that design gives
+      the table above.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
@@ -275,6 +283,12 @@ iq_lo margin (aim: 10% under the 4 mA limit, with gain_lo at least 10.3 dB at ev
 
    MDL 24 was kept: iq_lo 3.67 mA (8% margin) with 10.91 dB at slow_hot and 11.79 dB at
    fast_cold in the runs of attempt 2. The aim of 10% is not met.
+
+   With the output stage regrouped (commit 2fe1666) group A's 16 fingers run at half their old
+   density in the low range, which gives less gain for the current. Replica A's low-range leg
+   was set for the old low-range gain: iq_lo reads 3.78 mA (5.5% margin) and gain_lo 11.46 dB at
+   its worst corner and 10.44 dB at fast_low_hot. On the schematic at tt a 100 um leg in place
+   of 120 um read 3.63 mA but 0.65 dB less gain, which would leave fast_low_hot near 9.8 dB.
 
 Model sweeps
 ------------
@@ -462,7 +476,7 @@ sized by hand against SG13G2 Process Specification, section Maximum Current Dens
 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a contact 0.3 mA, a Via1 to Via4 cut
 0.4 mA, a TopVia1 1.4 mA). The currents are the means over 20 to 40 ns of ``make currents``
 (bench/currents.sp, 0 V probes on every DC path that leaves a drawn cell, -4 dBm of drive, the
-four cells extracted) on the design of commit 7c106d9. They read highest at fast_cold:
+four cells extracted) on the design of commit 7b88d9f. They read highest at fast_cold:
 
 .. list-table::
    :header-rows: 1
@@ -471,34 +485,32 @@ four cells extracted) on the design of commit 7c106d9. They read highest at fast
      - High range
      - Low range
    * - gotab_power out (collector feed)
-     - 91.3 mA
-     - 49.8 mA
+     - 91.2 mA
+     - 64.7 mA
    * - gotab_power vss
-     - 99.2 mA
-     - 50.8 mA
+     - 98.0 mA
+     - 66.7 mA
    * - hottest output finger
-     - 2.86 mA
-     - 6.22 mA
-   * - rep_b into gotab_power
-     - 7.00 mA
-     - 0.01 mA
+     - 2.90 mA
+     - 4.05 mA
    * - rep_a into gotab_power
-     - 0.87 mA
-     - 0.99 mA
+     - 3.43 mA
+     - 1.90 mA
+   * - rep_b into gotab_power
+     - 3.34 mA
+     - 0.00 mA
    * - gotab_driver out, vss, sense
-     - 6.87, 8.67, 1.65 mA
-     - 8.26, 10.24, 1.84 mA
-   * - gotab_boost boost_b, boost_a, vcc
-     - 6.34, 0.80, 8.79 mA
-     - 0.00, 0.91, 2.74 mA
-   * - gotab_bias ref_b, ref_a, vcc
-     - 0.66, 0.07, 0.94 mA
-     - 0.00, 0.08, 0.32 mA
+     - 6.69, 8.47, 1.62 mA
+     - 7.39, 9.27, 1.74 mA
+   * - gotab_boost boost_a, boost_b, vcc
+     - 3.13, 3.05, 7.80 mA
+     - 1.75, 0.00, 3.49 mA
+   * - gotab_bias ref_a, ref_b, vcc
+     - 0.29, 0.30, 0.80 mA
+     - 0.15, 0.00, 0.39 mA
 
-The hottest low-range finger reads 4.87 mA at tt and 3.61 mA at slow_hot. At fast_cold it reads
-4.62 mA at the fixed drive of -12 dBm and 2.58 mA at -16 dBm (``signoff sim signoff/gotab.toml
-currents --corner fast_cold --at drive_dbm=...``). The sizes, each with its current and limit
-beside it in the cell's script:
+The hottest low-range finger reads 3.33 mA at tt, 3.12 mA at slow_cold and 2.58 mA at slow_hot.
+The sizes, each with its current and limit beside it in the cell's script:
 
 .. list-table::
    :header-rows: 1
@@ -508,21 +520,21 @@ beside it in the cell's script:
      - Layer and size
      - Limit
    * - gotab_power
-     - finger emitter to ballast
+     - finger emitter to ballast, over the PCell's emitter plate
      - Metal2, 3.2 um
      - 6.4 mA
    * - gotab_power
-     - the PCell's emitter plate, along the finger
-     - Metal2, 1.56 um
-     - 3.1 mA (short in the low range)
-   * - gotab_power
      - ballast contacts, each end
-     - 3.86 um bar, 11 contacts
-     - 3.3 mA (short in the low range)
+     - 5.46 um bar, 16 contacts
+     - 4.8 mA
    * - gotab_power
-     - finger collector strap
-     - Metal1, 3.2 um
-     - 3.2 mA (short in the low range)
+     - ballast landing
+     - 21 Via1
+     - 8.4 mA
+   * - gotab_power
+     - finger collector strap to the bus
+     - Metal1 3.9 um and Metal5 3.9 um, joined over the finger
+     - 11.7 mA
    * - gotab_power
      - emitter and ground bus, its exit and the vss pin
      - TopMetal1, 8 um
@@ -540,9 +552,13 @@ beside it in the cell's script:
      - TopMetal1, 10 um
      - 150 mA
    * - gotab_power
-     - rep_b line, each way
+     - rep_a and rep_b lines, each way
      - Metal2, 2.0 um
      - 4.0 mA
+   * - gotab_power
+     - replica ballast contact, each end
+     - one contact
+     - 0.3 mA
    * - gotab_driver
      - QD collector strap
      - Metal1, 1.28 um, 42 Via1 and 42 Via2
@@ -560,17 +576,13 @@ beside it in the cell's script:
      - Metal3, 1.5 um
      - 3 mA
    * - gotab_boost
-     - boost_b track
-     - Metal2, 3.6 um
-     - 7.2 mA
+     - boost_a and boost_b tracks
+     - Metal2, 1.8 um
+     - 3.6 mA
    * - gotab_boost
      - diode track
      - Metal2, 1.1 um
      - 2.2 mA
-   * - gotab_boost
-     - boost_a track
-     - Metal2, 0.5 um
-     - 1.0 mA
    * - gotab_boost
      - vcc strap and riser, each row
      - Metal2 and Metal3, 2.4 um, 20 Via2
@@ -584,23 +596,22 @@ beside it in the cell's script:
      - Metal2 and Metal3, 1.0 um
      - 2.0 mA
    * - gotab_bias
-     - ref_b track
-     - Metal2, 0.8 um
-     - 1.6 mA
+     - ref_a and ref_b tracks
+     - Metal2, 0.4 and 0.8 um
+     - 0.8 and 1.6 mA
 
-In the high range every path is within its limit at -4 dBm. The thinnest are the finger
-collector strap (2.86 against 3.2 mA), boost_a's track (0.91 against 1.0 mA, in the low range)
-and the vcc straps of gotab_boost (4.40 against 4.8 mA, with vcc reaching the riser between the
-two straps). In the low range group A's fingers are short by a factor of two at -4 dBm, so the
-datasheet limits the low range's continuous drive to -16 dBm. doc/failures.rst (Group A's fingers
-past their emitter metal in the low range) gives the three attempts, and the item stands in
-signoff/pending.
+Every path is within its limit at -4 dBm in both ranges. The thinnest are a replica ballast's
+single contact (3.43 mA over 16 units, 0.21 mA, against 0.3 mA), the boost's vcc straps (each
+row's share of 7.80 mA against 4.8 mA, with vcc reaching the riser between the two straps) and
+the ballast contacts (4.05 against 4.8 mA). The low range's fingers once carried 6.2 mA each at
+this drive, when group A had 8 fingers (doc/failures.rst, Group A's fingers past their emitter
+metal in the low range).
 
 CPU time of the benches
 -----------------------
 
 With the four active cells extracted and the bias and boost arrays folded, on the design of
-commit 4762320 (``/usr/bin/time`` around ``signoff sim signoff/gotab.toml BENCH --corner tt -j 1``,
+commit 2fe1666 (``/usr/bin/time`` around ``signoff sim signoff/gotab.toml BENCH --corner tt -j 1``,
 user and system time of every child, on an 8-core machine shared with other runs):
 
 .. list-table::
@@ -609,12 +620,13 @@ user and system time of every child, on an 8-core machine shared with other runs
    * - Bench at tt
      - CPU-minutes
    * - rf_hi
-     - 1.2
+     - 1.1
    * - idle with its 30 mismatch samples
-     - 5.3
+     - 4.3
    * - model (four ngspice runs)
-     - 9.7
+     - 8.7
 
-The whole ``signoff run signoff/gotab.toml``, with its two faults, took 78 CPU-minutes and
-12.6 minutes of wall time on eight cores. Before the arrays were folded, rf_hi at slow_hot ran past
+On the design of commit 4762320 they took 1.2, 5.3 and 9.7 CPU-minutes. ``bash .ci/run`` on a
+clean clone of commit 7b88d9f, all five configurations, took 63.1 CPU-minutes and 656 s of wall
+time on eight cores. Before the arrays were folded, rf_hi at slow_hot ran past
 signoff's 30-minute limit (doc/failures.rst).

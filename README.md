@@ -6,7 +6,7 @@ feeds a common-emitter npn13G2 output array of 32 ballasted fingers through lump
 transistor beside the driver carries an eighth of its current. That current is averaged, scaled
 and mirrored through a wide PMOS mirror into the replicas that bias the output array, so the
 output bias rises with drive while the quiescent current stays low. Two static pins select the high
-range (all 32 fingers) or the low range (8 fingers). In the low range the output stage's shunt
+range (all 32 fingers) or the low range (group A's 16 fingers). In the low range the output stage's shunt
 feedback is switched off and the driver is biased from a cell whose current rises with
 temperature, which holds the low-range gain when hot. The block is delivered hard, with its own
 bias and range control, and the SoC supplies a 50 uA reference current. The four active cells
@@ -14,8 +14,8 @@ bias and range control, and the SoC supplies a 50 uA reference current. The four
 schematic.
 
 ```
- rfin -[match_in]-- driver + sense 1:8 --[match_inter]-- output group A (8), group B (24) --[match_out]-- rfout
-                         | sense                          ^ rep_a (4 units, N = 10), rep_b (36 units, N = 10/3)
+ rfin -[match_in]-- driver + sense 1:8 --[match_inter]-- output group A (16), group B (16) --[match_out]-- rfout
+                         | sense                          ^ rep_a (16 units, N = 5), rep_b (16 units, N = 5)
                          v                                |
                     boost: average, PMOS mirror ----------+
  iref ------------- bias: reference diode, switched legs -+---> driver replica
@@ -44,56 +44,56 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 -12 dBm available power. The four drawn cells are the extracted layouts (capacitance only, with the
 PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
-`signoff run signoff/gotab.toml` on the design of commit 7c106d9 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit f6c7598 printed the same
-figures for every row, ended SIGNOFF PASS on all five configurations, the four cells' included,
-and took 823 s and 80.5 CPU-minutes. The model's rows are the model bench's, fitted to the same
-netlists.
+`signoff run signoff/gotab.toml` on the design of commit 2fe1666 (build/signoff/gotab/report.json),
+which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of the commit before it, 7b88d9f, whose
+boost averaging resistor was 90 ohm in place of 38 ohm, ended SIGNOFF PASS on all five
+configurations and took 656 s and 63.1 CPU-minutes. The model's rows are the model bench's,
+fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.51 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.90 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -4.82 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 28.6% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 31.5% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 2.03 V | fast_cold | rf_hi |
-| Boost settling | at most 10 ns | 5.14 ns | fast_cold | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.86 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 70.7 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 17.39 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 10.97 dB | slow_hot | sparam |
-| Rollett K, high range | above 1 | 1.60 | slow_hot | sparam |
-| Rollett K, low range | above 1 | 1.57 | slow_cold | sparam |
+| Output at the fixed drive, high range | at least 11 dBm | 12.25 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.61 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -4.52 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 27.7% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 30.5% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.97 V | fast_cold | rf_hi |
+| Boost settling | at most 10 ns | 5.03 ns | fast_cold | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 1.08 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 82.1 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 17.46 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.46 dB | fast_cold | sparam |
+| Rollett K, high range | above 1 | 1.48 | slow_hot | sparam |
+| Rollett K, low range | above 1 | 1.50 | slow_cold | sparam |
 | abs(Delta), high and low range | below 1 | 0.9932 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 9.13 / 3.67 mA | tt | idle |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 2.71% | tt | idle |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.86 / 3.78 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.18% | tt | idle |
 
 Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 52.9 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 17.9 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0108 / 0.0037 | slow_hot / tt | kick |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.9 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 26.8 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0089 / 0.0032 | slow_cold / slow_hot | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0112 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0120 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction, from the same CI run:
 
 | Configuration | Row | Limit | Worst | Corner |
 |---|---|---|---|---|
-| gotab_power | group A collector current over replica A's, against 10 | within 10% | -5.25% | slow_hot |
-| gotab_power | group B collector current over replica B's, against 120/36 | within 10% | -3.40% | slow_hot |
+| gotab_power | group A collector current over replica A's, against 80/16 | within 10% | -3.67% | slow_hot |
+| gotab_power | group B collector current over replica B's, against 80/16 | within 10% | -3.67% | slow_hot |
 | gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.57% | slow_cold |
 | gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.92% | fast_cold |
-| gotab_bias | ref_b leg current over iref, against 108/8 | within 5% | -2.23% | slow_cold |
+| gotab_bias | ref_b leg current over iref, against 48/8 | within 5% | -2.23% | slow_cold |
 
-The idle run's 30 samples put the low range's spread at 5.0% sigma over mean (no row). The boost
-lifts the replica current by 1.40 (slow_cold) to 1.92 (fast_cold). At the drive replica A sits 7
-to 16 mV above idle, and replica B between 21 mV below (slow_cold) and 0.5 mV above, since its
-bypass is now small. The least mean base current of an output finger stays positive, 1.04 uA at
+The idle run's 30 samples put the low range's spread at 4.4% sigma over mean (no row). The boost
+lifts the replica current by 1.48 (slow_cold) to 2.02 (fast_cold). At the drive replica A sits
+between 1 mV below (slow_cold) and 12 mV above idle, and replica B 8 to 29 mV below, since its
+bypass is small. The least mean base current of an output finger stays positive, 0.77 uA at
 fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and
 abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst, R16). The crossings of the supply,
 temperature and process ranges are in doc/records.rst.
@@ -102,16 +102,16 @@ The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.15 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 9.13 dBm | slow_hot | model |
-| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.29 ns | slow_hot | model |
-| The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.12 ns | tt | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.19 dB | slow_cold | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.97 dBm | slow_hot | model |
+| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.31 ns | slow_hot | model |
+| The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.13 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds rows of our
-own, each with three recorded attempts: group A's fingers in the low range, whose emitter metal
-carries 6.2 mA against 3.1 mA at -4 dBm of drive (fast_cold), so the datasheet limits the low
-range's continuous drive to -16 dBm, and the boost settling at the crossing ff, 1.26 V, 85 C
-(10.7 ns against 10 ns). doc/records.rst and doc/failures.rst give the figures.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. It is empty. Every
+path of DC current is within the process's density at -4 dBm of drive in both ranges, and the
+boost settles within 10 ns at every crossing of the ranges (doc/records.rst). Two aims without a
+row are short: the high-range spread reads 3.18% against an aim of 2.5%, and iq_lo 3.78 mA
+against an aim of 3.6 mA.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -157,9 +157,9 @@ device a finger, so `make folds` folds the bias and boost arrays into one device
 | Cell | Size | Arrangement |
 |---|---|---|
 | gotab_driver | 300 by 44 um | one column of 34 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 8 replica units at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
-| gotab_bias | 206 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
-| gotab_boost | 226 by 35 um | diode and both legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
-| gotab_power | 237 by 320 um | 32 fingers in two rows about a central emitter bus on TopMetal1, group A in the middle, the 40 replica units (paired in their slots) among them point-symmetric about the centre, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
+| gotab_bias | 180 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
+| gotab_boost | 202 by 35 um | diode and the three legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
+| gotab_power | 237 by 305 um | 32 fingers in two rows about a central emitter bus on TopMetal1, groups A and B alternating, the 32 replica units (paired in their slots) among them point-symmetric about the centre, each collector strap doubled on Metal5, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
 
 ![gotab_driver](doc/gotab_driver.png) ![gotab_bias](doc/gotab_bias.png)
 ![gotab_boost](doc/gotab_boost.png) ![gotab_power](doc/gotab_power.png)
