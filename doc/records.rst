@@ -627,6 +627,6 @@ user and system time of every child, on an 8-core machine shared with other runs
      - 8.7
 
 On the design of commit 4762320 they took 1.2, 5.3 and 9.7 CPU-minutes. ``bash .ci/run`` on a
-clean clone of commit 7b88d9f, all five configurations, took 63.1 CPU-minutes and 656 s of wall
+clean clone of commit 9b5ee9d, all five configurations, took 69.8 CPU-minutes and 721 s of wall
 time on eight cores. Before the arrays were folded, rf_hi at slow_hot ran past
 signoff's 30-minute limit (doc/failures.rst).

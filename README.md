@@ -45,9 +45,9 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
 `signoff run signoff/gotab.toml` on the design of commit 2fe1666 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of the commit before it, 7b88d9f, whose
-boost averaging resistor was 90 ohm in place of 38 ohm, ended SIGNOFF PASS on all five
-configurations and took 656 s and 63.1 CPU-minutes. The model's rows are the model bench's,
+which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit 9b5ee9d printed the same
+figures for every row, ended SIGNOFF PASS on all five configurations, the four cells' included,
+and took 721 s and 69.8 CPU-minutes. The model's rows are the model bench's,
 fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
