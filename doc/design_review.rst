@@ -240,8 +240,13 @@ Regrouping of the output stage
 
 Group A grew from 8 to 16 fingers so that the low range's overdrive current fits each finger's
 metal, and group B shrank from 24 to 16. Both replicas now have 16 units (N = 5), and the bias
-and boost cells gained a high-range leg for replica A. No separate reviewer worked this change.
-The cases below were met in our own runs and are in doc/failures.rst.
+and boost cells gained a high-range leg for replica A. The plan put group A in the middle of each
+row with group B outside it. With two groups of 16 the fingers alternate instead, with the
+replica pairs among them and the column point-symmetric, so both groups share the centroid and
+their summed squared distances from it differ by 2% (189 against 193 pitches squared). A curved
+gradient such as a hot centre then moves them alike, and the low range's heat spreads over the
+whole array. No separate reviewer worked this change. The cases below were met in our own runs
+and are in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1

@@ -281,7 +281,8 @@ its old total current in the low range. On the schematic at tt the benefit read 
 cells extracted), 4.05 mA a finger, since more fingers saturate harder. The ballasts grew to 5.6
 by 10.5 um (16 contacts an end, 4.8 mA), and a Metal5 run joined over the finger doubles each
 collector strap to the bus. The first cut of that run was on Metal3, where its capacitance to
-the base tracks that it crosses cost 0.36 dB of output at tt. On Metal5 the cost was 0.09 dB.
+the base tracks that it crosses cost 0.36 dB of output at tt (rf_hi, four cells extracted). On
+Metal5 the cost was 0.09 dB.
 
 Boost mirror gates charged through the diode
 --------------------------------------------
