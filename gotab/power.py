@@ -140,15 +140,27 @@ def flattop(count):
     return window
 
 
-def fundamental_amplitude(time, values):
+def harmonic_amplitude(time, values, order):
     samples = np.interp(window_grid(), time, values.real)
     window = flattop(GRID_POINTS)
     spectrum = np.abs(np.fft.rfft(samples * window))
 
-    center = F0 * (WINDOW_STOP - WINDOW_START)
+    center = order * F0 * (WINDOW_STOP - WINDOW_START)
     bins = [index for index in range(math.floor(center) - 1, math.ceil(center) + 2)
             if abs(index - center) <= 1]
     return 2 * spectrum[bins].max() / window.sum()
+
+
+def fundamental_amplitude(time, values):
+    return harmonic_amplitude(time, values, 1)
+
+
+def harmonic_dbc(time, values, order):
+    fundamental = fundamental_amplitude(time, values)
+    harmonic = harmonic_amplitude(time, values, order)
+    if not fundamental > 0 or not harmonic > 0:
+        raise MeasureError(f"harmonic {order} or the fundamental has no amplitude, no dBc value")
+    return 20 * math.log10(harmonic / fundamental)
 
 
 def dbm(watts):
@@ -228,7 +240,8 @@ def rf_figures(folder):
     plot = find_plot(tran_path, "time")
     time = time_axis(plot, tran_path)
 
-    pout = output_power(fundamental_amplitude(time, vector(plot, "v(rfout)", tran_path)))
+    output = vector(plot, "v(rfout)", tran_path)
+    pout = output_power(fundamental_amplitude(time, output))
     pavs = available_power(fundamental_amplitude(time, vector(plot, "v(src)", tran_path)))
     pdc = dc_power(time, vector(plot, "v(vdd)", tran_path), vector(plot, "i(vsup)", tran_path))
     if not pdc > 0:
@@ -248,6 +261,8 @@ def rf_figures(folder):
         "pdc_mw": pdc * 1e3,
         "pae_pct": 100 * (pout - pavs) / pdc,
         "boost_settle_ns": settle,
+        "h2_dbc": harmonic_dbc(time, output, 2),
+        "h3_dbc": harmonic_dbc(time, output, 3),
     }
 
 

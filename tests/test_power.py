@@ -185,6 +185,41 @@ def test_second_harmonic_is_not_fundamental(tmp_path):
     assert tran_dbm(path, "v(mixed)") == pytest.approx(SINE_DBM, abs=0.05)
 
 
+# HARMONICS
+
+def distorted(time, h2_dbc, h3_dbc):
+    return (sine(time, 0.8, phase=0.3) + sine(time, 0.8 * 10 ** (h2_dbc / 20), 2 * F0, 1.9)
+            + sine(time, 0.8 * 10 ** (h3_dbc / 20), 3 * F0, -0.6))
+
+
+@pytest.mark.parametrize("h2, h3", [(-26.0, -45.0), (-45.0, -26.0)])
+def test_harmonics_known_levels(h2, h3):
+    time = uneven_time()
+    output = distorted(time, h2, h3)
+    assert power.harmonic_dbc(time, output, 2) == pytest.approx(h2, abs=0.1)
+    assert power.harmonic_dbc(time, output, 3) == pytest.approx(h3, abs=0.1)
+
+
+def test_harmonics_in_rf_figures(tmp_path, capsys):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
+    time = uneven_time()
+    write_raw(folder / "rf_tran.raw", "Transient Analysis", {
+        "time": time, "v(rfout)": distorted(time, -22.5, -44.6), "v(src)": sine(time, 0.5),
+        "v(vdd)": np.full(time.size, 1.2), "i(vsup)": np.full(time.size, -0.01),
+        "v(avg)": settle_step(time, 1e-9),
+    })
+    result = figures(capsys, "rf", str(folder))
+    assert result["h2_dbc"] == pytest.approx(-22.5, abs=0.1)
+    assert result["h3_dbc"] == pytest.approx(-44.6, abs=0.1)
+    assert result["pout_dbm"] == pytest.approx(10 * math.log10(0.64 / 100 / 1e-3), abs=0.05)
+
+
+def test_harmonics_without_fundamental():
+    time = uneven_time()
+    with pytest.raises(power.MeasureError, match="no dBc"):
+        power.harmonic_dbc(time, np.zeros(time.size), 2)
+
+
 # RF FIGURES
 
 def test_pae_and_expansion(tmp_path, capsys):
