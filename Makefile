@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 export PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_match_in gotab_match_inter gotab_match_out
+CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_powerdown gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := gotab_power gotab_boost gotab_driver gotab_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)

@@ -29,7 +29,10 @@ xcut rfin_cut rfout_cut vcc_cut 0 iref_cut hi hi_b avg_cut pwr_in_cut gotab_core
 * The capacitor goes to vcc because the gate is a PMOS gate, and it changes no DC.
 xhold avg_cut vcc_cut cap_cmim w=50e-6 l=50e-6 m=2500
 
-.options method=gear reltol=1e-4
+* rshunt puts 1 Gohm from every node to ground. The two-copy operating point found no solution
+* without it once the drawn cells were extracted. It stays in this deck alone, because its 1 nA a
+* node near vcc would count as current in power-down.
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

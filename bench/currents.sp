@@ -15,6 +15,7 @@ xpower pwr_in pwr_out_p rep_a_p rep_b_p hi hi_b vss_p gotab_power
 xmatch_out pwr_out rfout vcc vss gotab_match_out
 xboost sense rep_a_s rep_b_s avg hi hi_b vcc_s vss gotab_boost
 xbias iref drv rep_a_r rep_b_r hi hi_b vcc_r vss_r gotab_bias
+xpowerdown drv rep_a rep_b hi hi_b vcc vss gotab_powerdown
 vdriver_out drv_out_d drv_out 0
 vdriver_sense sense_d sense 0
 vdriver_drv drv drv_d 0

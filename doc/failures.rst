@@ -304,3 +304,20 @@ larger sense current into the diode for the same output, which lowers the mirror
 than a shorter mirror. The regrouped output stage lowered the ratio (835 um of legs on the 200 um
 diode in place of 1035 um) and the crossing read 10.1 ns. RA at 38 ohm then brought it to 8.4 ns
 with no loss of headroom (doc/records.rst, Attempts on rows).
+
+Slow return to power-down
+-------------------------
+
+The first run of the enable bench (``signoff sim signoff/gotab.toml enable --corner tt``, four
+cells extracted, worktree run not yet committed) found the block's own current, the supply
+current less iref, still at 3.0 uA 1 us after the pin edge back to power-down, 1.5 uA after 2 us
+and 1.0 uA after 3 us. It fell as 1/t. When the bias legs turn off, rep_a, rep_b and drv and the
+output stage's coupling capacitors (about 11 pF together) keep their charge, which leaves only
+through the replica diodes. A diode emptying a capacitor carries about C Vt / t, and the output
+and driver mirrors multiply that current.
+
+A schematic cell, gotab_powerdown, now pulls rep_a, rep_b and drv to vss through NMOS switches
+gated by a NOR of hi and hi_b, so they are held low only while both pins are low. The same bench
+then read the return in 38 ns at tt and in at most 50 ns (slow_hot). The power-down current at
+tt fell from 0.058 to 0.010 uA (powerdown bench), because the legs' leakage now flows to vss
+instead of through the mirrors.

@@ -361,16 +361,20 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
+def print_lines(program, make_lines):
     try:
-        lines = run(args)
+        lines = make_lines()
     except MeasureError as error:
-        print(f"gotab.power: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
     return 0
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    return print_lines("gotab.power", lambda: run(args))
 
 
 if __name__ == "__main__":

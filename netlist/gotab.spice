@@ -13,6 +13,7 @@ xpower pwr_in pwr_out rep_a rep_b hi hi_b vss gotab_power
 xmatch_out pwr_out rfout vcc vss gotab_match_out
 xboost sense rep_a rep_b avg hi hi_b vcc vss gotab_boost
 xbias iref drv rep_a rep_b hi hi_b vcc vss gotab_bias
+xpowerdown drv rep_a rep_b hi hi_b vcc vss gotab_powerdown
 
 * WIRE LOADS
 xwire_in in vss cparasitic c=50f

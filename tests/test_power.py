@@ -99,13 +99,17 @@ def rf_folder(folder, out_peak, src_peak, ac_ratio, current=-0.01, binary=True):
     return folder
 
 
-def figures(capsys, *argv):
-    assert power.main(list(argv)) == 0
+def parse_figures(text):
     result = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in text.splitlines():
         name, _, value = line.partition(" = ")
         result[name] = float(value)
     return result
+
+
+def figures(capsys, *argv):
+    assert power.main(list(argv)) == 0
+    return parse_figures(capsys.readouterr().out)
 
 
 def fails(capsys, *argv):
