@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_powerdown gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := gotab_power gotab_boost gotab_driver gotab_bias
+DRAWN := gotab_power gotab_boost gotab_driver gotab_bias gotab_powerdown
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 FOLDED := gotab_boost gotab_bias gotab_driver
 FOLDS := $(FOLDED:%=build/folded/%.spice)

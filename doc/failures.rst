@@ -316,7 +316,7 @@ output stage's coupling capacitors (about 11 pF together) keep their charge, whi
 through the replica diodes. A diode emptying a capacitor carries about C Vt / t, and the output
 and driver mirrors multiply that current.
 
-A schematic cell, gotab_powerdown, now pulls rep_a, rep_b and drv to vss through NMOS switches
+A small drawn cell, gotab_powerdown, now pulls rep_a, rep_b and drv to vss through NMOS switches
 gated by a NOR of hi and hi_b, so they are held low only while both pins are low. The same bench
 then read the return in 38 ns at tt and in at most 50 ns (slow_hot). The power-down current at
 tt fell from 0.058 to 0.010 uA (powerdown bench), because the legs' leakage now flows to vss
