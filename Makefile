@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlists layouts folds pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
-  sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots
+  sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots vswr
 
 all: rf
 
@@ -68,6 +68,10 @@ check: netlists layouts folds test signoff pending
 overdrive: netlists
 	signoff sim signoff/gotab.toml overdrive_lo --corner fast_cold
 
+# The 3:1 load at tt, outside CI; recorded in doc/records.rst and the datasheet
+vswr: netlists layouts folds
+	signoff sim signoff/gotab.toml vswr --corner tt --out build/vswr
+
 # The datasheet's table of electrical characteristics, from the last signoff run of signoff/gotab.toml
 characteristics:
 	python3 -m gotab.characteristics build/signoff/gotab doc/characteristics.rst
@@ -82,9 +86,9 @@ currents: netlists layouts folds
 
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
 window: netlists layouts folds
-	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-13.5,-13 --out build/window/slow_hot
-	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-9.5,-9 --out build/window/fast_cold
-	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-9.5,-9 --out build/window/tt
+	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-14.5,-14 --out build/window/slow_hot
+	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-11,-10.5 --out build/window/fast_cold
+	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-11,-10.5 --out build/window/tt
 
 # Crossings of the ranges, outside CI: slow_cold from the main configuration, the rest from bench/crossings.toml
 CROSSING_BENCHES := idle sparam rf_hi headroom

@@ -176,10 +176,8 @@ Review of the third revision
 
 The third revision draws the driver and the bias cell, grows replica B and sizes every DC path.
 Its reviewer worked cases by hand from the netlists and model cards and ran no simulation, so
-each row below names the run that now covers it. R18 to R20 belong to the power-down, vswr and
-input-match work that follows, and are not yet covered. Figures are from ``signoff run`` with
-all four active cells extracted (bias and boost folded, ``make folds``) unless the row says
-otherwise.
+each row below names the run that now covers it. Figures are from ``signoff run`` with the
+active cells extracted (bias and boost folded, ``make folds``) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -203,19 +201,31 @@ otherwise.
    * - R18
      - rshunt=1e9 on every node draws about 0.3 uA in power-down.
      - medium
-     - Not yet changed. The power-down rows come with the next work.
-     - Not covered yet.
+     - rshunt moved from signoff/gotab.toml into bench/boost_cut.sp, the one deck whose
+       two-copy operating point needs it. The powerdown bench at tt read 0.368 uA with it and
+       0.058 uA without (before the power-down detector, design of commit 71d1e77, runs made
+       while the bench was written).
+     - ``powerdown`` row pd_current at every corner. rf_hi, sparam, idle and kick at tt and
+       headroom at slow_cold ran without rshunt before it left the configuration.
    * - R19
      - A zero-delay line for the vswr bench's phase k = 0 stops the transient.
      - high
-     - Not yet built. The vswr bench comes with the next work.
-     - Not covered yet.
+     - The phases run from k = 1 to 8. A line of half a carrier period (k = 8) is a whole turn
+       at the carrier and every harmonic, so it stands for k = 0.
+     - ``vswr`` at slow_hot and fast_cold (worktree runs, not yet committed), all eight phases
+       to 25 ns.
    * - R20
      - The kit's npn13G2 is a VBIC model whose avalanche grows when hot, so BVcer is lowest at
        slow_hot.
      - high
-     - Not yet built, as R19.
-     - Not covered yet.
+     - The BVcer sweep runs in the vswr deck at each corner, and each corner's peak is judged
+       against its own BVcer. Row vswr_vce_margin says that BVcer is the model's
+       extrapolation, and vswr_vce_peak prints the peak beside 2.0 V. The peak first read 0.910
+       of BVcer at slow_hot and 0.904 at fast_cold, and C1 of the output match went from 4.7 to
+       6.3 pF (doc/failures.rst).
+     - ``vswr`` rows vswr_vce_margin and vswr_ring at slow_hot and fast_cold, 0.866 and 0.876
+       (BVcer 2.460 and 2.773 V, four cells extracted, worktree runs, not yet committed).
+       ``make vswr`` at tt reads 0.893.
    * - R21
      - Two more extracted cells raise the cost of every bench past 200 CPU-minutes.
      - high

@@ -321,3 +321,49 @@ gated by a NOR of hi and hi_b, so they are held low only while both pins are low
 then read the return in 38 ns at tt and in at most 50 ns (slow_hot). The power-down current at
 tt fell from 0.058 to 0.010 uA (powerdown bench), because the legs' leakage now flows to vss
 instead of through the mirrors.
+
+Input match centred on the typical corner
+-----------------------------------------
+
+The input match (0.87 pF series, 5 nH shunt, 2.4 pF DC block) was sized for gain at tt. sparam
+read S11 at 2.44 GHz of -8.94 dB at tt in the high range and -4.82 dB at slow_cold and -5.44 dB at
+slow_hot in the low range (design of commit 4f254ad, four active cells extracted, matches
+schematic). In copies of those sparam decks with the match replaced by a 1 uF capacitor, run by
+ngspice directly, the driver's input at the carrier read 143 to 829 ohm in parallel with 0.96 to
+1.21 pF over the four corners and both ranges. It was lowest at fast_cold in the high range and
+highest at slow_hot in the low range. No lossless match holds
+-10 dB over a 5.8 to 1 span of resistance, since -10 dB allows about 3.7 to 1. The shunt inductor
+went to 3 nH, whose own loss (Q 10) now loads the input, and a 3.3 kohm rppd across it lowers the
+input Q further. rppd was chosen because rsil rises 35% at slow_hot, which is where the input is
+already least damped. The worst case is now -11.26 dB at fast_cold in the high range (worktree
+run, not yet committed). doc/records.rst (Input match over the corners) gives the attempts.
+
+DC block above the largest cmim cell
+------------------------------------
+
+The first retune of the input match used a 75 um square cmim (8.45 pF) for its DC block. The
+kit's cmim PCell draws at most 8 pF (cmim_maxC), so the block could not have been drawn as one
+device. It is now 72 um square (7.8 pF), and the match was resized around it.
+
+Peak Vce near BVcer into a 3:1 load
+-----------------------------------
+
+The vswr bench (worktree runs, not yet committed, four active cells extracted) first read a
+largest peak Vce of 2.24 V at slow_hot and 2.51 V at fast_cold on the design of commit 4f254ad,
+0.910 and 0.904 of BVcer at those corners (2.46 and 2.77 V). In the worst phases the collector
+carried 0.24 to 0.38 V of second harmonic, which set almost all of the crest above the DC level
+plus the fundamental, because the 4.7 pF shunt C1 is about 11 ohm at twice the carrier. C1 is now
+6.3 pF (7 ohm there), with L2 at 1.42 nH and C3 at 3.2 pF, so that the collector sees 10.5 ohm at
+the carrier in place of 9.9 ohm. The same bench then reads 2.13 V (0.866) at slow_hot, 2.43 V
+(0.876) at fast_cold and 2.34 V (0.893) at tt. At slow_hot the worst phase carries 0.16 V of
+second harmonic. At fast_cold it still carries 0.24 V, but the new network puts a smaller
+fundamental swing in the worst phase (1.06 V against 1.09 V). Note that at every corner the
+worst peak comes within 4.1 ns of the start, where the collector's DC level overshoots after the
+drive's 2 ns ramp.
+
+Larger shunts cost output and low-range gain, because the section behind C1 must then carry more
+reactive current through the lossy L2. The kept design reads pout_hi 11.85 dBm at slow_hot
+(12.25 dBm before) and gain_lo 10.14 dB at the crossing fast_low_hot (10.44 dB before). A series
+trap at twice the carrier in place of C1 left under 0.13 V of second harmonic, but the crest then
+took 0.07 to 0.12 V from the fourth harmonic, since above its resonance the trap is inductive and
+no longer shunts the collector. fast_cold still read 0.908 (doc/records.rst, Attempts on rows).

@@ -206,6 +206,110 @@ Low-range overdrive
 Group B's fingers are off, and their bases leak a small reverse current that the 2 kohm pull-down
 carries with under 1 mV of drop, so they stay well away from breakdown.
 
+3:1 load
+--------
+
+The vswr bench applies the fixed drive with 150 ohm behind a lossless 50 ohm line of k/16 of a
+carrier period, k = 1 to 8, so Gamma at rfout is 0.5 at -45k degrees and k = 8 is the bare
+150 ohm. The same deck first sweeps the collector of a lone copy of one finger of each group,
+its feed held at the idle replica voltage, for BVcer. The figures are worktree runs, not yet
+committed, of ``signoff sim signoff/gotab.toml vswr`` on the kept design (C1 6.3 pF, L2 1.42 nH,
+C3 3.2 pF) with the four active cells extracted and the matches schematic. tt is run by
+``make vswr`` outside CI. BVcer lies beyond the fitted range of the npn13G2 card (vce_max 1.6 V),
+so it is the model's extrapolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - BVcer, lower of the two groups
+     - 2.624 V
+     - 2.460 V
+     - 2.773 V
+   * - Lone finger's collector current at 1.2 V (group A)
+     - 190 uA
+     - 180 uA
+     - 197 uA
+   * - Largest peak Vce, phase
+     - 2.344 V, k = 3
+     - 2.132 V, k = 2
+     - 2.428 V, k = 3
+   * - Largest peak Vce over BVcer
+     - 0.893
+     - 0.866
+     - 0.876
+   * - Least mean base current of a finger
+     - 1.71 uA, k = 5
+     - 3.67 uA, k = 4
+     - 0.53 uA, k = 4
+   * - Worst residual of rfout
+     - 0.0014
+     - 0.0013
+     - 0.0013
+
+.. list-table:: Peak Vce of any finger by phase
+   :header-rows: 1
+
+   * - k
+     - Gamma at rfout
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 1
+     - 0.5 at -45 deg
+     - 2.104 V
+     - 2.021 V
+     - 2.011 V
+   * - 2
+     - 0.5 at -90 deg
+     - 2.295 V
+     - 2.132 V
+     - 2.297 V
+   * - 3
+     - 0.5 at -135 deg
+     - 2.344 V
+     - 2.130 V
+     - 2.428 V
+   * - 4
+     - 0.5 at 180 deg
+     - 2.222 V
+     - 2.002 V
+     - 2.355 V
+   * - 5
+     - 0.5 at 135 deg
+     - 1.972 V
+     - 1.765 V
+     - 2.099 V
+   * - 6
+     - 0.5 at 90 deg
+     - 1.693 V
+     - 1.539 V
+     - 1.829 V
+   * - 7
+     - 0.5 at 45 deg
+     - 1.593 V
+     - 1.531 V
+     - 1.725 V
+   * - 8
+     - 0.5 at 0 deg
+     - 1.809 V
+     - 1.788 V
+     - 1.721 V
+
+At every corner the largest peak comes within 4.1 ns of the start. During the drive's 2 ns ramp
+the collector's DC level sags by about 130 mV, then overshoots its final value by about 20 mV
+near 4 ns, and the saturated swing follows it. Later the peaks still rise by a few millivolts
+over the last 5 ns, as the replica nodes creep up. Copies of the k = 3 runs at tt and fast_cold
+lengthened to 100 ns (run by ngspice directly) settle at 2.318 V and 2.423 V by 70 ns, under the
+peaks of the first 4 ns, so 25 ns runs hold the largest peak. The mean base current of every
+finger stays positive in every phase, and the residual shows no oscillation.
+
+The bench took 4.2 CPU-minutes at tt, 5.0 at slow_hot and 4.2 at fast_cold (user time of
+``signoff sim``, the same worktree runs), so the two corners in CI add about 9 CPU-minutes.
+
 Attempts on rows
 ----------------
 
@@ -289,6 +393,198 @@ iq_lo margin (aim: 10% under the 4 mA limit, with gain_lo at least 10.3 dB at ev
    was set for the old low-range gain: iq_lo reads 3.78 mA (5.5% margin) and gain_lo 11.46 dB at
    its worst corner and 10.44 dB at fast_low_hot. On the schematic at tt a 100 um leg in place
    of 120 um read 3.63 mA but 0.65 dB less gain, which would leave fast_low_hot near 9.8 dB.
+
+s11_hi and s11_lo (at most -10 dB)
+   The committed match (C1 24 um, L1 5 nH, C2 40 um) read -4.82 dB at its worst (slow_cold, low
+   range). Each attempt ran sparam at the four corners. The section below gives the figures.
+
+   1. C1 25 um, L1 3 nH, C2 75 um, with no resistor: -10.76 dB at its worst (slow_hot, low range)
+      and gain_lo 11.83 dB at its worst. C2 is larger than the kit's cmim cell allows
+      (doc/failures.rst, DC block above the largest cmim cell).
+   2. C1 27 um, L1 3 nH, C2 72 um and a 1.2 kohm rppd across L1: -11.73 dB at its worst (slow_hot,
+      low range), but gain_lo fell to 11.05 dB at fast_cold, 0.41 dB under the committed match.
+      gain_lo already reads 10.44 dB at fast_low_hot (above), so this design was not kept.
+   3. C1 25 um, L1 3 nH, C2 72 um, with no resistor: -10.95 dB at its worst (slow_hot, low range),
+      gain_lo 11.69 dB at its worst.
+   4. C1 25.5 um, L1 3 nH, C2 72 um and a 3.3 kohm rppd across L1: -11.26 dB at its worst
+      (fast_cold, high range), and gain_lo within 0.03 dB of the committed match or above it at
+      every corner. This design was kept.
+
+Input match over the corners
+----------------------------
+
+Rows s11_hi and s11_lo hold |S11| at 2.44 GHz to at most -10 dB at the four corners. The tables
+and bench figures in this section come from ``signoff sim signoff/gotab.toml BENCH --corner
+CORNER`` with the four active cells extracted and the three matches schematic. The committed match is that of commit
+4f254ad. The attempts are worktree runs, not yet committed, and attempt 4 is the kept design.
+
+We sized the match on the amplifier's own two-port. The sparam decks of commit 4f254ad were run
+by ngspice with the match replaced by a 1 uF capacitor, and candidate matches were cascaded with
+those S-parameters in Python, using the kit's cmim capacitance at each corner, the inductor of
+netlist/gotab_ind.spice and the rppd's corner and temperature coefficient. The cascade gave the
+committed match's figures within 0.01 dB. Each candidate was also checked with C1 and L1 off by
+5%. There the cascade reads -10.20 dB at worst for attempt 4 and -9.72 dB for attempt 3 (L1 5%
+low).
+
+S11 at 2.44 GHz, high range / low range (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Committed
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - Attempt 4
+   * - tt
+     - -8.94 / -8.32
+     - -22.74 / -18.56
+     - -24.76 / -19.87
+     - -19.94 / -17.37
+     - -20.77 / -18.83
+   * - slow_cold
+     - -5.85 / -4.82
+     - -14.88 / -13.18
+     - -16.74 / -14.40
+     - -15.82 / -14.32
+     - -15.87 / -14.54
+   * - slow_hot
+     - -7.97 / -5.44
+     - -15.83 / -10.76
+     - -16.18 / -11.73
+     - -15.41 / -10.95
+     - -16.18 / -11.57
+   * - fast_cold
+     - -7.19 / -10.58
+     - -11.40 / -14.52
+     - -12.42 / -15.90
+     - -11.14 / -13.14
+     - -11.26 / -13.72
+
+Gain |S21| at 2.44 GHz, high range / low range (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Committed
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - Attempt 4
+   * - tt
+     - 19.31 / 12.30
+     - 19.85 / 12.89
+     - 19.14 / 11.98
+     - 19.76 / 12.79
+     - 19.52 / 12.49
+   * - slow_cold
+     - 20.17 / 13.08
+     - 21.23 / 14.44
+     - 20.73 / 13.72
+     - 21.21 / 14.42
+     - 21.02 / 14.16
+   * - slow_hot
+     - 17.46 / 11.51
+     - 17.93 / 12.36
+     - 17.13 / 11.38
+     - 17.84 / 12.28
+     - 17.58 / 11.95
+   * - fast_cold
+     - 19.98 / 11.46
+     - 20.67 / 11.83
+     - 20.12 / 11.05
+     - 20.59 / 11.69
+     - 20.38 / 11.43
+
+K stays at least 1.48 and abs(Delta) at most 0.9959 in both ranges in every attempt. With
+attempt 4 the least K is 1.59 (slow_cold, high range), against 1.48 with the committed match
+(slow_hot, high range), and the largest abs(Delta) is 0.9956 (fast_cold, low range).
+
+A better match delivers more of the fixed drive into the driver. rf_hi at the fixed drive of
+-12 dBm, committed match against attempt 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output (dBm)
+     - Peak Vce (V)
+     - PAE (%)
+     - vcc ripple (mV)
+     - compression_db
+   * - tt
+     - 13.61 / 14.47
+     - 1.940 / 2.022
+     - 30.5 / 33.3
+     - 46.5 / 51.1
+     - -6.31 / -6.95
+   * - slow_cold
+     - 12.69 / 13.65
+     - 1.838 / 1.922
+     - 29.0 / 32.0
+     - 39.0 / 43.4
+     - -4.52 / -4.63
+   * - slow_hot
+     - 12.25 / 13.19
+     - 1.808 / 1.886
+     - 27.7 / 30.6
+     - 37.5 / 41.7
+     - -6.79 / -7.60
+   * - fast_cold
+     - 13.65 / 14.65
+     - 1.969 / 2.064
+     - 29.1 / 32.7
+     - 49.9 / 55.8
+     - -5.66 / -6.27
+
+The output rises by 0.86 to 1.00 dB in the high range, more than the small-signal gain_hi moves
+(0.12 to 0.85 dB). The peak Vce rises by 0.08 to 0.10 V with it, and the vcc ripple at fast_cold
+comes within 4.2 mV of our own row vcc_ripple. At the same drive boost_cut at tt read 0.98 dB of
+benefit against 1.08 dB, and headroom at slow_cold read 76.4 mV of margin against 82.1 mV and
+14.0 mV of instantaneous margin against 26.8 mV. The fixed drive was kept at -12 dBm, and
+``make window`` has not been rerun on this design.
+
+With attempt 4, kick at the four corners read ring_hi 0.0123 at most (slow_cold) and ring_lo
+0.0047 at most (slow_hot), the model bench at tt read agree_db 0.007 dB, and idle at tt read
+rfin_dc_v 0.600 V.
+
+vswr_vce_margin (at most 0.9)
+   On the design of commit 4f254ad the bench read 0.910 at slow_hot (2.238 V against 2.460 V)
+   and 0.904 at fast_cold (2.507 V against 2.773 V). The second harmonic at the collector set
+   the crest (doc/failures.rst, Peak Vce near BVcer into a 3:1 load), so each attempt changed
+   the shunt at the collector of gotab_match_out and kept the carrier's impedance there. rf_hi
+   of that design (copies) read pout_hi 12.25 dBm and PAE 27.7% at slow_hot, and 13.65 dBm,
+   1.97 V of peak Vce and 49.9 mV on vcc at fast_cold. Every run is a worktree run, not yet committed,
+   with the four active cells extracted. The runs marked as copies are run folders of
+   ``signoff sim`` with the match edited in cells.spice and run by ngspice directly.
+
+   1. C1 8.4 pF, L2 1.23 nH, C3 4.2 pF. vswr copies of the worst phases read 2.010 V at
+      slow_hot (k = 3) and at most 2.354 V at fast_cold (k = 3, 4, 5 and 8 run). rf_hi read
+      pout_hi 11.21 dBm and PAE 24.0% at slow_hot, since the section behind C1 loses more in L2.
+   2. A series trap at twice the carrier in place of C1 (LT 0.3 nH, C1 3.5 pF), the carrier's
+      impedance unchanged. vswr read 0.883 at slow_hot but 0.908 at fast_cold (2.519 V at k = 4),
+      and the crest took 0.07 to 0.12 V from the fourth harmonic. rf_hi read 12.58 dBm and 29.7% at slow_hot, and
+      2.06 V of peak Vce and 52.5 mV on vcc at fast_cold.
+   3. C1 6.3 pF, L2 1.38 nH, C3 3.3 pF. vswr read 0.873 at slow_hot, 0.880 at fast_cold and
+      0.900 at tt. rf_hi read 11.95 dBm at slow_hot. gain_lo read 11.03 dB at fast_cold, but
+      9.99 dB at the crossing fast_low_hot (``signoff sim bench/crossings.toml sparam``).
+   4. C1 7.3 pF, L2 1.32 nH, C3 3.6 pF. vswr read 0.848 at slow_hot, 0.855 at fast_cold and
+      0.868 at tt, but rf_hi read 11.65 dBm at slow_hot, and gain_lo 10.61 dB at fast_cold and
+      9.57 dB at fast_low_hot.
+   5. C1 6.3 pF, L2 1.42 nH, C3 3.2 pF, which raises the carrier's impedance at the collector
+      from 9.9 to 10.5 ohm and takes back some low-range gain. vswr reads 0.866 at slow_hot,
+      0.876 at fast_cold and 0.893 at tt, so our own row is met. This design is kept.
+
+   With attempt 5, rf_hi reads pout_hi 11.85 dBm, PAE 27.2% and 1.81 V at slow_hot, and
+   13.68 dBm, PAE 29.1%, 1.98 V of peak Vce, 50.4 mV on vcc and -5.9 dB of compression at
+   fast_cold. sparam reads gain_hi at least 17.32 dB (slow_hot), gain_lo at least 11.17 dB
+   (fast_cold), K at least 2.11 and abs(Delta) at most 0.9931 over the four corners, and gain_lo
+   10.14 dB at fast_low_hot. kick at tt reads 0.0074 (high range) and 0.0038 (low range).
+   rf_hi at tt reads 13.46 dBm and PAE 30.3%, and at slow_cold 12.32 dBm, 1.85 V and -4.4 dB of
+   compression. headroom at slow_cold reads 81.4 mV of mean margin and 31.2 mV at the least
+   instant.
 
 Model sweeps
 ------------

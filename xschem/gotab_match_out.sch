@@ -6,7 +6,7 @@ S {}
 E {}
 T {COLLECTOR FEED AND PI MATCH} 0 -220 0 0 0.3 0.3 {}
 T {SUPPLY DECOUPLING} 700 -220 0 0 0.3 0.3 {}
-T {The collector sees 10 ohm at the carrier and 9 ohm at twice it, which holds the peak Vce.
+T {The collector sees 10.5 ohm at the carrier and 7 ohm at twice it, which holds the peak Vce into a 3:1 load.
 RSN and CSN damp the package inductance against the decoupling.} 0 -320 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=pwr_out}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=rfout}
@@ -16,16 +16,16 @@ C {gotab_ind.sym} 40 -100 0 0 {name=LF l=1.4n spiceprefix=X
 comment="1.4 nH feed, 1.1 ohm at DC"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=pwr_out}
-C {sg13g2_pr/cap_cmim.sym} 140 -100 0 0 {name=C1 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X
-comment="4.7 pF shunt at the collector"}
+C {sg13g2_pr/cap_cmim.sym} 140 -100 0 0 {name=C1 model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X
+comment="6.3 pF shunt at the collector, 7 ohm at twice the carrier"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=pwr_out}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=vss}
-C {gotab_ind.sym} 260 -100 0 0 {name=L2 l=1.4n spiceprefix=X
-comment="1.4 nH series"}
+C {gotab_ind.sym} 260 -100 0 0 {name=L2 l=1.42n spiceprefix=X
+comment="1.42 nH series"}
 C {lab_pin.sym} 260 -130 0 0 {name=l5 lab=pwr_out}
 C {lab_pin.sym} 260 -70 0 0 {name=l6 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 360 -100 0 0 {name=C3 model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X
-comment="2.8 pF shunt at the load side"}
+C {sg13g2_pr/cap_cmim.sym} 360 -100 0 0 {name=C3 model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X
+comment="3.2 pF shunt at the load side"}
 C {lab_pin.sym} 360 -130 0 0 {name=l7 lab=mid}
 C {lab_pin.sym} 360 -70 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=CB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X
