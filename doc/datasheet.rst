@@ -7,15 +7,17 @@ ballasted npn13G2 fingers through lumped matches, and both ports are matched to 
 DC-blocked inside. A sense transistor beside the driver carries an eighth of its current. The boost
 averages that current and mirrors it through a wide PMOS mirror into the replicas that bias the
 output array, so the output bias rises with the drive while the idle current stays low. The high
-range runs all 32 fingers. The low range runs 8, switches the output stage's shunt feedback off and
-biases the driver from a cell whose current rises with temperature.
+range runs all 32 fingers. The low range runs group A's 16, switches the output stage's shunt
+feedback off and biases the driver from a cell whose current rises with temperature. With both
+range pins low the block is powered down.
 
-The four active cells are drawn: the driver (gotab_driver), the bias cell (gotab_bias), the boost
-mirror (gotab_boost) and the output stage (gotab_power). The three lumped matches, whose
-inductors lie outside the core, are schematics. Figures below name the run that made them and say
-whether they come from the model, the schematic or the extracted core, which is the four drawn
-cells extracted (capacitance only, the PMOS arrays folded to one device a leg) with the matches as
-schematics.
+The five active cells are drawn: the driver (gotab_driver), the bias cell (gotab_bias), the boost
+mirror (gotab_boost), the output stage (gotab_power) and the power-down detector
+(gotab_powerdown). The three lumped matches, whose inductors lie outside the core, are schematics.
+Figures below name the run that made them and say whether they come from the model, the schematic
+or the extracted core, which is the five drawn cells extracted (capacitance only, the PMOS arrays
+folded to one device a leg) with the matches as schematics. The CI run named below is
+``bash .ci/run`` on a clean clone of commit 5fd6ec9.
 
 Pins
 ----
@@ -55,42 +57,81 @@ vss iref hi hi_b`` in netlist/gotab.spice.
 Range states
 ------------
 
-The range pins are static and must be changed with no drive applied. Every figure in the table
-is at tt on the extracted core. Those of the two valid states come from ``signoff run`` on the
-design of commit 4762320 (``idle`` and ``rf_hi``) and from the model fitted by ``make sweeps``. The two states with both pins equal were run with ``make states``
-(bench/states.sp).
+The range pins are static and must be changed with no drive applied. The figures of the valid
+states and of power-down come from the CI run, on the extracted core at the fixed drive of
+-13.25 dBm. The state with both pins high was run with ``make states`` (bench/states.sp) at tt on
+the design of commit 4762320, at the earlier fixed drive of -12 dBm.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 8 24 16 44
+   :widths: 8 8 20 20 44
 
    * - hi
      - hi_b
      - State
      - Idle current
-     - At the fixed drive of -12 dBm
+     - At the fixed drive
    * - 1
      - 0
      - high range
-     - 9.13 mA
-     - 13.94 dBm out, 31.7% PAE (``rf_hi``)
+     - 8.87 mA (tt)
+     - 13.45 dBm out and 30.3% PAE at tt, at least 11.93 dBm (slow_hot)
    * - 0
      - 1
      - low range
-     - 3.67 mA
-     - 10.1 dBm out (the model of ``make sweeps`` at -12 dBm)
+     - 3.79 mA (tt)
+     - small-signal gain 12.95 dB at tt, at least 11.66 dB (fast_cold)
    * - 0
      - 0
-     - off
-     - 0.05 mA
-     - -49.4 dBm out. The supply draws about the 50 uA reference current, so this state can serve
-       as a power-down.
+     - power-down
+     - 0.01 uA at tt, at most 0.07 uA (slow_hot), beyond the 50 uA that iref sinks
+     - S21 at most -34.9 dB (slow_hot)
    * - 1
      - 1
      - not valid
      - 13.9 mA
-     - 14.7 dBm out with 72.9 mA (``make states``). The state is not intended and was run at tt
-       alone.
+     - 14.7 dBm out with 72.9 mA at -12 dBm. The state is not intended and was run at tt alone.
+
+Power-down and enable
+---------------------
+
+In power-down every bias leg is off, and the power-down detector, a NOR of hi and hi_b, pulls
+the two replica nodes and the driver replica node to vss so that their charge cannot keep the
+mirrors conducting. The reference current still flows through the block, and the rows count the
+supply current less it. Rows of our own hold it under 1 uA and S21 under -30 dB at every corner
+(bench powerdown). The enable bench steps the pins with no drive, from power-down into each range
+and back, through the 1 kohm pin resistors of the bench with 1 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CI run)
+     - Limit
+     - tt
+     - Worst
+   * - Supply current less iref in power-down
+     - at most 1 uA
+     - 0.010 uA
+     - 0.070 uA (slow_hot)
+   * - S21 at 2.44 GHz in power-down
+     - at most -30 dB
+     - -37.1 dB
+     - -34.9 dB (slow_hot)
+   * - Enable into the high range, supply current within 2% of final
+     - at most 1 us
+     - 178 ns
+     - 520 ns (slow_cold)
+   * - Enable into the low range, within 2% of final
+     - at most 1 us
+     - 103 ns
+     - 125 ns (slow_cold)
+   * - Return to power-down, block current under 1 uA
+     - at most 1 us
+     - 48 ns
+     - 66 ns (slow_hot)
+
+The high range is slowest to enable at slow_cold, where the 2 um pass gates of the bias cell hand
+the high-range gate line to the reference diode at a low overdrive.
 
 Operating conditions
 --------------------
@@ -112,7 +153,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Fixed drive
-     - -12 dBm available power at rfin
+     - -13.25 dBm available power at rfin
    * - Continuous drive, either range
      - at most -4 dBm available power
 
@@ -127,20 +168,77 @@ corners and bcs at fast_cold.
 Electrical characteristics
 --------------------------
 
-The table is generated by ``make characteristics`` from ``signoff run signoff/gotab.toml`` on the
-design of commit 2fe1666, which ended SIGNOFF PASS. Each row gives its least
+The table is generated by ``make characteristics`` from the ``signoff run signoff/gotab.toml`` of
+the CI run, which ended SIGNOFF PASS. Each row gives its least
 and greatest value over the corners at which it runs, with the corner, and its value at tt. Rows
 judged at tt alone show the same figure three times. The noise floors are estimates from .noise,
 because ngspice's devices make no noise in a transient.
 
 .. include:: characteristics.rst
 
-At tt the input return loss at 2.44 GHz is 9.7 dB (high range) and 8.6 dB (low range), and it
-falls to 4.8 dB in the low range at slow_cold. The output network presents the collector's load
-line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22) is -3.6 dB (high)
-and -1.6 dB (low) at tt. These come from the sparam testbench on the extracted core
-(``make touchstone``, the files in touchstone/), read at the 2.44 GHz point of its in-band sweep. K stays
-above 1 from 0.1 to 10 GHz in both ranges at every corner (rows k_hi and k_lo).
+The input is matched to 50 ohm at every corner. Rows of our own hold S11 at 2.44 GHz under -10 dB
+in both ranges, and it reads -23.7 dB (high) and -21.1 dB (low) at tt, and at worst -11.0 dB
+(high, fast_cold) and -10.7 dB (low, slow_hot) in the CI run. The output network presents the
+collector's load line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22)
+at 2.44 GHz is -5.8 dB (high) and -3.0 dB (low) at tt. These come from the sparam testbench on the
+extracted core (``make touchstone`` on commit 5fd6ec9, the files in touchstone/), read at the
+2.44 GHz point of its in-band sweep. K stays above 1 from 0.1 to 10 GHz in both ranges at every
+corner (rows k_hi and k_lo), at least 2.04.
+
+Harmonics
+---------
+
+The SoC's output filter is sized from the harmonics at rfout at the fixed drive into 50 ohm, read
+by rf_hi's flat-top FFT over 20 to 40 ns. Rows of our own hold them at every corner (CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Harmonic
+     - Limit
+     - tt
+     - Worst
+   * - Second
+     - at most -20 dBc
+     - -29.0 dBc
+     - -26.5 dBc (fast_cold)
+   * - Third
+     - at most -35 dBc
+     - -50.5 dBc
+     - -47.8 dBc (fast_cold)
+
+Mismatched load
+---------------
+
+The vswr bench drives the fixed drive into a 3:1 load at eight phases (a 50 ohm line of k/16 of a
+carrier period ended in 150 ohm) and reads the largest peak Vce of any output finger against
+BVcer of one finger as it is terminated. The npn13G2 card is a VBIC model fitted to 1.6 V, so
+BVcer is the model's extrapolation. Its avalanche grows with temperature, so BVcer is lowest hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (``make vswr``)
+     - slow_hot (CI run)
+     - fast_cold (CI run)
+   * - BVcer of one finger
+     - 2.62 V
+     - 2.46 V
+     - 2.77 V
+   * - Largest peak Vce, 8 phases
+     - 2.37 V
+     - 2.16 V
+     - 2.43 V
+   * - Peak over BVcer (own row: at most 0.9 at slow_hot and fast_cold)
+     - 0.902
+     - 0.880
+     - 0.877
+
+The peak stands above 2.0 V at every corner, and at tt it reaches 0.90 of BVcer, where the row
+does not run (signoff/pending). The output shows no oscillation under mismatch (residual at most
+0.0012 of the output, against 0.3), and every finger's mean base current stays positive. Into a
+3:1 load the fixed drive should not be exceeded.
 
 Model
 -----
@@ -185,7 +283,8 @@ Main curves
 -----------
 
 The plots are generated by ``make plots`` (gotab/plots.py) from the model bench and sparam at tt on
-the extracted core.
+the extracted core. They were last made on the design of commit 4762320, before the matches were
+retuned and the fixed drive moved to -13.25 dBm, and have not been remade since.
 
 .. image:: gain_pae.png
 
@@ -196,6 +295,8 @@ the extracted core.
 .. image:: sparam.png
 
 Drawn cells, generated by ``make pictures``:
+
+.. image:: gotab_powerdown.png
 
 .. image:: gotab_driver.png
 
@@ -212,5 +313,9 @@ For integration
   each corner from the sparam testbench on the extracted core: 40 points a decade from 0.1 to
   10 GHz, with the band from 2.3 to 2.6 GHz on a 10 MHz grid in place of the decade's points
   there. The files are committed.
+- The input match's shunt inductor (3.15 nH, Q 10 at the carrier in netlist/gotab_ind.spice) lies
+  outside the core, and S11 is sensitive to it. In a cascade of the core's two-ports over the
+  locked corners and the crossings, 2% off its value lifts the worst S11 to -9.8 dB (doc/records.rst,
+  Input match over the corners).
 - The model's fitted parameters at each corner are in model.json in the model bench's run folder.
   ``make sweeps`` runs the bench at every corner and prints the model's sweeps.

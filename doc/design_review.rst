@@ -212,8 +212,8 @@ active cells extracted (bias and boost folded, ``make folds``) unless the row sa
      - high
      - The phases run from k = 1 to 8. A line of half a carrier period (k = 8) is a whole turn
        at the carrier and every harmonic, so it stands for k = 0.
-     - ``vswr`` at slow_hot and fast_cold (worktree runs, not yet committed), all eight phases
-       to 25 ns.
+     - ``vswr`` at slow_hot and fast_cold in the CI run of commit 5fd6ec9, all eight phases to
+       25 ns, and ``make vswr`` at tt.
    * - R20
      - The kit's npn13G2 is a VBIC model whose avalanche grows when hot, so BVcer is lowest at
        slow_hot.
@@ -222,19 +222,21 @@ active cells extracted (bias and boost folded, ``make folds``) unless the row sa
        against its own BVcer. Row vswr_vce_margin says that BVcer is the model's
        extrapolation, and vswr_vce_peak prints the peak beside 2.0 V. The peak first read 0.910
        of BVcer at slow_hot and 0.904 at fast_cold, and C1 of the output match went from 4.7 to
-       6.3 pF (doc/failures.rst).
-     - ``vswr`` rows vswr_vce_margin and vswr_ring at slow_hot and fast_cold, 0.866 and 0.876
-       (BVcer 2.460 and 2.773 V, four cells extracted, worktree runs, not yet committed).
-       ``make vswr`` at tt reads 0.893.
+       6.3 pF (doc/failures.rst). The new input match delivers about 1 dB more of the drive, so
+       the fixed drive went to -13.25 dBm (doc/records.rst, Drive window).
+     - ``vswr`` rows vswr_vce_margin and vswr_ring at slow_hot and fast_cold, 0.880 and 0.877
+       (BVcer 2.460 and 2.773 V), in the CI run of commit 5fd6ec9 with the five active cells
+       extracted. ``make vswr`` at tt reads 0.902 (BVcer 2.624 V), which signoff/pending keeps.
    * - R21
      - Two more extracted cells raise the cost of every bench past 200 CPU-minutes.
      - high
      - Magic extracts a device a finger, and the bias and boost arrays came to 456 PSP
        instances, which made rf_hi at slow_hot run past signoff's 30 minutes. gotab/fold.py
        folds parallel fingers into one device a leg (23 instances), and every configuration
-       simulates the folded netlist. avg_wire_load now names boost_memory_tt, a twin of
-       boost_memory judged at tt alone.
-     - CPU minutes printed by ``.ci/run``. doc/records.rst keeps the bench times.
+       simulates the folded netlist. avg_wire_load names boost_memory_tt, a twin of
+       boost_memory judged at tt alone. The vswr bench runs at two corners with 25 ns phases.
+     - CPU minutes printed by ``.ci/run``. doc/records.rst keeps the bench times and the CI
+       runs.
    * - R22
      - The output stage's emitter current left on a 6 um Metal3 line (12 mA) against about
        80 mA at -5 dBm of drive, and the finger straps were short too.

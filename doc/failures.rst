@@ -309,7 +309,7 @@ Slow return to power-down
 -------------------------
 
 The first run of the enable bench (``signoff sim signoff/gotab.toml enable --corner tt``, four
-cells extracted, worktree run not yet committed) found the block's own current, the supply
+cells extracted, run while the bench was written) found the block's own current, the supply
 current less iref, still at 3.0 uA 1 us after the pin edge back to power-down, 1.5 uA after 2 us
 and 1.0 uA after 3 us. It fell as 1/t. When the bias legs turn off, rep_a, rep_b and drv and the
 output stage's coupling capacitors (about 11 pF together) keep their charge, which leaves only
@@ -331,12 +331,19 @@ slow_hot in the low range (design of commit 4f254ad, four active cells extracted
 schematic). In copies of those sparam decks with the match replaced by a 1 uF capacitor, run by
 ngspice directly, the driver's input at the carrier read 143 to 829 ohm in parallel with 0.96 to
 1.21 pF over the four corners and both ranges. It was lowest at fast_cold in the high range and
-highest at slow_hot in the low range. No lossless match holds
--10 dB over a 5.8 to 1 span of resistance, since -10 dB allows about 3.7 to 1. The shunt inductor
-went to 3 nH, whose own loss (Q 10) now loads the input, and a 3.3 kohm rppd across it lowers the
-input Q further. rppd was chosen because rsil rises 35% at slow_hot, which is where the input is
-already least damped. The worst case is now -11.26 dB at fast_cold in the high range (worktree
-run, not yet committed). doc/records.rst (Input match over the corners) gives the attempts.
+highest at slow_hot in the low range. No lossless match holds -10 dB over a 5.8 to 1 span of
+resistance, since -10 dB allows about 3.7 to 1, so the input Q must come down.
+
+The first kept retune (3 nH shunt with a 3.3 kohm rppd across it) met -10 dB at the four corners
+with 1.3 dB to spare, but it was sized on those corners alone. With the output match of the 3:1
+load work, ``make crossings`` then read 9.33 dB of low-range gain at fast_low_hot (ff, 1.14 V,
+85 C), against 10.14 dB with the old input match, and S11 of -9.3 dB there. The resistor damps
+the input most where the driver's input resistance is highest, which is where the low range has
+the least gain. The same cascade, extended with the bare two-ports of the four crossings, gave
+the kept match: 0.92 pF series and a 3.15 nH shunt with no resistor, whose own loss (Q 10) lowers
+the input Q. It reads at most -10.75 dB at the eight corners in the cascade and keeps 10.08 dB of
+low-range gain at fast_low_hot. doc/records.rst (Input match over the corners) gives the attempts
+and the runs.
 
 DC block above the largest cmim cell
 ------------------------------------
@@ -348,18 +355,22 @@ device. It is now 72 um square (7.8 pF), and the match was resized around it.
 Peak Vce near BVcer into a 3:1 load
 -----------------------------------
 
-The vswr bench (worktree runs, not yet committed, four active cells extracted) first read a
+The vswr bench (``signoff sim`` while the bench was written, four active cells extracted) first read a
 largest peak Vce of 2.24 V at slow_hot and 2.51 V at fast_cold on the design of commit 4f254ad,
 0.910 and 0.904 of BVcer at those corners (2.46 and 2.77 V). In the worst phases the collector
 carried 0.24 to 0.38 V of second harmonic, which set almost all of the crest above the DC level
 plus the fundamental, because the 4.7 pF shunt C1 is about 11 ohm at twice the carrier. C1 is now
 6.3 pF (7 ohm there), with L2 at 1.42 nH and C3 at 3.2 pF, so that the collector sees 10.5 ohm at
-the carrier in place of 9.9 ohm. The same bench then reads 2.13 V (0.866) at slow_hot, 2.43 V
-(0.876) at fast_cold and 2.34 V (0.893) at tt. At slow_hot the worst phase carries 0.16 V of
-second harmonic. At fast_cold it still carries 0.24 V, but the new network puts a smaller
-fundamental swing in the worst phase (1.06 V against 1.09 V). Note that at every corner the
-worst peak comes within 4.1 ns of the start, where the collector's DC level overshoots after the
-drive's 2 ns ramp.
+the carrier in place of 9.9 ohm. With the old input match and the drive of -12 dBm the same
+bench then read 2.13 V (0.866) at slow_hot, 2.43 V (0.876) at fast_cold and 2.34 V (0.893) at
+tt. At slow_hot the worst phase carries 0.16 V of second harmonic. At fast_cold it still carries
+0.24 V, but the new network puts a smaller fundamental swing in the worst phase (1.06 V against
+1.09 V).
+
+The first retune of the input match then delivered about 1 dB more of the same drive to the
+driver, and at -12 dBm the bench read 0.902 at slow_hot and 0.925 at fast_cold. The fixed drive was re-derived
+at -13.25 dBm, where the swing at the collector is back where it was (doc/records.rst, Drive
+window).
 
 Larger shunts cost output and low-range gain, because the section behind C1 must then carry more
 reactive current through the lossy L2. The kept design reads pout_hi 11.85 dBm at slow_hot

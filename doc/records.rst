@@ -12,6 +12,65 @@ The fixed drive must sit between the drive at which slow_hot gives 11 dBm and th
 fast_cold reaches 1 dB of compression or 2.2 V of peak Vce. ``make window`` runs rf_hi with only
 the available power changed (bench rf_window).
 
+On the design of commit 5fd6ec9 (five active cells extracted, ``make window``, and rf_hi of the
+CI run of that commit at the fixed drive):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Corner
+     - Output
+     - Peak Vce
+     - compression_db
+   * - -14.5 dBm
+     - slow_hot
+     - 10.49 dBm
+     - 1.72 V
+     - -7.07 dB
+   * - -14 dBm
+     - slow_hot
+     - 11.13 dBm
+     - 1.76 V
+     - -7.21 dB
+   * - -13.25 dBm (fixed)
+     - slow_hot
+     - 11.93 dBm
+     - 1.82 V
+     - -7.27 dB
+   * - -13.25 dBm (fixed)
+     - fast_cold
+     - 13.44 dBm
+     - 1.96 V
+     - -6.25 dB
+   * - -11 dBm
+     - fast_cold
+     - 15.26 dBm
+     - 2.13 V
+     - -5.82 dB
+   * - -10.5 dBm
+     - fast_cold
+     - 15.53 dBm
+     - 2.16 V
+     - -5.59 dB
+   * - -10.5 dBm
+     - tt
+     - 14.82 dBm
+     - 2.08 V
+     - -5.57 dB
+
+The window runs from about -14.1 dBm to about -9.8 dBm (2.2 V extrapolated from the last two
+fast_cold points). The input match that reflects under 10% of the available power at every corner
+delivers about 1 dB more of the drive to the driver than the earlier one, and the ratio of peak Vce
+to BVcer into a 3:1 load (row vswr_vce_margin, at most 0.9) now bounds the drive from above before
+the 2.2 V edge does. It reads 0.877 at fast_cold and 0.880 at slow_hot at -13.25 dBm, and 0.868
+and 0.874 at -13.5 dBm (``signoff sim`` of vswr on the same design with the drive edited), so it
+reaches 0.9 near -12.6 dBm at fast_cold. At -12 dBm the first retune of the input match read 0.925
+at fast_cold. The fixed drive went from -12 to -13.25 dBm, 0.85 dB above the lower edge and about
+0.65 dB under the ruggedness edge.
+
+Earlier designs, with the input match of commit 4f254ad:
+
 .. list-table::
    :header-rows: 1
 
@@ -59,15 +118,14 @@ the available power changed (bench rf_window).
 With the four active cells drawn and the driver's feedback doubled (design of commit 4762320,
 ``signoff sim signoff/gotab.toml rf_window``), slow_hot reads 10.28 and 10.96 dBm at -14 and
 -13.5 dBm, and 12.55 dBm at the fixed drive, and fast_cold reads 2.19 V and 2.22 V of peak Vce at
--10 and -9.5 dBm. The window now runs from about -13.45 to about -9.8 dBm, and the fixed drive of
--12 dBm stays 1.45 dB above its lower edge. The table above is the earlier design's, with
+-10 and -9.5 dBm. The window then ran from about -13.45 to about -9.8 dBm, and the fixed drive of
+-12 dBm stood 1.45 dB above its lower edge. The table above is the earlier design's, with
 gotab_power and gotab_boost extracted.
 
-The window runs from about -13.1 dBm to above -9 dBm, at least 4.1 dB wide. After the changes to
-the replica bypass, the supply decoupling and the driver's bias its lower edge rose from about
--13.8 dBm, and the fixed drive of -12 dBm stays inside it, 1.1 dB above the lower edge. We kept
-it frozen. Compression stays negative over the window because the output stage expands, so peak
-Vce sets the upper edge.
+On the design of the table above the window ran from about -13.1 dBm to above -9 dBm. After the
+changes to the replica bypass, the supply decoupling and the driver's bias its lower edge rose
+from about -13.8 dBm. Compression stays negative over the window because the output stage
+expands, so peak Vce sets the upper edge.
 
 Replica bypass and supply decoupling
 ------------------------------------
@@ -109,10 +167,11 @@ Crossings
 ---------
 
 Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``,
-on the design of commit 2fe1666 with the four active cells extracted. slow_cold is a corner of
-signoff/gotab.toml; the others are in bench/crossings.toml (fast_low_hot and fast_high_hot: ff at
-1.14 and 1.26 V and 85 C with bcs passives; ss_passives_bcs: ss transistors with res, cap and hbt
-at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C).
+on the design of commit 5fd6ec9 with the five active cells extracted and the fixed drive of
+-13.25 dBm. slow_cold is a corner of signoff/gotab.toml; the others are in bench/crossings.toml
+(fast_low_hot and fast_high_hot: ff at 1.14 and 1.26 V and 85 C with bcs passives;
+ss_passives_bcs: ss transistors with res, cap and hbt at bcs; ff_passives_wcs: ff transistors
+with them at wcs, both at 1.2 V and 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -124,70 +183,85 @@ at bcs; ff_passives_wcs: ff transistors with them at wcs, both at 1.2 V and 27 C
      - ss_passives_bcs
      - ff_passives_wcs
    * - iq_hi / iq_lo (mA)
-     - 8.48 / 3.52
-     - 9.06 / 4.00
-     - 9.22 / 4.11
-     - 8.97 / 3.51
+     - 8.48 / 3.53
+     - 9.06 / 4.01
+     - 9.23 / 4.12
+     - 8.97 / 3.52
      - 8.67 / 3.94
    * - Gain high / low (dB)
-     - 20.17 / 13.08
-     - 17.28 / 10.44
-     - 17.52 / 10.94
-     - 18.74 / 10.45
-     - 19.33 / 13.04
+     - 20.86 / 14.43
+     - 17.00 / 10.08
+     - 17.25 / 10.60
+     - 18.88 / 10.34
+     - 19.98 / 14.38
+   * - S11 high / low (dB)
+     - -12.23 / -10.93
+     - -11.45 / -11.18
+     - -11.48 / -11.38
+     - -14.01 / -13.94
+     - -17.40 / -10.88
    * - K least, high / low
-     - 1.50 / 1.50
-     - 2.03 / 2.14
-     - 2.01 / 2.03
-     - 2.12 / 2.40
-     - 1.46 / 1.34
+     - 2.04 / 2.62
+     - 2.73 / 3.44
+     - 2.71 / 3.28
+     - 2.64 / 3.79
+     - 2.12 / 2.42
    * - Output (dBm)
-     - 12.69
-     - 13.67
-     - 14.30
-     - 13.63
-     - 13.14
+     - 12.22
+     - 13.59
+     - 14.19
+     - 13.57
+     - 12.70
    * - PAE (%)
-     - 29.0
-     - 32.2
-     - 31.6
-     - 31.1
-     - 28.7
+     - 28.2
+     - 31.7
+     - 31.0
+     - 30.7
+     - 28.0
    * - Peak Vce (V)
      - 1.84
-     - 1.87
-     - 2.04
+     - 1.86
+     - 2.03
      - 1.93
      - 1.93
    * - Boost settling (ns)
-     - 4.0
-     - 6.5
-     - 8.4
-     - 3.9
-     - 8.3
+     - 3.8
+     - 5.0
+     - 6.4
+     - 3.6
+     - 4.9
    * - Carrier on vcc (mV)
-     - 39
+     - 40
      - 52
-     - 56
+     - 55
      - 51
-     - 41
+     - 43
+   * - h2 / h3 (dBc)
+     - -30.6 / -52.1
+     - -27.4 / -48.0
+     - -27.0 / -48.6
+     - -26.2 / -48.5
+     - -31.2 / -52.2
    * - Headroom, mean / least (mV)
-     - 82 / 27
-     - 165 / 106
-     - 281 / 221
-     - 186 / 124
-     - 173 / 121
+     - 82 / 32
+     - 165 / 110
+     - 281 / 224
+     - 186 / 127
+     - 174 / 126
 
-Every block works at every crossing and meets every row there. The boost settles slowest at
-fast_high_hot (8.4 ns) and ff_passives_wcs (8.3 ns), where ff transistors give a low sense
-current. With the averaging resistor RA at 90 ohm (design of commit 7b88d9f) they read 10.1 and
-10.0 ns (attempts below). The low-range gain is thinnest at fast_low_hot, 10.44 dB. iq_lo is
-judged at tt only, where it reads 3.78 mA, and it passes 4 mA at fast_low_hot and fast_high_hot.
+Every block works at every crossing and meets every row there. The low-range gain is thinnest at
+fast_low_hot, 10.08 dB, where the first retune of the input match read 9.33 dB (doc/failures.rst,
+Input match centred on the typical corner), and S11 holds under -10.8 dB at every crossing. The
+boost settles slowest at fast_high_hot (6.4 ns). iq_lo is judged at tt only, where it reads
+3.78 mA, and it passes 4 mA at fast_low_hot and fast_high_hot.
+
 
 Low-range overdrive
 -------------------
 
-``make overdrive`` applies the fixed drive in the low range at fast_cold (bench overdrive_lo).
+``make overdrive`` applies the fixed drive in the low range at fast_cold (bench overdrive_lo). The
+figures are from a design before commit 5fd6ec9, at the earlier fixed drive of -12 dBm, and the
+target has not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -212,11 +286,11 @@ carries with under 1 mV of drop, so they stay well away from breakdown.
 The vswr bench applies the fixed drive with 150 ohm behind a lossless 50 ohm line of k/16 of a
 carrier period, k = 1 to 8, so Gamma at rfout is 0.5 at -45k degrees and k = 8 is the bare
 150 ohm. The same deck first sweeps the collector of a lone copy of one finger of each group,
-its feed held at the idle replica voltage, for BVcer. The figures are worktree runs, not yet
-committed, of ``signoff sim signoff/gotab.toml vswr`` on the kept design (C1 6.3 pF, L2 1.42 nH,
-C3 3.2 pF) with the four active cells extracted and the matches schematic. tt is run by
-``make vswr`` outside CI. BVcer lies beyond the fitted range of the npn13G2 card (vce_max 1.6 V),
-so it is the model's extrapolation.
+its feed held at the idle replica voltage, for BVcer. slow_hot and fast_cold come from
+``bash .ci/run`` on a clean clone of commit 5fd6ec9 (its ``signoff run``), and tt from
+``make vswr`` on the same design, with the five active cells extracted, the matches schematic and
+the fixed drive of -13.25 dBm. BVcer lies beyond the fitted range of the npn13G2 card (vce_max
+1.6 V), so it is the model's extrapolation.
 
 .. list-table::
    :header-rows: 1
@@ -234,21 +308,21 @@ so it is the model's extrapolation.
      - 180 uA
      - 197 uA
    * - Largest peak Vce, phase
-     - 2.344 V, k = 3
-     - 2.132 V, k = 2
-     - 2.428 V, k = 3
+     - 2.367 V, k = 3
+     - 2.165 V, k = 2
+     - 2.433 V, k = 3
    * - Largest peak Vce over BVcer
-     - 0.893
-     - 0.866
-     - 0.876
+     - 0.902
+     - 0.880
+     - 0.877
    * - Least mean base current of a finger
-     - 1.71 uA, k = 5
-     - 3.67 uA, k = 4
-     - 0.53 uA, k = 4
+     - 1.72 uA, k = 5
+     - 3.69 uA, k = 4
+     - 0.54 uA, k = 4
    * - Worst residual of rfout
-     - 0.0014
-     - 0.0013
-     - 0.0013
+     - 0.0012
+     - 0.0011
+     - 0.0012
 
 .. list-table:: Peak Vce of any finger by phase
    :header-rows: 1
@@ -260,55 +334,58 @@ so it is the model's extrapolation.
      - fast_cold
    * - 1
      - 0.5 at -45 deg
-     - 2.104 V
-     - 2.021 V
-     - 2.011 V
+     - 2.126 V
+     - 2.051 V
+     - 2.008 V
    * - 2
      - 0.5 at -90 deg
-     - 2.295 V
-     - 2.132 V
-     - 2.297 V
+     - 2.318 V
+     - 2.165 V
+     - 2.304 V
    * - 3
      - 0.5 at -135 deg
-     - 2.344 V
-     - 2.130 V
-     - 2.428 V
+     - 2.367 V
+     - 2.153 V
+     - 2.433 V
    * - 4
      - 0.5 at 180 deg
-     - 2.222 V
-     - 2.002 V
-     - 2.355 V
+     - 2.232 V
+     - 2.010 V
+     - 2.352 V
    * - 5
      - 0.5 at 135 deg
-     - 1.972 V
-     - 1.765 V
-     - 2.099 V
+     - 1.977 V
+     - 1.774 V
+     - 2.100 V
    * - 6
      - 0.5 at 90 deg
-     - 1.693 V
-     - 1.539 V
-     - 1.829 V
+     - 1.686 V
+     - 1.528 V
+     - 1.801 V
    * - 7
      - 0.5 at 45 deg
-     - 1.593 V
-     - 1.531 V
-     - 1.725 V
+     - 1.600 V
+     - 1.544 V
+     - 1.700 V
    * - 8
      - 0.5 at 0 deg
-     - 1.809 V
-     - 1.788 V
-     - 1.721 V
+     - 1.817 V
+     - 1.812 V
+     - 1.707 V
 
-At every corner the largest peak comes within 4.1 ns of the start. During the drive's 2 ns ramp
-the collector's DC level sags by about 130 mV, then overshoots its final value by about 20 mV
-near 4 ns, and the saturated swing follows it. Later the peaks still rise by a few millivolts
-over the last 5 ns, as the replica nodes creep up. Copies of the k = 3 runs at tt and fast_cold
-lengthened to 100 ns (run by ngspice directly) settle at 2.318 V and 2.423 V by 70 ns, under the
-peaks of the first 4 ns, so 25 ns runs hold the largest peak. The mean base current of every
-finger stays positive in every phase, and the residual shows no oscillation.
+Our own row holds the ratio to 0.9 at slow_hot and fast_cold, where it reads 0.880 and 0.877.
+tt, outside the row, reads 0.902, because its BVcer is 0.15 V under fast_cold's while its swing is
+nearly as large, and signoff/pending keeps it. The mean base current of every finger stays
+positive in every phase, and the residual shows no oscillation.
 
-The bench took 4.2 CPU-minutes at tt, 5.0 at slow_hot and 4.2 at fast_cold (user time of
-``signoff sim``, the same worktree runs), so the two corners in CI add about 9 CPU-minutes.
+On the design of the output match alone (input match of commit 4f254ad, drive -12 dBm) the largest
+peak came within 4.1 ns of the start at every corner. During the drive's 2 ns ramp the
+collector's DC level sags by about 130 mV, then overshoots its final value by about 20 mV near
+4 ns. Copies of the k = 3 runs at tt and fast_cold lengthened to 100 ns (run by ngspice directly)
+settled at 2.318 V and 2.423 V by 70 ns, under the peaks of the first 4 ns, so 25 ns runs hold the
+largest peak. With the first retune of the input match at -12 dBm, the k = 3 run at fast_cold
+peaked at 2.565 V near 4 ns, and the peak of each later carrier period stayed between 2.50 and
+2.54 V to 24 ns, so the start-up overshoot adds only about 25 mV there.
 
 Attempts on rows
 ----------------
@@ -408,15 +485,65 @@ s11_hi and s11_lo (at most -10 dB)
       gain_lo 11.69 dB at its worst.
    4. C1 25.5 um, L1 3 nH, C2 72 um and a 3.3 kohm rppd across L1: -11.26 dB at its worst
       (fast_cold, high range), and gain_lo within 0.03 dB of the committed match or above it at
-      every corner. This design was kept.
+      every corner. With the output match of the 3:1 load work, ``make crossings`` then read
+      gain_lo 9.33 dB at fast_low_hot, 9.84 dB at fast_high_hot and 9.69 dB at ss_passives_bcs,
+      and S11 of -9.3 to -9.6 dB at the two hot crossings (doc/failures.rst).
+   5. C1 24.75 um, L1 3.15 nH, C2 72 um, with no resistor, from the cascade below extended with
+      the four crossings: at most -10.75 dB over the eight corners and gain_lo 10.08 dB at
+      fast_low_hot in the cascade. This design is kept, and the section below gives its runs.
+
+vswr_vce_margin (at most 0.9)
+   On the design of commit 4f254ad the bench read 0.910 at slow_hot (2.238 V against 2.460 V)
+   and 0.904 at fast_cold (2.507 V against 2.773 V). The second harmonic at the collector set
+   the crest (doc/failures.rst, Peak Vce near BVcer into a 3:1 load), so each attempt changed
+   the shunt at the collector of gotab_match_out and kept the carrier's impedance there. rf_hi
+   of that design (copies) read pout_hi 12.25 dBm and PAE 27.7% at slow_hot, and 13.65 dBm,
+   1.97 V of peak Vce and 49.9 mV on vcc at fast_cold. Every run was made while the network was
+   designed, with the input match of commit 4f254ad, the drive of -12 dBm and the four active
+   cells extracted. The runs marked as copies are run folders of
+   ``signoff sim`` with the match edited in cells.spice and run by ngspice directly.
+
+   1. C1 8.4 pF, L2 1.23 nH, C3 4.2 pF. vswr copies of the worst phases read 2.010 V at
+      slow_hot (k = 3) and at most 2.354 V at fast_cold (k = 3, 4, 5 and 8 run). rf_hi read
+      pout_hi 11.21 dBm and PAE 24.0% at slow_hot, since the section behind C1 loses more in L2.
+   2. A series trap at twice the carrier in place of C1 (LT 0.3 nH, C1 3.5 pF), the carrier's
+      impedance unchanged. vswr read 0.883 at slow_hot but 0.908 at fast_cold (2.519 V at k = 4),
+      and the crest took 0.07 to 0.12 V from the fourth harmonic. rf_hi read 12.58 dBm and 29.7% at slow_hot, and
+      2.06 V of peak Vce and 52.5 mV on vcc at fast_cold.
+   3. C1 6.3 pF, L2 1.38 nH, C3 3.3 pF. vswr read 0.873 at slow_hot, 0.880 at fast_cold and
+      0.900 at tt. rf_hi read 11.95 dBm at slow_hot. gain_lo read 11.03 dB at fast_cold, but
+      9.99 dB at the crossing fast_low_hot (``signoff sim bench/crossings.toml sparam``).
+   4. C1 7.3 pF, L2 1.32 nH, C3 3.6 pF. vswr read 0.848 at slow_hot, 0.855 at fast_cold and
+      0.868 at tt, but rf_hi read 11.65 dBm at slow_hot, and gain_lo 10.61 dB at fast_cold and
+      9.57 dB at fast_low_hot.
+   5. C1 6.3 pF, L2 1.42 nH, C3 3.2 pF, which raises the carrier's impedance at the collector
+      from 9.9 to 10.5 ohm and takes back some low-range gain. vswr reads 0.866 at slow_hot,
+      0.876 at fast_cold and 0.893 at tt, so our own row is met. This design is kept.
+
+   With attempt 5, rf_hi reads pout_hi 11.85 dBm, PAE 27.2% and 1.81 V at slow_hot, and
+   13.68 dBm, PAE 29.1%, 1.98 V of peak Vce, 50.4 mV on vcc and -5.9 dB of compression at
+   fast_cold. sparam reads gain_hi at least 17.32 dB (slow_hot), gain_lo at least 11.17 dB
+   (fast_cold), K at least 2.11 and abs(Delta) at most 0.9931 over the four corners, and gain_lo
+   10.14 dB at fast_low_hot. kick at tt reads 0.0074 (high range) and 0.0038 (low range).
+   rf_hi at tt reads 13.46 dBm and PAE 30.3%, and at slow_cold 12.32 dBm, 1.85 V and -4.4 dB of
+   compression. headroom at slow_cold reads 81.4 mV of mean margin and 31.2 mV at the least
+   instant.
+
+   With the first retune of the input match (s11 attempt 4 above) the same output match read
+   0.902 at slow_hot and 0.925 at fast_cold at -12 dBm, 0.909 at fast_cold at -12.5 dBm, and 0.884
+   and 0.892 at -13 dBm, where rf_hi read 12.11 dBm at slow_hot. With the kept input match
+   (attempt 5) it reads 0.880 and 0.877 at -13.25 dBm, the new fixed drive (Drive window, above),
+   and tt reads 0.902 (3:1 load, above). These runs are ``signoff sim`` of copies of the project
+   with the drive edited in bench/common.inc.
 
 Input match over the corners
 ----------------------------
 
 Rows s11_hi and s11_lo hold |S11| at 2.44 GHz to at most -10 dB at the four corners. The tables
-and bench figures in this section come from ``signoff sim signoff/gotab.toml BENCH --corner
-CORNER`` with the four active cells extracted and the three matches schematic. The committed match is that of commit
-4f254ad. The attempts are worktree runs, not yet committed, and attempt 4 is the kept design.
+and bench figures of attempts 1 to 4 come from ``signoff sim signoff/gotab.toml BENCH --corner
+CORNER`` with the four active cells extracted, the three matches schematic and the output match
+of commit 4f254ad, run while the match was designed. The committed match is that of commit
+4f254ad. Attempt 5, the kept design, is at the end of the section.
 
 We sized the match on the amplifier's own two-port. The sparam decks of commit 4f254ad were run
 by ngspice with the match replaced by a 1 uF capacitor, and candidate matches were cascaded with
@@ -543,48 +670,43 @@ The output rises by 0.86 to 1.00 dB in the high range, more than the small-signa
 (0.12 to 0.85 dB). The peak Vce rises by 0.08 to 0.10 V with it, and the vcc ripple at fast_cold
 comes within 4.2 mV of our own row vcc_ripple. At the same drive boost_cut at tt read 0.98 dB of
 benefit against 1.08 dB, and headroom at slow_cold read 76.4 mV of margin against 82.1 mV and
-14.0 mV of instantaneous margin against 26.8 mV. The fixed drive was kept at -12 dBm, and
-``make window`` has not been rerun on this design.
+14.0 mV of instantaneous margin against 26.8 mV. These runs kept the fixed drive at -12 dBm.
 
 With attempt 4, kick at the four corners read ring_hi 0.0123 at most (slow_cold) and ring_lo
 0.0047 at most (slow_hot), the model bench at tt read agree_db 0.007 dB, and idle at tt read
 rfin_dc_v 0.600 V.
 
-vswr_vce_margin (at most 0.9)
-   On the design of commit 4f254ad the bench read 0.910 at slow_hot (2.238 V against 2.460 V)
-   and 0.904 at fast_cold (2.507 V against 2.773 V). The second harmonic at the collector set
-   the crest (doc/failures.rst, Peak Vce near BVcer into a 3:1 load), so each attempt changed
-   the shunt at the collector of gotab_match_out and kept the carrier's impedance there. rf_hi
-   of that design (copies) read pout_hi 12.25 dBm and PAE 27.7% at slow_hot, and 13.65 dBm,
-   1.97 V of peak Vce and 49.9 mV on vcc at fast_cold. Every run is a worktree run, not yet committed,
-   with the four active cells extracted. The runs marked as copies are run folders of
-   ``signoff sim`` with the match edited in cells.spice and run by ngspice directly.
+Attempt 5, the kept match (C1 24.75 um, 0.92 pF; L1 3.15 nH; C2 72 um; no resistor), was sized
+by the same cascade with the bare two-ports of the four locked corners and the four crossings, all
+with the output match of the 3:1 load work. It was chosen for the least worst-case S11 that keeps
+the low range's gain at least 10.1 dB at every crossing in the cascade. ``bash .ci/run`` on a
+clean clone of commit 5fd6ec9 then read, at the fixed drive of -13.25 dBm:
 
-   1. C1 8.4 pF, L2 1.23 nH, C3 4.2 pF. vswr copies of the worst phases read 2.010 V at
-      slow_hot (k = 3) and at most 2.354 V at fast_cold (k = 3, 4, 5 and 8 run). rf_hi read
-      pout_hi 11.21 dBm and PAE 24.0% at slow_hot, since the section behind C1 loses more in L2.
-   2. A series trap at twice the carrier in place of C1 (LT 0.3 nH, C1 3.5 pF), the carrier's
-      impedance unchanged. vswr read 0.883 at slow_hot but 0.908 at fast_cold (2.519 V at k = 4),
-      and the crest took 0.07 to 0.12 V from the fourth harmonic. rf_hi read 12.58 dBm and 29.7% at slow_hot, and
-      2.06 V of peak Vce and 52.5 mV on vcc at fast_cold.
-   3. C1 6.3 pF, L2 1.38 nH, C3 3.3 pF. vswr read 0.873 at slow_hot, 0.880 at fast_cold and
-      0.900 at tt. rf_hi read 11.95 dBm at slow_hot. gain_lo read 11.03 dB at fast_cold, but
-      9.99 dB at the crossing fast_low_hot (``signoff sim bench/crossings.toml sparam``).
-   4. C1 7.3 pF, L2 1.32 nH, C3 3.6 pF. vswr read 0.848 at slow_hot, 0.855 at fast_cold and
-      0.868 at tt, but rf_hi read 11.65 dBm at slow_hot, and gain_lo 10.61 dB at fast_cold and
-      9.57 dB at fast_low_hot.
-   5. C1 6.3 pF, L2 1.42 nH, C3 3.2 pF, which raises the carrier's impedance at the collector
-      from 9.9 to 10.5 ohm and takes back some low-range gain. vswr reads 0.866 at slow_hot,
-      0.876 at fast_cold and 0.893 at tt, so our own row is met. This design is kept.
+.. list-table::
+   :header-rows: 1
 
-   With attempt 5, rf_hi reads pout_hi 11.85 dBm, PAE 27.2% and 1.81 V at slow_hot, and
-   13.68 dBm, PAE 29.1%, 1.98 V of peak Vce, 50.4 mV on vcc and -5.9 dB of compression at
-   fast_cold. sparam reads gain_hi at least 17.32 dB (slow_hot), gain_lo at least 11.17 dB
-   (fast_cold), K at least 2.11 and abs(Delta) at most 0.9931 over the four corners, and gain_lo
-   10.14 dB at fast_low_hot. kick at tt reads 0.0074 (high range) and 0.0038 (low range).
-   rf_hi at tt reads 13.46 dBm and PAE 30.3%, and at slow_cold 12.32 dBm, 1.85 V and -4.4 dB of
-   compression. headroom at slow_cold reads 81.4 mV of mean margin and 31.2 mV at the least
-   instant.
+   * - Corner
+     - S11 high / low (dB)
+     - Gain high / low (dB)
+   * - tt
+     - -23.69 / -21.14
+     - 19.76 / 12.95
+   * - slow_cold
+     - -12.23 / -10.93
+     - 20.85 / 14.43
+   * - slow_hot
+     - -18.26 / -10.75
+     - 17.92 / 12.58
+   * - fast_cold
+     - -11.02 / -16.67
+     - 20.44 / 11.66
+
+K is at least 2.04 and abs(Delta) at most 0.9958 in both ranges, and the crossings hold S11 under
+-10.8 dB and gain_lo at least 10.08 dB (Crossings, above). The match is tight against the
+inductor. In the cascade over the eight corners, C1 off by 5% reads -10.0 dB at worst, but L1 off
+by 2% reads -9.8 dB and off by 5% -8.2 to -8.6 dB. The inductor lies outside the core and the kit
+has no model of it, so the SoC's inductor must be held to about 1.5% of 3.15 nH at 2.44 GHz for
+the rows to hold.
 
 Model sweeps
 ------------
@@ -895,6 +1017,10 @@ The sizes, each with its current and limit beside it in the cell's script:
      - ref_a and ref_b tracks
      - Metal2, 0.4 and 0.8 um
      - 0.8 and 1.6 mA
+   * - gotab_powerdown
+     - every line
+     - Metal2, 0.4 um
+     - 0.8 mA
 
 Every path is within its limit at -4 dBm in both ranges. The thinnest are a replica ballast's
 single contact (3.43 mA over 16 units, 0.21 mA, against 0.3 mA), the boost's vcc straps (each
@@ -902,6 +1028,10 @@ row's share of 7.80 mA against 4.8 mA, with vcc reaching the riser between the t
 the ballast contacts (4.05 against 4.8 mA). The low range's fingers once carried 6.2 mA each at
 this drive, when group A had 8 fingers (doc/failures.rst, Group A's fingers past their emitter
 metal in the low range).
+
+gotab_powerdown carries no DC current in either range. In power-down its pull-downs only empty
+the bias nodes, and its NOR draws leakage, so the powerdown bench's whole block current (at most
+0.07 uA, slow_hot) bounds every one of its paths.
 
 CPU time of the benches
 -----------------------
@@ -926,3 +1056,12 @@ On the design of commit 4762320 they took 1.2, 5.3 and 9.7 CPU-minutes. ``bash .
 clean clone of commit 9b5ee9d, all five configurations, took 69.8 CPU-minutes and 721 s of wall
 time on eight cores. Before the arrays were folded, rf_hi at slow_hot ran past
 signoff's 30-minute limit (doc/failures.rst).
+
+The benches added since, timed with ``signoff sim`` while they were written (user time, the
+machine shared with other runs): vswr 4.2 CPU-minutes at tt, 5.0 at slow_hot and 4.2 at
+fast_cold; powerdown 0.25 at tt; enable 0.75 to 1.0 at tt. CI runs vswr at two corners and the
+other two at four, and the powerdown_detector fault reruns powerdown at four corners, so they add
+about 15 CPU-minutes to the 69.8 above. ``bash .ci/run`` on a clean clone of commit 5fd6ec9, all
+six configurations, printed 235.1 CPU-minutes and 3036 s, but it ran beside ``make crossings``
+(with its 30 idle samples), ``make window``, ``make touchstone`` and ``make vswr`` on the same
+eight cores, which inflates both, so that figure does not size CI on two cores.

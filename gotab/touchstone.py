@@ -7,7 +7,7 @@ import skrf
 from gotab.power import MeasureError, find_plot, vector
 
 RANGES = {"hi": "high", "lo": "low"}
-DRAWN = ("gotab_driver", "gotab_bias", "gotab_boost", "gotab_power")
+DRAWN = ("gotab_driver", "gotab_bias", "gotab_boost", "gotab_power", "gotab_powerdown")
 Z0 = 50.0
 
 

@@ -44,7 +44,8 @@ def write_cells(folder, boost="extracted by the project"):
         "* gotab_driver, extracted by the project\n* gotab_driver\n.subckt gotab_driver in out\n.ends\n"
         "* gotab_bias, extracted by the project\n* gotab_bias\n.subckt gotab_bias iref drv\n.ends\n"
         f"* gotab_boost{', ' + boost if boost else ''}\n* gotab_boost\n.subckt gotab_boost sense avg\n.ends\n"
-        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n")
+        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n"
+        "* gotab_powerdown, extracted by Magic\n.subckt gotab_powerdown drv ref_a\n.ends\n")
 
 
 def known_s(band, frequency=FREQUENCY):
@@ -93,7 +94,7 @@ def test_delayed_pad_reads_back(tmp_path, capsys):
         assert np.allclose(network.z0, 50.0)
         assert np.allclose(network.s, known_s(band), rtol=1e-8, atol=1e-10)
         assert f"{name} range" in network.comments
-        assert "sparam testbench at corner tt, with gotab_driver, gotab_bias, gotab_boost, gotab_power extracted" in network.comments
+        assert "sparam testbench at corner tt, with gotab_driver, gotab_bias, gotab_boost, gotab_power, gotab_powerdown extracted" in network.comments
 
     # 6.02 dB and 36 degrees of lag per 1 GHz in the high range, at a wide and an in-band point
     network = skrf.Network(str(outdir / "gotab_hi_tt.s2p"))
@@ -150,7 +151,7 @@ def test_schematic_cell_named(tmp_path, capsys):
     assert touchstone.main([str(run_folder(tmp_path, boost="")), str(outdir), "slow_hot"]) == 0
     capsys.readouterr()
     network = skrf.Network(str(outdir / "gotab_lo_slow_hot.s2p"))
-    assert "corner slow_hot, with gotab_driver extracted and gotab_bias extracted and gotab_boost schematic and gotab_power extracted" in network.comments
+    assert "corner slow_hot, with gotab_driver extracted and gotab_bias extracted and gotab_boost schematic and gotab_power extracted and gotab_powerdown extracted" in network.comments
 
 
 # FAILURES

@@ -9,9 +9,10 @@ output bias rises with drive while the quiescent current stays low. Two static p
 range (all 32 fingers) or the low range (group A's 16 fingers). In the low range the output stage's shunt
 feedback is switched off and the driver is biased from a cell whose current rises with
 temperature, which holds the low-range gain when hot. The block is delivered hard, with its own
-bias and range control, and the SoC supplies a 50 uA reference current. The four active cells
-(driver, bias, boost mirror and output stage) are drawn, and the three lumped matches stay
-schematic.
+bias and range control, and the SoC supplies a 50 uA reference current. With both range pins low
+the block is powered down and draws no more than the reference current. The five active cells
+(driver, bias, boost mirror, output stage and power-down detector) are drawn, and the three lumped
+matches stay schematic.
 
 ```
  rfin -[match_in]-- driver + sense 1:8 --[match_inter]-- output group A (16), group B (16) --[match_out]-- rfout
@@ -21,6 +22,7 @@ schematic.
  iref ------------- bias: reference diode, switched legs -+---> driver replica
                           temperature cell (low range) ---+
  hi, hi_b --------> bias, boost, output stage
+                   power-down detector: both pins low pulls rep_a, rep_b and the driver replica to vss
 ```
 
 ## Pins
@@ -35,49 +37,57 @@ schematic.
 | hi | input | 1 selects the high range, static CMOS level from vcc |
 | hi_b | input | complement of hi |
 
-The valid states are (hi, hi_b) = (1, 0) for the high range and (0, 1) for the low range, changed
-with no drive applied.
+The valid states are (hi, hi_b) = (1, 0) for the high range, (0, 1) for the low range and (0, 0)
+for power-down, changed with no drive applied. (1, 1) is not valid.
 
 ## Results
 
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
--12 dBm available power. The four drawn cells are the extracted layouts (capacitance only, with the
-PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
+-13.25 dBm available power. The five drawn cells are the extracted layouts (capacitance only, with
+the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
-`signoff run signoff/gotab.toml` on the design of commit 2fe1666 (build/signoff/gotab/report.json),
-which ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit 9b5ee9d printed the same
-figures for every row, ended SIGNOFF PASS on all five configurations, the four cells' included,
-and took 721 s and 69.8 CPU-minutes. The model's rows are the model bench's,
-fitted to the same netlists.
+`bash .ci/run` on a clean clone of commit 5fd6ec9 (its `signoff run signoff/gotab.toml`,
+build/signoff/gotab/report.json), which ended SIGNOFF PASS on all six configurations. It printed
+3036 s and 235.1 CPU-minutes, but it shared the eight cores with other simulations, which inflates
+both; from the bench times in doc/records.rst the run alone needs about 85 CPU-minutes. The model's
+rows are the model bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.25 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.61 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -4.52 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 27.7% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 30.5% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 1.97 V | fast_cold | rf_hi |
-| Boost settling | at most 10 ns | 5.03 ns | fast_cold | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 1.08 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 82.1 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 17.46 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 11.46 dB | fast_cold | sparam |
-| Rollett K, high range | above 1 | 1.48 | slow_hot | sparam |
-| Rollett K, low range | above 1 | 1.50 | slow_cold | sparam |
-| abs(Delta), high and low range | below 1 | 0.9932 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.86 / 3.78 mA | tt | idle |
+| Output at the fixed drive, high range | at least 11 dBm | 11.93 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.45 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -4.61 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 27.4% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.96 V | fast_cold | rf_hi |
+| Boost settling | at most 10 ns | 4.51 ns | fast_cold | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.90 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 81.7 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 17.92 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.66 dB | fast_cold | sparam |
+| Rollett K, high range | above 1 | 2.04 | slow_cold | sparam |
+| Rollett K, low range | above 1 | 2.62 | slow_cold | sparam |
+| abs(Delta), high and low range | below 1 | 0.9958 | fast_cold | sparam |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.87 / 3.79 mA | tt | idle |
 | High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.18% | tt | idle |
 
 Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.9 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 26.8 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0089 / 0.0032 | slow_cold / slow_hot | kick |
+| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.02 / -10.75 dB | fast_cold / slow_hot | sparam |
+| Second / third harmonic at rfout | at most -20 / -35 dBc | -26.5 / -47.8 dBc | fast_cold | rf_hi |
+| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.880 | slow_hot | vswr |
+| Residual of rfout into a 3:1 load | at most 0.3 | 0.0012 | fast_cold | vswr |
+| Supply current less iref in power-down | at most 1 uA | 0.070 uA | slow_hot | powerdown |
+| S21 in power-down | at most -30 dB | -34.9 dB | slow_hot | powerdown |
+| Enable into the high / low range | at most 1 us | 520 / 125 ns | slow_cold | enable |
+| Return to power-down | at most 1 us | 66 ns | slow_hot | enable |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.0 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 32.3 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0105 / 0.0046 | slow_hot | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0120 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0121 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction, from the same CI run:
@@ -89,29 +99,31 @@ extraction, from the same CI run:
 | gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.57% | slow_cold |
 | gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.92% | fast_cold |
 | gotab_bias | ref_b leg current over iref, against 48/8 | within 5% | -2.23% | slow_cold |
+| gotab_powerdown | ref_a pull-down to vss in power-down, at 0.1 V | at most 2500 ohm | 481 ohm | slow_hot |
 
-The idle run's 30 samples put the low range's spread at 4.4% sigma over mean (no row). The boost
-lifts the replica current by 1.48 (slow_cold) to 2.02 (fast_cold). At the drive replica A sits
-between 1 mV below (slow_cold) and 12 mV above idle, and replica B 8 to 29 mV below, since its
-bypass is small. The least mean base current of an output finger stays positive, 0.77 uA at
-fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and
-abs(S12 S21) is under 1e-7 (sparam, doc/design_review.rst, R16). The crossings of the supply,
-temperature and process ranges are in doc/records.rst.
+The boost lifts the replica current by 1.44 (slow_cold) to 1.99 (fast_cold). At the drive
+replica A sits 1 to 13 mV above idle, and replica B 4 to 22 mV below, since its bypass is small.
+The least mean base current of an output finger stays positive, 0.71 uA at fast_cold. At
+0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and abs(S12 S21) is under
+1e-7 (sparam, doc/design_review.rst, R16). Into the 3:1 load BVcer reads 2.46 V at slow_hot and
+2.77 V at fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.16
+and 2.43 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
 
 The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.19 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.97 dBm | slow_hot | model |
-| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.31 ns | slow_hot | model |
-| The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.13 ns | tt | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.20 dB | slow_cold | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.75 dBm | slow_hot | model |
+| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.48 ns | slow_hot | model |
+| The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.19 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. It is empty. Every
-path of DC current is within the process's density at -4 dBm of drive in both ranges, and the
-boost settles within 10 ns at every crossing of the ranges (doc/records.rst). Two aims without a
-row are short: the high-range spread reads 3.18% against an aim of 2.5%, and iq_lo 3.78 mA
-against an aim of 3.6 mA.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds one entry:
+into the 3:1 load tt reads 0.902 of BVcer (`make vswr`), a corner where the row does not run.
+Every path of DC current is within the process's density at -4 dBm of drive in both ranges (on
+the design of commit 7b88d9f), and every row holds at the crossings of the ranges
+(doc/records.rst). Two aims without a row are short: the high-range spread reads 3.18% against an
+aim of 2.5%, and iq_lo 3.79 mA against an aim of 3.6 mA.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -124,7 +136,8 @@ of a Rapp limiter, two Saleh phase terms give the AM-PM, and the supply current 
 output swing. The model bench fits it at every corner from .ac, .noise and a stepped-drive
 transient of the core, leaving out the steps within 1 dB of the fixed drive, so its output there
 is a prediction. `make sweeps` gave these figures on the design of commit 4762320 (model bench, the
-four active cells extracted), and its signoff run printed the same agreement.
+four active cells extracted), and its signoff run printed the same agreement. They predate the
+retuned matches and the fixed drive of -13.25 dBm, and `make sweeps` has not been run since.
 
 | Corner | Agreement | P1dB high, against small-signal / peak gain | P1dB low, against small-signal / peak gain | AM-PM at -12 dBm, high | Boost adds to P1dB, high / low |
 |---|---|---|---|---|---|
@@ -138,11 +151,13 @@ transient: -150.0 dBm/Hz in the high range and -157.2 dBm/Hz in the low range at
 
 ## Fixed drive
 
-The fixed drive is frozen at -12 dBm available power in bench/common.inc. The drive window runs
-from the drive at which slow_hot gives 11 dBm (about -13.45 dBm) to the drive at which fast_cold
-reaches 2.2 V of peak Vce (about -9.8 dBm), from rf_window runs on the design of commit 4762320. Compression stays negative
-over the window, since the output stage expands. `make window` runs the edges, and
-doc/records.rst keeps them.
+The fixed drive is -13.25 dBm available power, in bench/common.inc. The drive window runs from the
+drive at which slow_hot gives 11 dBm (about -14.1 dBm) to the drive at which fast_cold reaches
+2.2 V of peak Vce (about -9.8 dBm), from `make window` on commit 5fd6ec9. Compression stays
+negative over the window, since the output stage expands. Into a 3:1 load the peak reaches 0.9 of
+BVcer at fast_cold near -12.6 dBm, which bounds the drive before the 2.2 V edge does. The drive
+moved from -12 dBm when the input match was retuned, since the new match delivers about 1 dB
+more of it to the driver. doc/records.rst keeps the edges.
 
 ## Drawn cells
 
@@ -159,10 +174,12 @@ device a finger, so `make folds` folds the bias and boost arrays into one device
 | gotab_driver | 300 by 44 um | one column of 34 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 8 replica units at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
 | gotab_bias | 180 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
 | gotab_boost | 202 by 35 um | diode and the three legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
+| gotab_powerdown | 21 by 11 um | the NOR of the range pins and the three pull-downs in one row, the PMOS pair in its own well, diffusions rising to the lines above, gates dropping to the lines below |
 | gotab_power | 237 by 305 um | 32 fingers in two rows about a central emitter bus on TopMetal1, groups A and B alternating, the 32 replica units (paired in their slots) among them point-symmetric about the centre, each collector strap doubled on Metal5, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
 
 ![gotab_driver](doc/gotab_driver.png) ![gotab_bias](doc/gotab_bias.png)
 ![gotab_boost](doc/gotab_boost.png) ![gotab_power](doc/gotab_power.png)
+![gotab_powerdown](doc/gotab_powerdown.png)
 
 The PNGs are generated by `make pictures` (layout/picture.py) and are committed.
 
@@ -176,6 +193,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 | layout_open_leg | the drains of one row of boost fingers left off their tracks | LVS of gotab_boost (signoff/gotab_boost.toml) |
 | avg_wire_load | the wire load on the boost averaging node typed as 20p in place of 20f, which slows the averaging pole five to eight times | model bench at tt, row boost_memory_tt (signoff/gotab.toml) |
 | driver_sense_on_bus | one sense unit's collector drawn onto the driver's collector bus | LVS of gotab_driver (signoff/gotab_driver.toml) |
+| powerdown_detector | one NMOS of the power-down detector's NOR gated from vcc in place of hi_b, in the schematic and the layout alike, so the detector draws current in power-down | powerdown, row pd_current (signoff/gotab.toml) |
 
 ## Use
 
@@ -192,6 +210,7 @@ is on the pending list.
 | `make layouts` | runs the Magic scripts of the drawn cells into build/layout |
 | `make folds` | extracts the bias and boost cells and folds their parallel fingers for simulation |
 | `make currents` | the DC currents of the drawn cells at -4 dBm of drive, recorded in doc/records.rst |
+| `make vswr` | the 3:1 load at tt, recorded in doc/records.rst and the datasheet |
 | `make overdrive` | the fixed drive in the low range at fast_cold, recorded in doc/records.rst |
 | `make window` | rf_hi at the edges of the drive window, recorded in doc/records.rst |
 | `make crossings` | idle, sparam, rf_hi and headroom at the crossings of the ranges, recorded in doc/records.rst |
@@ -216,6 +235,6 @@ CI runs `bash .ci/run`, which installs what the project uses and calls `make che
 | bench/ | ngspice testbenches and the shared bench environment |
 | gotab/ | Python measurements run as the benches' post scripts, the model and its bench, the finger folding of extracted arrays, and the generators of the plots, sweeps, Touchstone files and the datasheet's table |
 | touchstone/ | the S-parameters of both ranges at every corner, generated by `make touchstone` |
-| signoff/ | the sign-off configurations (gotab and the four drawn cells), the locked rows and the pending list |
+| signoff/ | the sign-off configurations (gotab and the five drawn cells), the locked rows and the pending list |
 | doc/ | the datasheet, the design review table, design failures and records |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
