@@ -206,7 +206,9 @@ active cells extracted (bias and boost folded, ``make folds``) unless the row sa
        0.058 uA without (before the power-down detector, design of commit 71d1e77, runs made
        while the bench was written).
      - ``powerdown`` row pd_current at every corner. rf_hi, sparam, idle and kick at tt and
-       headroom at slow_cold ran without rshunt before it left the configuration.
+       headroom at slow_cold ran without rshunt before it left the configuration, with the same
+       figures, but every transient runs about 3.6 times longer without it, so CI's CPU time went
+       over its budget (doc/records.rst, CPU time of the benches, and signoff/pending).
    * - R19
      - A zero-delay line for the vswr bench's phase k = 0 stops the transient.
      - high

@@ -1062,6 +1062,12 @@ machine shared with other runs): vswr 4.2 CPU-minutes at tt, 5.0 at slow_hot and
 fast_cold; powerdown 0.25 at tt; enable 0.75 to 1.0 at tt. CI runs vswr at two corners and the
 other two at four, and the powerdown_detector fault reruns powerdown at four corners, so they add
 about 15 CPU-minutes to the 69.8 above. ``bash .ci/run`` on a clean clone of commit 5fd6ec9, all
-six configurations, printed 235.1 CPU-minutes and 3036 s, but it ran beside ``make crossings``
-(with its 30 idle samples), ``make window``, ``make touchstone`` and ``make vswr`` on the same
-eight cores, which inflates both, so that figure does not size CI on two cores.
+six configurations, printed 235.1 CPU-minutes and 3036 s (beside other runs on the same eight
+cores). The machine has no hyperthreads, so the CPU time is the benches' own. The cause is the
+move of rshunt out of signoff/gotab.toml (R18): rf_hi at tt took 216.7 s of user time without
+it and 60.5 s with it (``/usr/bin/time`` around ``signoff sim signoff/gotab.toml rf_hi --corner tt
+-j 1`` on commit ae33efb, and on a copy with rshunt=1e9 back in the configuration's options). The
+1 Gohm shunts keep the solver's steps long, and the other transients slow down the same way. A
+deck-level ``.options rshunt=0`` does not lift the configuration's option (the powerdown bench read
+0.375 uA with it), so the fix is to give every deck but powerdown and enable its own rshunt, as
+boost_cut has.
