@@ -21,7 +21,7 @@ comment="6.3 pF shunt at the collector, 7 ohm at twice the carrier"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=pwr_out}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=vss}
 C {gotab_ind.sym} 260 -100 0 0 {name=L2 l=1.42n spiceprefix=X
-comment="1.42 nH series"}
+comment="1.42 nH series, with C3 brings the 50 ohm load to 10.5 ohm at the collector at the carrier"}
 C {lab_pin.sym} 260 -130 0 0 {name=l5 lab=pwr_out}
 C {lab_pin.sym} 260 -70 0 0 {name=l6 lab=mid}
 C {sg13g2_pr/cap_cmim.sym} 360 -100 0 0 {name=C3 model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X
