@@ -33,6 +33,7 @@ layouts: $(LAYOUTS)
 
 build/layout/%.mag: layout/%.tcl layout/parts.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
 
@@ -41,6 +42,7 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 folds: $(FOLDS)
 
 build/folded/%.spice: build/layout/%.mag gotab/fold.py
+	@rm -f $@ build/magic/$*.spice
 	signoff extract -D folded= signoff/$*.toml $* --to build/magic --out build/signoff/extract_$*
 	python3 -m gotab.fold build/magic/$*.spice $@
 

@@ -50,7 +50,8 @@ rload rfout 0 50
 
 xdut rfin rfout vcc 0 iref hi hi_b gotab_probed
 
-.options method=gear reltol=1e-4
+* rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside this deck's mA
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

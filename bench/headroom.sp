@@ -21,7 +21,8 @@ vsd_a vcc_probe leg_a 0.3
 vsd_b vcc_probe leg_b 0.3
 xprobe sense_probe leg_a leg_b avg_probe hi hi_b vcc_probe 0 gotab_boost
 
-.options method=gear reltol=1e-4
+* rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside this deck's mA
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

@@ -18,7 +18,8 @@ vkick kick 0 pulse(0 1 4n 50p 50p 100p 1)
 gkick_inter 0 pwr_in kick 0 1m
 gkick_supply 0 vcc kick 0 10m
 
-.options method=gear reltol=1e-4
+* rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside this deck's mA
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

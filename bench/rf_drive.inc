@@ -9,7 +9,10 @@ rload rfout 0 50
 
 xdut rfin rfout vcc 0 iref hi hi_b gotab
 
-.options method=gear reltol=1e-4
+* rshunt puts 1 Gohm from every node to ground, which keeps ngspice's time step long: rf_hi at tt
+* took 3.6 times the CPU time without it (signoff sim, design 5fd6ec9). Its 0.3 uA or so is nothing
+* beside this deck's mA; powerdown.sp and enable.sp, which read uA, go without it.
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

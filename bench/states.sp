@@ -11,7 +11,8 @@ rload rfout 0 50
 
 xdut rfin rfout vcc 0 iref hi hi_b gotab
 
-.options method=gear
+* rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside this deck's mA
+.options method=gear rshunt=1e9
 
 .control
 set num_threads=1

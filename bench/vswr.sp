@@ -36,7 +36,8 @@ xlone_feed_b lone_feed_b lone_base_b 0 rsil w=0.5e-6 l=100e-6 m=1 b=0
 xlone_b lone_coll_b lone_base_b lone_emit_b 0 npn13G2 Nx=5
 xlone_ballast_b lone_emit_b 0 0 rsil w=5.6e-6 l=10.5e-6 m=1 b=0
 
-.options method=gear reltol=1e-4
+* rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside this deck's mA
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1
