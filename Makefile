@@ -6,9 +6,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := gotab_bias gotab_driver gotab_boost gotab_power gotab_powerdown gotab_match_in gotab_match_inter gotab_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := gotab_power gotab_boost gotab_driver gotab_bias gotab_powerdown
+DRAWN := gotab_power gotab_boost gotab_driver gotab_bias gotab_powerdown gotab_core
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
-FOLDED := gotab_boost gotab_bias gotab_driver
+FOLDED := gotab_boost gotab_bias gotab_driver gotab_core
 FOLDS := $(FOLDED:%=build/folded/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
@@ -36,6 +36,9 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
+
+# The core places the leaves' own .mag files
+build/layout/gotab_core.mag: $(filter-out build/layout/gotab_core.mag,$(LAYOUTS))
 
 # Magic's netlist of a PMOS array has a device a finger, so the arrays are folded for simulation,
 # and shorted dummies are dropped

@@ -20,8 +20,8 @@ ciref_cut iref_cut 0 1p
 lpackage_cut vdd vdd_package_cut 1n
 rpackage_cut vdd_package_cut vcc_cut 0.2
 
-xon rfin_on rfout_on vcc 0 iref hi hi_b avg_on pwr_in_on gotab_core
-xcut rfin_cut rfout_cut vcc_cut 0 iref_cut hi hi_b avg_cut pwr_in_cut gotab_core
+xon rfin_on rfout_on vcc 0 iref hi hi_b avg_on pwr_in_on gotab_test
+xcut rfin_cut rfout_cut vcc_cut 0 iref_cut hi hi_b avg_cut pwr_in_cut gotab_test
 
 * BOOST HOLD
 * 9.4 nF on the mirror gate. The gate sees at least the 283 ohm of its series rsil, so the

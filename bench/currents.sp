@@ -5,8 +5,8 @@ GOTAB DC currents of the drawn cells at the top of the drive sweep
 .include ../netlist/gotab.spice
 
 * PROBED CORE
-* The cells of gotab_core, wired as in netlist/gotab.spice with its wire loads, and a 0 V source
-* in every DC path that leaves a drawn cell.
+* The cells of gotab_core, wired as in netlist/gotab.spice, and a 0 V source in every DC path that
+* leaves a drawn cell. Each cell is its own extraction here, without the core's drawn wiring.
 .subckt gotab_probed rfin rfout vcc vss iref hi hi_b
 xmatch_in rfin in vss gotab_match_in
 xdriver in drv_out_d sense_d drv_d vss_d gotab_driver
@@ -31,15 +31,6 @@ vbias_a rep_a_r rep_a 0
 vbias_b rep_b_r rep_b 0
 vbias_vcc vcc vcc_r 0
 vbias_vss vss_r vss 0
-xwire_in in vss cparasitic c=50f
-xwire_drv_out drv_out vss cparasitic c=50f
-xwire_pwr_in pwr_in vss cparasitic c=50f
-xwire_pwr_out pwr_out vss cparasitic c=50f
-xwire_sense sense vss cparasitic c=20f
-xwire_rep_a rep_a vss cparasitic c=20f
-xwire_rep_b rep_b vss cparasitic c=20f
-xwire_drv drv vss cparasitic c=20f
-xwire_avg avg vss cparasitic c=20f
 .ends gotab_probed
 
 * SOURCE

@@ -28,12 +28,12 @@ xprobe sense_probe leg_a leg_b avg_probe hi hi_b vcc_probe 0 gotab_boost
 set num_threads=1
 
 * DRIVEN
-save v(vcc) v(xdut.avg) v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(vcc_probe) v(avg_probe) i(vsd_a) i(vsd_b)
+save v(vcc) v(xdut.avg) v(xdut.xtest.xcore.rep_a) v(xdut.xtest.xcore.rep_b) v(vcc_probe) v(avg_probe) i(vsd_a) i(vsd_b)
 tran 2p 40n 0 2p
 
 * MEAN OPERATING POINT OF THE LEGS
-let vsd_leg_a = v(vcc) - v(xdut.xcore.rep_a)
-let vsd_leg_b = v(vcc) - v(xdut.xcore.rep_b)
+let vsd_leg_a = v(vcc) - v(xdut.xtest.xcore.rep_a)
+let vsd_leg_b = v(vcc) - v(xdut.xtest.xcore.rep_b)
 let gate_drive = v(vcc) - v(xdut.avg)
 meas tran vsd_a_mean avg vsd_leg_a from=20n to=40n
 meas tran vsd_b_mean avg vsd_leg_b from=20n to=40n

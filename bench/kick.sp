@@ -10,7 +10,7 @@ bsine src source_dc v = v(drive_level) * {emf} * (time < ramp ? 0.5*(1 - cos(pi*
 rsource src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc 0 iref hi hi_b avg pwr_in gotab_core
+xdut rfin rfout vcc 0 iref hi hi_b avg pwr_in gotab_test
 
 * KICKS
 * One 1 V pulse sets the time of both current kicks, and is written out so the measurement finds it.

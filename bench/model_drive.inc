@@ -9,7 +9,7 @@ bsine src source_dc v = v(amp) * sin(2*pi*carrier*time)
 rsource src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc 0 iref hi hi_b avg pwr_in gotab_core
+xdut rfin rfout vcc 0 iref hi hi_b avg pwr_in gotab_test
 
 * rshunt for a long time step, as in rf_drive.inc; its 0.3 uA or so is nothing beside the mA here
 .options method=gear rshunt=1e9
@@ -27,8 +27,8 @@ let output_noise = onoise_spectrum
 echo "output_noise_v = $&output_noise"
 
 * STEPPED DRIVE
-save v(rfout) v(src) v(vdd) i(vsup) v(avg) v(xdut.xpower.emit_ra_0x) v(xdut.xpower.emit_rb_0x)
+save v(rfout) v(src) v(vdd) i(vsup) v(avg) v(xdut.xcore.xpower_emit_ra_0x) v(xdut.xcore.xpower_emit_rb_0x)
 tran 5p $stop 0 5p
-let replica = v(xdut.xpower.emit_ra_0x) + 9*v(xdut.xpower.emit_rb_0x)
+let replica = v(xdut.xcore.xpower_emit_ra_0x) + 9*v(xdut.xcore.xpower_emit_rb_0x)
 write $rawfile v(rfout) v(src) v(vdd) i(vsup) v(avg) replica
 .endc

@@ -24,11 +24,11 @@ ac lin 1 2.44e9 2.44e9
 write rf_ac.raw v(rfout) v(src)
 
 * DRIVEN
-save v(rfout) v(src) v(vdd) v(vcc) i(vsup) v(xdut.avg) v(xdut.xcore.pwr_out)
-save v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(xdut.xcore.xpower.base_a) v(xdut.xcore.xpower.base_b)
-save v(xdut.xcore.xpower.emit_ra_0x) v(xdut.xcore.xpower.emit_rb_0x)
+save v(rfout) v(src) v(vdd) v(vcc) i(vsup) v(xdut.avg) v(xdut.xtest.pwr_out)
+save v(xdut.xtest.xcore.rep_a) v(xdut.xtest.xcore.rep_b) v(xdut.xtest.xcore.xpower_base_a) v(xdut.xtest.xcore.xpower_base_b)
+save v(xdut.xtest.xcore.xpower_emit_ra_0x) v(xdut.xtest.xcore.xpower_emit_rb_0x)
 foreach finger $fingers
-  save v(xdut.xcore.xpower.emit_$finger)
+  save v(xdut.xtest.xcore.xpower_emit_$finger)
 end
 tran 2p 40n 0 2p
 let avg = v(xdut.avg)
@@ -36,8 +36,8 @@ write rf_tran.raw v(rfout) v(src) v(vdd) i(vsup) avg
 
 * CARRIER RIPPLE
 meas tran vcc_pp pp v(vcc) from=30n to=40n
-meas tran rep_a_pp pp v(xdut.xcore.rep_a) from=30n to=40n
-meas tran rep_b_pp pp v(xdut.xcore.rep_b) from=30n to=40n
+meas tran rep_a_pp pp v(xdut.xtest.xcore.rep_a) from=30n to=40n
+meas tran rep_b_pp pp v(xdut.xtest.xcore.rep_b) from=30n to=40n
 let vcc_ripple_mv = vcc_pp * 1e3
 let rep_a_ripple_mv = rep_a_pp * 1e3
 let rep_b_ripple_mv = rep_b_pp * 1e3
@@ -46,10 +46,10 @@ echo "rep_a_ripple_mv = $&rep_a_ripple_mv"
 echo "rep_b_ripple_mv = $&rep_b_ripple_mv"
 
 * REPLICA NODES AT THE DRIVE AGAINST IDLE
-meas tran rep_a_idle find v(xdut.xcore.rep_a) at=0
-meas tran rep_a_driven avg v(xdut.xcore.rep_a) from=30n to=40n
-meas tran rep_b_idle find v(xdut.xcore.rep_b) at=0
-meas tran rep_b_driven avg v(xdut.xcore.rep_b) from=30n to=40n
+meas tran rep_a_idle find v(xdut.xtest.xcore.rep_a) at=0
+meas tran rep_a_driven avg v(xdut.xtest.xcore.rep_a) from=30n to=40n
+meas tran rep_b_idle find v(xdut.xtest.xcore.rep_b) at=0
+meas tran rep_b_driven avg v(xdut.xtest.xcore.rep_b) from=30n to=40n
 let rep_a_shift_mv = (rep_a_driven - rep_a_idle) * 1e3
 let rep_b_shift_mv = (rep_b_driven - rep_b_idle) * 1e3
 echo "rep_a_shift_mv = $&rep_a_shift_mv"
@@ -58,7 +58,7 @@ echo "rep_b_shift_mv = $&rep_b_shift_mv"
 * PEAK VCE OF ANY OUTPUT FINGER
 let vce_peak_v = 0
 foreach finger $fingers
-  let vce = vecmax(v(xdut.xcore.pwr_out) - v(xdut.xcore.xpower.emit_$finger))
+  let vce = vecmax(v(xdut.xtest.pwr_out) - v(xdut.xtest.xcore.xpower_emit_$finger))
   if vce > vce_peak_v
     let vce_peak_v = vce
   end
@@ -67,7 +67,7 @@ echo "vce_peak_v = $&vce_peak_v"
 
 * REPLICA LIFT
 * Replica current is read as its ballast drop, at the start and over the last 10 ns.
-let replica = v(xdut.xcore.xpower.emit_ra_0x) + 9*v(xdut.xcore.xpower.emit_rb_0x)
+let replica = v(xdut.xtest.xcore.xpower_emit_ra_0x) + 9*v(xdut.xtest.xcore.xpower_emit_rb_0x)
 meas tran replica_idle find replica at=0
 meas tran replica_driven avg replica from=30n to=40n
 let replica_lift = replica_driven / replica_idle
@@ -76,8 +76,8 @@ echo "replica_lift = $&replica_lift"
 * LEAST MEAN BASE CURRENT OF AN OUTPUT FINGER
 * The feeds of a group are in parallel, so each finger's mean base current is one feed's drop over its
 * nominal 1390 ohm. The rsil corners move it by a few percent, but not its sign.
-let drop_a = v(xdut.xcore.rep_a) - v(xdut.xcore.xpower.base_a)
-let drop_b = v(xdut.xcore.rep_b) - v(xdut.xcore.xpower.base_b)
+let drop_a = v(xdut.xtest.xcore.rep_a) - v(xdut.xtest.xcore.xpower_base_a)
+let drop_b = v(xdut.xtest.xcore.rep_b) - v(xdut.xtest.xcore.xpower_base_b)
 meas tran feed_a avg drop_a from=20n to=40n
 meas tran feed_b avg drop_b from=20n to=40n
 let base_current_min_ua = feed_a / 1390 * 1e6

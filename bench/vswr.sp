@@ -24,8 +24,8 @@ xdut rfin rfout vcc 0 iref hi hi_b gotab
 * replica voltage with the collectors at 1.2 V, and past 1 it raises the collectors. In the
 * transients it stays at 0 and the copies carry no current.
 vbias_sweep bias_sweep 0 dc 0
-bfeed_a lone_feed_a 0 v = v(xdut.xcore.rep_a) * min(v(bias_sweep), 1)
-bfeed_b lone_feed_b 0 v = v(xdut.xcore.rep_b) * min(v(bias_sweep), 1)
+bfeed_a lone_feed_a 0 v = v(xdut.xtest.xcore.rep_a) * min(v(bias_sweep), 1)
+bfeed_b lone_feed_b 0 v = v(xdut.xtest.xcore.rep_b) * min(v(bias_sweep), 1)
 bcollector collector_drive 0 v = 1.2 + max(v(bias_sweep) - 1, 0)
 vmeter_a collector_drive lone_coll_a 0
 vmeter_b collector_drive lone_coll_b 0
@@ -53,10 +53,10 @@ write vswr_bvcer.raw v(bias_sweep) v(collector_drive) i(vmeter_a) i(vmeter_b)
 foreach phase 1 2 3 4 5 6 7 8
   alterparam phase_step = $phase
   reset
-  save v(rfout) v(xdut.xcore.pwr_out)
-  save v(xdut.xcore.rep_a) v(xdut.xcore.rep_b) v(xdut.xcore.xpower.base_a) v(xdut.xcore.xpower.base_b)
+  save v(rfout) v(xdut.xtest.pwr_out)
+  save v(xdut.xtest.xcore.rep_a) v(xdut.xtest.xcore.rep_b) v(xdut.xtest.xcore.xpower_base_a) v(xdut.xtest.xcore.xpower_base_b)
   foreach finger $fingers
-    save v(xdut.xcore.xpower.emit_$finger)
+    save v(xdut.xtest.xcore.xpower_emit_$finger)
   end
   tran 2p 25n 0 2p
   write vswr_phase_{$phase}.raw

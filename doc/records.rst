@@ -852,8 +852,18 @@ of commit 4762320 with the four active cells extracted.
      - 13.9 mA
      - 14.7 dBm out, 72.9 mA
 
-Planted fault avg_wire_load
----------------------------
+Planted fault avg_hold
+----------------------
+
+Since the wiring between cells is drawn in gotab_core, the fault that slows the boost's averaging
+pole is drawn there too: four 70 um cap_cmim units from avg to vcc beside the boost, in the layout
+and the core's schematic alike. ``signoff sim signoff/gotab.toml model --corner tt`` with the core
+extracted read boost_tau_ns 6.11 ns (5.84 high, 6.11 low) with the slip, against 1.27 ns (0.93
+high, 1.27 low) without it, and agree_db 0.09 dB with it. Row boost_memory_tt (at most 3.3 ns)
+fails. Two units (about 15 pF) read 3.88 ns, too close to the limit to keep.
+
+Planted fault avg_wire_load (before the core was drawn)
+-------------------------------------------------------
 
 signoff run plants the patch and reruns the model bench at every corner. In ``bash .ci/run`` on a
 clean clone of fe4efe5 it read:
@@ -1021,6 +1031,42 @@ The sizes, each with its current and limit beside it in the cell's script:
      - every line
      - Metal2, 0.4 um
      - 0.8 mA
+   * - gotab_core
+     - vss trunk (power 98.0, driver 9.27, bias 0.80 mA)
+     - TopMetal1, 10 um
+     - 150 mA
+   * - gotab_core
+     - vss from the output stage's pin
+     - TopMetal1, 8 um
+     - 120 mA
+   * - gotab_core
+     - vcc trunk (boost 7.80, bias 0.80 mA)
+     - TopMetal1, 4 um
+     - 60 mA
+   * - gotab_core
+     - vcc to the boost's riser
+     - Metal4, 5 um, 45 Via3
+     - 10 mA
+   * - gotab_core
+     - rep_a and rep_b tracks (3.43 and 3.34 mA)
+     - Metal3, 2.5 um
+     - 5.0 mA
+   * - gotab_core
+     - rep_a and rep_b into gotab_power
+     - Metal4, 2 um, 48 Via2 and Via3
+     - 4.0 mA
+   * - gotab_core
+     - boost_a and boost_b taps (3.13 and 3.05 mA)
+     - Metal4, 1.8 um, 12 Via2 and Via3
+     - 3.6 mA
+   * - gotab_core
+     - sense (1.74 mA)
+     - Metal3 and Metal4, 1.5 um, TopMetal1 into the boost
+     - 3.0 mA
+   * - gotab_core
+     - drv_out from the driver (7.39 mA)
+     - Metal5, 6 um
+     - 12 mA
 
 Every path is within its limit at -4 dBm in both ranges. The thinnest are a replica ballast's
 single contact (3.43 mA over 16 units, 0.21 mA, against 0.3 mA), the boost's vcc straps (each
@@ -1028,6 +1074,11 @@ row's share of 7.80 mA against 4.8 mA, with vcc reaching the riser between the t
 the ballast contacts (4.05 against 4.8 mA). The low range's fingers once carried 6.2 mA each at
 this drive, when group A had 8 fingers (doc/failures.rst, Group A's fingers past their emitter
 metal in the low range).
+
+gotab_core's wiring is sized from the same figures. The boost's vcc riser is fed from above over
+the upper strap's landing, so the riser carries only row A's share (3.9 mA) down to the lower strap,
+against 4.8 mA. The output collector current (91.2 mA) reaches the core through the output stage's
+own 20 um TopMetal1 pin.
 
 gotab_powerdown carries no DC current in either range. In power-down its pull-downs only empty
 the bias nodes, and its NOR draws leakage, so the powerdown bench's whole block current (at most

@@ -9,7 +9,7 @@ from gotab.ring import GRID_PER_PERIOD, PERIOD, residual_rms
 PHASES = tuple(range(1, 9))
 GROUPS = ("a", "b")
 FINGERS = tuple(f"{group}_{index}x" for group in GROUPS for index in range(16))
-OUTPUT = "v(xdut.xcore.pwr_out)"
+OUTPUT = "v(xdut.xtest.pwr_out)"
 
 # BVCER
 REFERENCE_V = 1.2
@@ -28,7 +28,7 @@ FEED_OHMS = 1390
 
 
 def emitter(finger):
-    return f"v(xdut.xcore.xpower.emit_{finger})"
+    return f"v(xdut.xtest.xcore.xpower_emit_{finger})"
 
 
 # BVCER OF ONE FINGER
@@ -100,8 +100,8 @@ def phase_figures(path):
 
     currents = {}
     for group in GROUPS:
-        drop = vector(plot, f"v(xdut.xcore.rep_{group})", path).real - \
-            vector(plot, f"v(xdut.xcore.xpower.base_{group})", path).real
+        drop = vector(plot, f"v(xdut.xtest.xcore.rep_{group})", path).real - \
+            vector(plot, f"v(xdut.xtest.xcore.xpower_base_{group})", path).real
         currents[group] = mean_over(time, drop, *BASE_WINDOW) / FEED_OHMS
 
     # Residual of the last whole periods against the swing in the same window

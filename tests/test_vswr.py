@@ -13,7 +13,7 @@ from test_power import parse_figures
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.44e9
 PERIOD = 1 / F0
-OUTPUT = "v(xdut.xcore.pwr_out)"
+OUTPUT = "v(xdut.xtest.pwr_out)"
 
 
 # RAW FILE WRITER
@@ -71,8 +71,8 @@ def phase_raw(path, amplitude=1.0, emitters=None, base_ua=(20.0, 15.0), tone=0.0
         OUTPUT: 1.14 + amplitude * carrier,
     }
     for group, current in zip(vswr.GROUPS, base_ua):
-        columns[f"v(xdut.xcore.rep_{group})"] = np.full(time.size, 0.71)
-        columns[f"v(xdut.xcore.xpower.base_{group})"] = 0.71 - current * 1e-6 * 1390 + 0.001 * carrier
+        columns[f"v(xdut.xtest.xcore.rep_{group})"] = np.full(time.size, 0.71)
+        columns[f"v(xdut.xtest.xcore.xpower_base_{group})"] = 0.71 - current * 1e-6 * 1390 + 0.001 * carrier
     for finger in vswr.FINGERS:
         columns[vswr.emitter(finger)] = np.full(time.size, emitters.get(finger, 0.004)) + 0.002 * carrier
     for name in drop:
