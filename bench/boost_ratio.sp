@@ -1,7 +1,7 @@
 GOTAB boost mirror ratio with a fixed sense current
 
 * FINGER COUNTS
-.param fingers_d = 40
+.param fingers_d = 32
 .param fingers_a = 84
 .param fingers_b = 83
 .csparam nominal_a = {fingers_a / fingers_d}

@@ -387,6 +387,86 @@ largest peak. With the first retune of the input match at -12 dBm, the k = 3 run
 peaked at 2.565 V near 4 ns, and the peak of each later carrier period stayed between 2.50 and
 2.54 V to 24 ns, so the start-up overshoot adds only about 25 mV there.
 
+Quiescent spread by cell
+------------------------
+
+Row iq_hi_spread is sigma over mean of iq_hi over 30 mismatch samples at tt. signoff runs the
+idle deck once a sample with the kit's mismatch sections (mos_tt_mismatch, res_typ_mismatch,
+cap_typ_mismatch and hbt_typ_mismatch) and the sample's number as the seed, and it cannot vary one
+cell alone. We therefore ran the high-range half of signoff's idle sample deck with ngspice
+directly, on the netlist of commit e2d8aa5 as signoff writes it (five cells extracted, the PMOS
+arrays folded), with mm_ok=0 added to every kit device outside the cell or group under study. The
+kit passes mm_ok to the sigma of its agauss and gauss draws, so mm_ok=0 leaves a device at its
+nominal size. With no device switched off, the decks reproduce signoff's 30 samples exactly
+(seeds 1 to 30), and with every device switched off two seeds read the same current. The decks,
+their generator and the results are in /work/runs/boost/spread (make_spread.py, run_one.sh and
+summarize.py, folders base and driver, each with its results.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch (30 samples, seeds 1 to 30)
+     - Sigma of iq_hi
+     - Over the mean
+     - Share of the variance
+   * - every device
+     - 0.282 mA
+     - 3.18%
+     - 100%
+   * - gotab_driver
+     - 0.240 mA
+     - 2.72%
+     - 73%
+   * - gotab_driver, driver replica (8 units, Nx = 1)
+     - 0.192 mA
+     - 2.16%
+     - 46%
+   * - gotab_driver, sense units (8, Nx = 1)
+     - 0.153 mA
+     - 1.73%
+     - 29%
+   * - gotab_driver, driver instances (16, Nx = 4)
+     - 0.022 mA
+     - 0.24%
+     - 1%
+   * - gotab_power (output fingers and replicas)
+     - 0.122 mA
+     - 1.38%
+     - 19%
+   * - gotab_bias
+     - 0.041 mA
+     - 0.46%
+     - 2%
+   * - gotab_boost
+     - 0.009 mA
+     - 0.11%
+     - 0.1%
+   * - gotab_powerdown
+     - 0
+     - 0
+     - 0
+
+The cells' variances add up to 94% of the whole, and the driver's three groups to 105% of the
+driver's, both within the error of 30 samples (about 13% on a sigma). The draws differ from run to
+run, because switched-off devices change the order of the draws, so only variances can be added,
+not each sample's deviation.
+
+The spread comes from the sense path, not from the boost's own devices. The kit draws each
+npn13G2 instance's area with a 10% sigma whatever its Nx, so the eight sense units and the eight
+units of the driver replica each set the sense current to 10%/sqrt(8), 3.5%. The boost mirrors
+the sense current about 4.2 times into the replicas at idle, and each replica's current comes back
+six times in the supply (the replica and its fingers), so 3.5% of the 150 uA idle sense current
+is about 0.13 mA of iq_hi, against 0.153 mA run. The driver replica also sets the driver's own 1.25 mA, which
+adds to its term. The wide PMOS legs of gotab_boost and gotab_bias barely show. The output mirror
+gives 0.122 mA, about 2% of the output's 6 mA.
+
+Replica B grown to 36 units, as revision 3 plans, would only take the output mirror's term to
+about 0.113 mA and iq_hi_spread to about 3.1% (estimate from the variances above). Sixteen units
+in the sense path and in the driver replica would halve those two variances and bring the spread
+near 2.5% (estimate), but both sit in gotab_driver, and the sense ratio of 1/8 must stay. A smaller
+boost share lowers the spread too, at the cost of boost benefit (Attempts on rows,
+boost_benefit).
+
 Attempts on rows
 ----------------
 
@@ -431,6 +511,115 @@ boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
       4.5 ns at slow_hot, 26.8 mV of instantaneous headroom at slow_cold and 1.08 dB of boost
       benefit. RA is drawn at 5 um (commit 2fe1666), and ``make crossings`` on that design gives
       the table above.
+
+boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
+   The row read 0.90 dB at the fixed drive of -13.25 dBm (/work/runs/boost/base_cut_tt, design of
+   commit e2d8aa5, five cells extracted). A copy of that run with probes on the sense current and
+   the replica ballasts, run by ngspice directly (/work/runs/boost/explore/v0_base), shows where
+   the benefit stops. The sense current is 150 uA at idle and 516 uA at the drive (r = 3.43), and
+   the boosted copy's replica currents rise 1.96 times (A) and 1.90 times (B), while those of the
+   cut copy fall to 0.93 and 0.98 of idle. The boost adds its mirror ratio times the sense
+   current's rise. Its idle current, the same ratio times the idle sense current, carries the
+   sense current's mismatch into iq_hi_spread (Quiescent spread by cell, above), which read 3.18%
+   against 3.33%. A larger ratio with the ref legs cut to hold iq_hi raises the lift and that
+   spread term in proportion. At the same spread the lift can only grow through r, with less idle
+   current in the driver and a mirror ratio raised to match, so that the boost's idle current
+   stays. The driver is deep in Class AB at the drive, and its DC current there falls far less
+   than its idle current. Copies with the sizes edited in the extracted netlists
+   (explore/v2_d35_mdr22 and explore/v1_d32_mdr20) read 1.00 dB with the diode at 35 fingers and
+   MDR at 22, and 1.09 dB with 32 and 20. In the second the idle sense current fell to 121 uA but
+   its driven value only to 465 uA (r = 3.85), so the boost's step grew by a sixth.
+
+   1. The boost diode MD went from 40 to 32 fingers and MDR in gotab_bias from 25 to 20 (1.0 mA of
+      driver in the high range). The low range keeps its driver current, so MA went from 42 to 34
+      fingers to hold its ratio there, and MAH from 42 to 50 so that boost_a keeps 84 fingers.
+      Dummy fingers stand in place of the removed ones (8 in the boost array, 5 in the bias
+      array), so both outlines and all pins stay. At -4 dBm the legs then carry 3.79 and 3.72 mA
+      at fast_cold (bench currents, /work/runs/boost/a1_currents_fast_cold), over the 3.6 mA of
+      the 1.8 um tracks, so boost_a and boost_b were widened to 2.05 and 2.25 um. boost_cut reads
+      1.07 dB, every row that was run holds, and ``signoff run`` of signoff/gotab_boost.toml and
+      signoff/gotab_bias.toml ends SIGNOFF PASS. This design is kept.
+
+   The figures before are those of the CI run of commit 5fd6ec9 (README), which the benches of
+   commit e2d8aa5 repeat. Those after come from ``signoff sim`` of the kept design with the five
+   active cells extracted, in the folders /work/runs/boost/final_BENCH_CORNER (the cell
+   configurations in final_signoff_CELL):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - boost_benefit
+        - tt
+        - 0.90 dB
+        - 1.07 dB
+      * - replica_lift (rf_hi)
+        - tt
+        - 1.90
+        - 2.06
+      * - pout_hi
+        - slow_hot / tt / fast_cold
+        - 11.93 / 13.45 / 13.44 dBm
+        - 11.51 / 13.17 / 13.07 dBm
+      * - pae_hi
+        - slow_hot / tt
+        - 27.4 / 30.3%
+        - 26.0 / 29.2%
+      * - compression_hi
+        - slow_hot / fast_cold
+        - -7.27 / -6.26 dB
+        - -8.71 / -7.55 dB
+      * - vce_peak
+        - fast_cold
+        - 1.96 V
+        - 1.92 V
+      * - vcc_ripple
+        - fast_cold
+        - 49.0 mV
+        - 47.0 mV
+      * - boost_settle
+        - slow_hot / fast_cold
+        - 3.94 / 4.51 ns
+        - 3.78 / 4.44 ns
+      * - headroom, headroom_instant
+        - slow_cold
+        - 81.7, 32.3 mV
+        - 72.7, 26.4 mV
+      * - iq_hi, iq_lo
+        - tt
+        - 8.87, 3.79 mA
+        - 8.58, 3.79 mA
+      * - iq_hi_spread (30 samples)
+        - tt
+        - 3.18%
+        - 3.20%
+      * - vswr_vce_margin
+        - fast_cold / slow_hot
+        - 0.877 / 0.880
+        - 0.866 / 0.870
+      * - gain_hi, least
+        - slow_hot
+        - 17.92 dB
+        - 16.05 dB
+      * - s11_hi, worst
+        - fast_cold
+        - -11.02 dB
+        - -11.62 dB
+      * - mirror_a, mirror_b (signoff/gotab_boost.toml), worst
+        - slow_cold
+        - -2.57%
+        - -2.69%
+
+   sparam at the four corners reads gain_hi 1.7 to 1.9 dB lower at every corner, with the driver's
+   gm, gain_lo 0.03 to 0.06 dB higher and s11_lo within 0.1 dB of its old value. The least K in
+   the high range rose from 2.04 to 2.52 (slow_cold), and abs(Delta) stays at most 0.9958. The
+   spread's sigma fell from 0.282 to 0.276 mA, but iq_hi fell by 0.29 mA with the
+   driver's current, so sigma over mean rose a little. The output at slow_hot keeps 0.51 dB over
+   pout_hi, 0.42 dB less than before, because the driver's own gain at the drive falls with its
+   bias.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
@@ -921,13 +1110,16 @@ four cells extracted) on the design of commit 7b88d9f. They read highest at fast
      - 6.69, 8.47, 1.62 mA
      - 7.39, 9.27, 1.74 mA
    * - gotab_boost boost_a, boost_b, vcc
-     - 3.13, 3.05, 7.80 mA
-     - 1.75, 0.00, 3.49 mA
+     - 3.79, 3.72, 9.07 mA
+     - 1.74, 0.00, 3.44 mA
    * - gotab_bias ref_a, ref_b, vcc
      - 0.29, 0.30, 0.80 mA
      - 0.15, 0.00, 0.39 mA
 
 The hottest low-range finger reads 3.33 mA at tt, 3.12 mA at slow_cold and 2.58 mA at slow_hot.
+The boost's row comes from the design with the driver's idle current cut and the mirror ratio
+raised (Attempts on rows, boost_benefit), ``signoff sim signoff/gotab.toml currents --corner
+fast_cold`` in /work/runs/boost/a1_currents_fast_cold, where it read 3.13, 3.05 and 7.80 mA before.
 The sizes, each with its current and limit beside it in the cell's script:
 
 .. list-table::
@@ -995,8 +1187,8 @@ The sizes, each with its current and limit beside it in the cell's script:
      - 3 mA
    * - gotab_boost
      - boost_a and boost_b tracks
-     - Metal2, 1.8 um
-     - 3.6 mA
+     - Metal2, 2.05 and 2.25 um
+     - 4.1 and 4.5 mA
    * - gotab_boost
      - diode track
      - Metal2, 1.1 um
@@ -1023,8 +1215,9 @@ The sizes, each with its current and limit beside it in the cell's script:
      - 0.8 mA
 
 Every path is within its limit at -4 dBm in both ranges. The thinnest are a replica ballast's
-single contact (3.43 mA over 16 units, 0.21 mA, against 0.3 mA), the boost's vcc straps (each
-row's share of 7.80 mA against 4.8 mA, with vcc reaching the riser between the two straps) and
+single contact (3.43 mA over 16 units, 0.21 mA, against 0.3 mA), the boost's vcc straps (row B's
+103 of 199 fingers take 4.69 of the 9.07 mA, against 4.8 mA, with vcc reaching the riser between
+the two straps) and
 the ballast contacts (4.05 against 4.8 mA). The low range's fingers once carried 6.2 mA each at
 this drive, when group A had 8 fingers (doc/failures.rst, Group A's fingers past their emitter
 metal in the low range).

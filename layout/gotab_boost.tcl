@@ -1,14 +1,15 @@
 # FINGER COUNTS
-set fingers_d 40    ;# diode MD
-set fingers_a 42    ;# leg MA, boost_a
+set fingers_d 32    ;# diode MD
+set fingers_a 34    ;# leg MA, boost_a
 set fingers_b 83    ;# leg MB, boost_b
-set fingers_h 42    ;# leg MAH, boost_a, gate on gate_b
+set fingers_h 50    ;# leg MAH, boost_a, gate on gate_b
+set fingers_x 8     ;# dummies where the diode was cut from 40 fingers, so the outline stays
 set unit_fingers 4  ;# fingers of a full unit
 set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
 set ra_length 5
-set rs_width 2.4                 ;# RS, 7 contacts an end: 1.84 mA against 2.1 mA
+set rs_width 2.4                 ;# RS, 7 contacts an end: 1.56 mA against 2.1 mA
 set rs_length 25.65              ;# more than in proportion, since RS's end resistance falls as it widens
 set cs_side 15
 set ca_side 12
@@ -16,21 +17,20 @@ set ca_side 12
 # DC PATHS (um)
 # Sized for fast_cold at -4 dBm of drive, the worst corner, against the process specification's
 # maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it
-# at minimum pitch. The boost_a and boost_b tracks are wider than the estimates need, because
-# with fewer fingers a leg's finger can carry up to the diode's 41 uA in the high range, against
-# the 34 uA that MB's fingers carried at 186.
-set channel_w {1.1 1.8 1.8}      ;# drain tracks d a b, metal2: 1.84, 2.9, 2.8 mA against 2.2, 3.6, 3.6 mA
-set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 3.9 mA against 4.8 mA
-set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 3.9 mA against 4.8 mA
-set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.84 mA against 2.4 mA
-set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.84 mA against 2.36 mA
-set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.092 mA against 0.3 and 0.4 mA
+# at minimum pitch. A strap's share of vcc is its row's share of the fingers, 103 of 199 in
+# row B.
+set channel_w {1.1 2.05 2.25}    ;# drain tracks d a b, metal2: 1.56, 3.79, 3.72 mA against 2.2, 4.1, 4.5 mA
+set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 4.69 mA against 4.8 mA
+set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 4.69 mA against 4.8 mA
+set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.56 mA against 2.4 mA
+set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.56 mA against 2.36 mA
+set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.097 mA against 0.3 and 0.4 mA
 
 # FLOOR PLAN (um)
 set pitch 1.38                   ;# strip pitch of the kit's PCell at l = 1 um
 set row_b_y 11.0
 set gate_a_y {-1.3 -2.1 -2.9}
-set channel_y {5.05 6.75 9.05}
+set channel_y {5.05 6.875 9.275}  ;# a and b widened upward, 0.25 um apart for the wide-metal spacing
 set drain_via_y {5.4 6.75 9.05}  ;# the diode's clear of row A's source strips, which end at 5 um
 set gate_b_y {17.3 18.1 18.9}
 set ntap_a_top -4.2
@@ -75,9 +75,9 @@ proc port_label {name layer x y number} {
 # an odd number of strips over row A (see STRIPS), which centres the rows on each other only
 # when their lengths differ by two strips modulo four. Otherwise the shorter row's middle takes
 # a dummy of two fingers. Every order of the two middles is tried, and the one that puts the
-# legs' centroids nearest the middle of the array is drawn. With 40, 42, 83 and 42 fingers every
-# leg comes within 0.14 um of the middle along the rows. MA, MB and MAH sit 0.2 to 0.3 um toward
-# row B, which holds their smaller units.
+# legs' centroids nearest the middle of the array is drawn. With 32, 34, 83 and 50 fingers and
+# 8 dummies every leg comes within 0.18 um of the middle along the rows. MA, MB and MAH sit 0.2
+# to 0.33 um toward row B, which holds their smaller units.
 proc spread {counts} {
     set half {}
     set total 0
@@ -173,7 +173,7 @@ proc centroids {row_a row_b} {
 set full_a {}
 set full_b {}
 set rests {}
-foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b h $fingers_h] {
+foreach {name count} [list d $fingers_d a $fingers_a b $fingers_b h $fingers_h x $fingers_x] {
     set full [expr {$count / $unit_fingers}]
     lappend full_a $name [expr {($full + 1) / 2}]
     lappend full_b $name [expr {$full / 2}]
@@ -271,7 +271,7 @@ load gotab_boost
 # Each unit is one kit PCell of 5 um fingers, since one finger of 20 um would leave the
 # model's range of 10 um. Its gates are joined by a poly bar on the outer side, and each pair
 # of fingers about a drain strip takes one contact bar and one riser to its gate track. The
-# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.092 mA against 0.16 mA
+# kit's strips are 0.16 um of metal1 with 14 contacts: two fingers, 0.097 mA against 0.16 mA
 # and 4.2 mA.
 array set gate_track {d 0 a 1 b 2 h 2}
 array set drain_track {d 0 a 1 b 2 h 1}
@@ -471,8 +471,8 @@ rect metal5 [expr {$vss_x - 0.35}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.35}] 
 # PORTS
 rect metal1 [expr {$sense_x - 0.13}] [expr {$rs_y - $rs_width + 0.02}] [expr {$sense_x + 0.13}] [expr {$rs_y - 0.02}]
 port_label sense metal1 $sense_x $rs_head_y 1
-port_label boost_a metal2 0.0 [lindex $channel_y 1] 2
-port_label boost_b metal2 0.0 [lindex $channel_y 2] 3
+port_label boost_a metal2 0.0 [lindex $drain_via_y 1] 2
+port_label boost_b metal2 0.0 [lindex $drain_via_y 2] 3
 port_label avg metal3 $x_avg 0.0 4
 port_label hi metal2 [expr {$side_x + 4.0}] $hi_line 5
 port_label hi_b metal1 [expr {$side_x + 0.405}] [expr {$pass_y + 2.8}] 6

@@ -22,11 +22,11 @@ comment="0.34 pF, first pole near 0.2 ns with the diode"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=2.4e-6 l=25.65e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="78 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.84 mA through the seven contacts of each end"}
+comment="78 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.56 mA through the seven contacts of each end"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="diode, low Vsg keeps the sense collector above 0.5 V"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=160u l=1u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="diode, low Vsg keeps the sense collector above 0.5 V. 32 fingers for the driver's 1.0 mA, so the legs keep their idle current and the step under drive grows by a sixth"}
 C {lab_pin.sym} 260 -130 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 220 -100 0 0 {name=l6 lab=diode}
 C {lab_pin.sym} 260 -70 0 1 {name=l7 lab=diode}
@@ -39,20 +39,20 @@ C {sg13g2_pr/cap_cmim.sym} 440 -100 0 0 {name=CA model=cap_cmim w=12e-6 l=12e-6 
 comment="0.22 pF beside about 3 pF of mirror gates"}
 C {lab_pin.sym} 440 -130 0 0 {name=l11 lab=avg}
 C {lab_pin.sym} 440 -70 0 0 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=210u l=1u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="21/20 of the diode, about half of replica A's idle current in the low range"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MA w=170u l=1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="17/16 of the diode, about half of replica A's idle current in the low range, where the driver's idle current is not cut"}
 C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=boost_a}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MB w=415u l=1u ng=83 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="83/40 of the diode, about half of replica B's idle current over its 16 units"}
+comment="83/32 of the diode, about half of replica B's idle current over its 16 units"}
 C {lab_pin.sym} 740 -130 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 700 -100 0 0 {name=l18 lab=gate_b}
 C {lab_pin.sym} 740 -70 0 1 {name=l19 lab=boost_b}
 C {lab_pin.sym} 740 -100 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=MAH w=210u l=1u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="as MA, high range only, for replica A's higher idle current there"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=MAH w=250u l=1u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="high range only, with MA 84 fingers, as many as MB, so the two groups get the same boost"}
 C {lab_pin.sym} 900 -130 0 1 {name=lah1 lab=vcc}
 C {lab_pin.sym} 860 -100 0 0 {name=lah2 lab=gate_b}
 C {lab_pin.sym} 900 -70 0 1 {name=lah3 lab=boost_a}
