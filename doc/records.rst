@@ -621,6 +621,13 @@ boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    pout_hi, 0.42 dB less than before, because the driver's own gain at the drive falls with its
    bias.
 
+   The other benches were run once each at the corner where their rows were thinnest: enable at
+   slow_cold reads 544 ns into the high range (520 ns before), powerdown at slow_hot 0.069 uA and
+   -34.9 dB, kick at slow_hot 0.0118 and 0.0046, and the model bench at slow_hot agree_db
+   0.085 dB and boost_tau_ns 1.44 ns (1.48 ns before). At the crossings fast_high_hot and
+   ff_passives_wcs (``signoff sim bench/crossings.toml rf_hi``) the boost settles in 6.75 and
+   4.95 ns.
+
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
       low-range gain with K above 1 in both ranges (first cut at tt: 11.2 dB).
