@@ -447,18 +447,18 @@ summarize.py, folders base and driver, each with its results.txt).
      - 0
 
 The cells' variances add up to 94% of the whole, and the driver's three groups to 105% of the
-driver's, both within the error of 30 samples (about 13% on a sigma). The draws differ from run to
-run, because switched-off devices change the order of the draws, so only variances can be added,
-not each sample's deviation.
+driver's, both within the error of 30 samples (about 13% on a sigma). A sample's deviations in
+the single-cell runs do not add up to its deviation with every device varied (0.42 mA rms
+apart), so switching devices off changes the others' draws, and only the variances are compared.
 
 The spread comes from the sense path, not from the boost's own devices. The kit draws each
 npn13G2 instance's area with a 10% sigma whatever its Nx, so the eight sense units and the eight
-units of the driver replica each set the sense current to 10%/sqrt(8), 3.5%. The boost mirrors
-the sense current about 4.2 times into the replicas at idle, and each replica's current comes back
-six times in the supply (the replica and its fingers), so 3.5% of the 150 uA idle sense current
-is about 0.13 mA of iq_hi, against 0.153 mA run. The driver replica also sets the driver's own 1.25 mA, which
-adds to its term. The wide PMOS legs of gotab_boost and gotab_bias barely show. The output mirror
-gives 0.122 mA, about 2% of the output's 6 mA.
+units of the driver replica each move the sense current by 10%/sqrt(8), 3.5% sigma. The boost
+mirrors the sense current about 4.2 times into the replicas at idle, and each replica's current
+comes back six times in the supply (the replica and its fingers), so 3.5% of the 150 uA idle
+sense current is about 0.13 mA of iq_hi, against 0.153 mA run. The driver replica also sets the
+driver's own 1.25 mA, which adds to its term. The wide PMOS legs of gotab_boost and gotab_bias
+barely show. The output mirror gives 0.122 mA, about 2% of the output's 6 mA.
 
 Replica B grown to 36 units, as revision 3 plans, would only take the output mirror's term to
 about 0.113 mA and iq_hi_spread to about 3.1% (estimate from the variances above). Sixteen units
@@ -515,33 +515,33 @@ boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
 boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    The row read 0.90 dB at the fixed drive of -13.25 dBm (/work/runs/boost/base_cut_tt, design of
    commit e2d8aa5, five cells extracted). A copy of that run with probes on the sense current and
-   the replica ballasts, run by ngspice directly (/work/runs/boost/explore/v0_base), shows where
-   the benefit stops. The sense current is 150 uA at idle and 516 uA at the drive (r = 3.43), and
-   the boosted copy's replica currents rise 1.96 times (A) and 1.90 times (B), while those of the
-   cut copy fall to 0.93 and 0.98 of idle. The boost adds its mirror ratio times the sense
-   current's rise. Its idle current, the same ratio times the idle sense current, carries the
-   sense current's mismatch into iq_hi_spread (Quiescent spread by cell, above), which read 3.18%
-   against 3.33%. A larger ratio with the ref legs cut to hold iq_hi raises the lift and that
-   spread term in proportion. At the same spread the lift can only grow through r, with less idle
-   current in the driver and a mirror ratio raised to match, so that the boost's idle current
-   stays. The driver is deep in Class AB at the drive, and its DC current there falls far less
-   than its idle current. Copies with the sizes edited in the extracted netlists
-   (explore/v2_d35_mdr22 and explore/v1_d32_mdr20) read 1.00 dB with the diode at 35 fingers and
-   MDR at 22, and 1.09 dB with 32 and 20. In the second the idle sense current fell to 121 uA but
-   its driven value only to 465 uA (r = 3.85), so the boost's step grew by a sixth.
+   the replica ballasts, run by ngspice directly (/work/runs/boost/explore/v0_base), shows where the
+   benefit stops. The sense current, read as the drop across RS over its nominal 78 ohm, is 150 uA
+   at idle and 516 uA at the drive (r = 3.43), and the boosted copy's replica currents rise 1.96
+   times (A) and 1.90 times (B), while those of the cut copy fall to 0.93 and 0.98 of idle. The
+   boost adds its mirror ratio times the sense current's rise. Its idle current, the same ratio
+   times the idle sense current, carries the sense current's mismatch into iq_hi_spread (Quiescent
+   spread by cell, above), which read 3.18% against 3.33%. A larger ratio with the ref legs cut to
+   hold iq_hi raises the lift and that spread term in proportion. At the same spread the lift can
+   only grow through r, with less idle current in the driver and a mirror ratio raised to match, so
+   that the boost's idle current stays. The driver is deep in Class AB at the drive, and its DC
+   current there falls far less than its idle current. Copies with the sizes edited in the extracted
+   netlists (explore/v2_d35_mdr22 and explore/v1_d32_mdr20) read 1.00 dB with the diode at 35
+   fingers and MDR at 22, and 1.09 dB with 32 and 20. In the second the idle sense current fell to
+   121 uA but its driven value only to 465 uA (r = 3.85), so the boost's step grew by a sixth.
 
    1. The boost diode MD went from 40 to 32 fingers and MDR in gotab_bias from 25 to 20 (1.0 mA of
       driver in the high range). The low range keeps its driver current, so MA went from 42 to 34
-      fingers to hold its ratio there, and MAH from 42 to 50 so that boost_a keeps 84 fingers.
-      Dummy fingers stand in place of the removed ones (8 in the boost array, 5 in the bias
-      array), so both outlines and all pins stay. At -4 dBm the legs then carry 3.79 and 3.72 mA
-      at fast_cold (bench currents, /work/runs/boost/a1_currents_fast_cold), over the 3.6 mA of
-      the 1.8 um tracks, so boost_a and boost_b were widened to 2.05 and 2.25 um. boost_cut reads
-      1.07 dB, every row that was run holds, and ``signoff run`` of signoff/gotab_boost.toml and
-      signoff/gotab_bias.toml ends SIGNOFF PASS. This design is kept.
+      fingers to hold its ratio there, and MAH from 42 to 50 so that boost_a keeps 84 fingers. Dummy
+      fingers stand in place of the removed ones (8 in the boost array, 5 in the bias array), so
+      both outlines and all pins stay. At -4 dBm the legs then carry 3.79 and 3.72 mA at fast_cold
+      (bench currents, /work/runs/boost/a1_currents_fast_cold), over the 3.6 mA of the 1.8 um
+      tracks, so boost_a and boost_b were widened to 2.05 and 2.25 um. boost_cut reads 1.07 dB,
+      which meets the aim, every row that was run holds, and ``signoff run`` of
+      signoff/gotab_boost.toml and signoff/gotab_bias.toml ends SIGNOFF PASS. This design is kept.
 
-   The figures before are those of the CI run of commit 5fd6ec9 (README), which the benches of
-   commit e2d8aa5 repeat. Those after come from ``signoff sim`` of the kept design with the five
+   The figures before are those of the CI run of commit 5fd6ec9 (README), which runs of commit
+   e2d8aa5 repeat. Those after come from ``signoff sim`` of the kept design with the five
    active cells extracted, in the folders /work/runs/boost/final_BENCH_CORNER (the cell
    configurations in final_signoff_CELL):
 
