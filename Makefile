@@ -35,7 +35,7 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
-	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
+	@test -s $@ || { echo "no $@, see $(@D)/$*.log:"; grep -v "^Scaled\|read from" $(@D)/$*.log | tail -n 15; exit 1; }
 
 # Magic's netlist of a PMOS array has a device a finger, so the arrays are folded for simulation,
 # and shorted dummies are dropped

@@ -5,10 +5,15 @@ Each NAME becomes the device's cell name in OUT.gds, for example npn5=npn13G2:Nx
 ballast=rsil:w=2u,l=3u. Values that read as whole numbers are passed as numbers, all others as strings.
 """
 import os
+import shutil
 import sys
+import tempfile
 
 
 def kit_library():
+    # The kit's library writes each preprocessed PCell module to TEMP/NAME_pre.py and deletes it
+    # after import, so two layout builds at once remove each other's files. Each run gets its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="parts-")
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
     if not os.path.isdir(python):
@@ -54,6 +59,7 @@ def main(argv):
         box = cell.dbbox()
         print(f"{name}: {device} {params} box {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
     layout.write(argv[0])
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
 
 
 if __name__ == "__main__":
