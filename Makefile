@@ -35,7 +35,7 @@ build/layout/%.mag: layout/%.tcl layout/parts.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
-	@test -s $@ || { echo "no $@, see $(@D)/$*.log"; exit 1; }
+	@test -s $@ || { echo "no $@, see $(@D)/$*.log:"; grep -v "^Scaled\|read from" $(@D)/$*.log | tail -n 15; exit 1; }
 
 # The core places the leaves' own .mag files
 build/layout/gotab_core.mag: $(filter-out build/layout/gotab_core.mag,$(LAYOUTS))
