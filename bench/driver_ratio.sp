@@ -2,7 +2,7 @@ GOTAB driver sense current over driver current at the idle bias
 
 * BIAS
 * drv gets the high-range bias leg, out sits at the supply and sense at the boost diode's level.
-idrv 0 drv 156u
+idrv 0 drv 250u
 vout out 0 {vdd}
 vsense sense 0 0.8
 

@@ -378,3 +378,19 @@ reactive current through the lossy L2. The kept design reads pout_hi 11.85 dBm a
 trap at twice the carrier in place of C1 left under 0.13 V of second harmonic, but the crest then
 took 0.07 to 0.12 V from the fourth harmonic, since above its resonance the trap is inductive and
 no longer shunts the collector. fast_cold still read 0.908 (doc/records.rst, Attempts on rows).
+
+Replica taps past their limits at the top of the drive
+------------------------------------------------------
+
+With the driver replica at 16 units and twice its current, the currents bench at fast_cold (-4 dBm
+of drive, each drawn cell extracted on its own) read the driver's output current 6.99 mA against
+6.61 mA, the sense current 1.68 mA against 1.57 mA, boost_a 4.05 mA against 3.82 mA and rep_a into
+gotab_power 4.35 mA against 4.11 mA (/work/runs/spread/final_currents_fast_cold and
+base_currents_fast_cold). The larger replica current holds drv more firmly against the driver's base
+current under drive, which is the likely cause. The core's metal4 taps on boost_a and rep_a had been
+sized for the figures before the boost change (1.8 um for 3.1 mA, 2.0 um for 3.4 mA), so both were
+already past their limits. The boost taps now take the boost lines' own heights (2.05 and 2.25 um,
+4.1 and 4.5 mA) and the power taps 2.25 um (4.5 mA). The vcc straps of gotab_boost (2.4 um of
+metal2, 4.8 mA) were sized for 4.69 mA of a 9.07 mA supply, and the supply now reads 9.71 mA, so row
+B's strap carries 5.03 mA by its share of the fingers. That strap was grown upward to 2.7 um
+(5.4 mA), and row A's keeps 2.4 um for its 4.68 mA.

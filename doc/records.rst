@@ -467,6 +467,11 @@ near 2.5% (estimate), but both sit in gotab_driver, and the sense ratio of 1/8 m
 boost share lowers the spread too, at the cost of boost benefit (Attempts on rows,
 boost_benefit).
 
+The driver replica now has 16 units, which halves its share (Attempts on rows, iq_hi_spread). The
+sense units stay at 8. A second set of eight would set the sense ratio at 1/4 and need the boost's
+mirror ratio halved to match, and their extra sense current, about 175 uA in the low range
+(estimate, an eighth of the driver's 1.4 mA), would take iq_lo over 4 mA.
+
 Attempts on rows
 ----------------
 
@@ -627,6 +632,132 @@ boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    0.085 dB and boost_tau_ns 1.44 ns (1.48 ns before). At the crossings fast_high_hot and
    ff_passives_wcs (``signoff sim bench/crossings.toml rf_hi``) the boost settles in 6.75 and
    4.95 ns.
+
+iq_hi_spread (at most 3.33%, aim 3.0%)
+   With the drawn core extracted the row read 3.43% (/work/runs/merge/idle_tt). The same design
+   read 3.08% over 100 samples (``--samples 100``, /work/runs/spread/base_idle_tt_100, core
+   extracted), so its 30 samples sit high.
+
+   1. The driver replica QR went from 8 to 16 units of Nx = 1, eight slots at each end of the
+      driver's column, so that the replica and the driver keep one centroid. MDR in gotab_bias
+      went from 20 to 40 fingers (250 uA, 1.0 mA of driver in the high range) and MDL from 24 to
+      48, so that the low range keeps its driver current. The driver grew from 300 to 363 um and
+      the bias cell from 180 to 218 um, and the core is 408 um across in place of 346 um, with
+      every cell where it was. bench/driver_ratio.sp feeds drv with the new high-range 250 uA.
+      idle reads iq_hi_spread 3.22% over the row's 30 samples and 2.92% over 100
+      (/work/runs/spread/final_idle_tt and final_idle_tt_100, core extracted), so the aim is missed by
+      0.22 points on the row's own figure. Halving the replica's variance should have cut sigma by
+      about 12%, and the runs show 4% (30 samples) and 2% (100 samples), within the error of the
+      estimate. Both replica legs carry twice their current, so iq_hi rose from 8.58 to 8.73 mA
+      and iq_lo from 3.79 to 3.98 mA, 17 uA under its limit. Under drive the stiffer replica
+      raised the boost and replica currents past three paths' limits, and the core's taps and the
+      boost's upper vcc strap were widened (doc/failures.rst, Replica taps past their limits at
+      the top of the drive). Every row that was run holds.
+
+   The figures before come from a copy of commit bad6f6d rebuilt in /work/runs/spread/base
+   (folders /work/runs/spread/base_BENCH_CORNER) and from /work/runs/merge for idle and vswr.
+   Those after are in /work/runs/spread/final_BENCH_CORNER. Every run has the drawn core
+   extracted and the matches schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - iq_hi_spread (30 samples)
+        - tt
+        - 3.43%
+        - 3.22%
+      * - iq_hi_spread (100 samples)
+        - tt
+        - 3.08%
+        - 2.92%
+      * - iq_hi, iq_lo
+        - tt
+        - 8.58, 3.79 mA
+        - 8.73, 3.98 mA
+      * - core_iq_hi (signoff/gotab_core.toml)
+        - tt
+        - 8.58 mA
+        - 8.73 mA
+      * - boost_benefit
+        - tt
+        - 0.99 dB
+        - 0.96 dB
+      * - replica_lift (rf_hi)
+        - slow_hot / fast_cold
+        - 1.85 / 2.22
+        - 1.87 / 2.27
+      * - pout_hi
+        - slow_hot / fast_cold
+        - 12.08 / 13.61 dBm
+        - 12.22 / 13.82 dBm
+      * - pae_hi
+        - slow_hot / fast_cold
+        - 27.8 / 28.8%
+        - 28.1 / 29.3%
+      * - compression_hi
+        - slow_hot / fast_cold
+        - -9.35 / -7.94 dB
+        - -9.32 / -8.22 dB
+      * - vce_peak
+        - fast_cold
+        - 1.97 V
+        - 1.99 V
+      * - vcc_ripple
+        - slow_hot / fast_cold
+        - 40.3 / 50.0 mV
+        - 40.9 / 51.1 mV
+      * - boost_settle
+        - slow_hot / fast_cold
+        - 3.72 / 4.33 ns
+        - 3.96 / 4.62 ns
+      * - h2, h3
+        - fast_cold
+        - -26.7, -47.7 dBc
+        - -26.9, -47.9 dBc
+      * - headroom, headroom_instant
+        - slow_cold
+        - 69.9, 21.4 mV
+        - 68.6, 19.9 mV
+      * - gain_hi, gain_lo
+        - slow_hot
+        - 15.99, 12.50 dB
+        - 16.16, 12.68 dB
+      * - s11_hi, s11_lo
+        - slow_hot
+        - -13.56, -10.34 dB
+        - -13.80, -10.35 dB
+      * - k_hi, k_lo
+        - slow_hot
+        - 2.77, 2.63
+        - 2.70, 2.57
+      * - vswr_vce_margin
+        - fast_cold / slow_hot
+        - 0.892 / 0.888
+        - 0.896 / 0.889
+      * - enable_hi, enable_lo, pd_return
+        - slow_cold
+        - 544, 124, 62 ns
+        - 572, 109, 65 ns
+      * - sense_ratio (signoff/gotab_driver.toml), worst, drv fed 156 uA before and 250 uA after
+        - fast_cold
+        - -0.92%
+        - -0.79%
+      * - ref_b_ratio (signoff/gotab_bias.toml), worst
+        - slow_cold
+        - -2.23%
+        - -2.23%
+
+   The driver gains a little with the stiffer replica (gain_hi 0.16 dB more at slow_hot, pout_hi
+   0.14 and 0.21 dB more), and the boost settles 0.24 to 0.28 ns later. vswr_vce_margin at fast_cold
+   keeps 0.004 of its limit, against 0.008 before, and the stretch row vswr_vce_peak reads 2.48 V
+   there (2.47 V before).
+
+   With the fault of tests/faults/replica_units.patch (8 of the 16 units drawn as dummies) idle
+   reads iq_lo 6.46 mA against 3.98 mA (/work/runs/spread/fault_idle_tt), so the fault is still caught.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
@@ -1137,6 +1268,9 @@ The hottest low-range finger reads 3.33 mA at tt, 3.12 mA at slow_cold and 2.58 
 The boost's row comes from the design with the driver's idle current cut and the mirror ratio
 raised (Attempts on rows, boost_benefit), ``signoff sim signoff/gotab.toml currents --corner
 fast_cold`` in /work/runs/boost/a1_currents_fast_cold, where it read 3.13, 3.05 and 7.80 mA before.
+With the driver replica at 16 units the driver, boost and replica paths read 6 to 7% higher at
+the same drive, and the core's taps and the boost's upper vcc strap were widened (doc/failures.rst,
+Replica taps past their limits at the top of the drive). The scripts carry those figures.
 The sizes, each with its current and limit beside it in the cell's script:
 
 .. list-table::

@@ -3,22 +3,21 @@ set fingers_md 8      ;# iref diode
 set fingers_ma 24     ;# ref_a
 set fingers_mah 24    ;# ref_a, high range
 set fingers_mb 48     ;# ref_b, high range
-set fingers_mdr 20    ;# drv, high range
-set fingers_x 5       ;# dummies where drv was cut from 25 fingers, so the outline stays
+set fingers_mdr 40    ;# drv, high range
 set fingers_mti 5     ;# tnode, low range
 set fingers_mt 4      ;# tref diode
-set fingers_mdl 24    ;# drv, low range
+set fingers_mdl 48    ;# drv, low range
 set units_qt 4
 set units_qtm 8
 set rt_length 84      ;# RT, um
 
 # CURRENT PATHS (um, cuts)
 # Worst corner of either range, extracted cell with its outputs held at their idle levels.
-set vcc_strap 1.0     ;# 0.81 mA, metal2 2 mA/um
-set vcc_riser 1.0     ;# 0.81 mA, metal3 2 mA/um
-set vcc_via 0.8       ;# 2 by 2 via2 cuts a strap, 0.81 mA against 0.4 mA a cut
+set vcc_strap 1.0     ;# 0.94 mA, metal2 2 mA/um
+set vcc_riser 1.0     ;# 0.94 mA, metal3 2 mA/um
+set vcc_via 0.8       ;# 2 by 2 via2 cuts a strap, 0.94 mA against 0.4 mA a cut
 set ref_b_width 0.8   ;# 0.30 mA, metal2 2 mA/um
-set drv_width 0.4     ;# 0.22 mA, metal2 2 mA/um
+set drv_width 0.4     ;# 0.44 mA, metal2 2 mA/um
 set ref_a_width 0.4   ;# 0.30 mA, metal2 2 mA/um
 set iref_width 0.4    ;# 0.05 mA, metal2 and metal3 2 mA/um
 set tnode_width 0.4   ;# under 0.07 mA, metal2 and metal3 2 mA/um
@@ -126,7 +125,7 @@ proc rows {counts} {
 # Legs: d MD, a MA, h MAH, b MB, r MDR, t MTI, m MT, k MDL, x dummy
 array set gate_slot {d 0 a 0 h 1 b 1 r 1 t 2 m 0 k 0}
 array set drain_slot {d 0 a 1 h 1 b 2 r 3 t 4 m 0 k 3}
-lassign [rows [list d $fingers_md a $fingers_ma h $fingers_mah b $fingers_mb r $fingers_mdr t $fingers_mti x $fingers_x]] main_a main_b
+lassign [rows [list d $fingers_md a $fingers_ma h $fingers_mah b $fingers_mb r $fingers_mdr t $fingers_mti]] main_a main_b
 lassign [rows [list m $fingers_mt k $fingers_mdl]] tref_a tref_b
 puts "gotab_bias main A: [join $main_a {}]"
 puts "gotab_bias main B: [join $main_b {}]"

@@ -9,7 +9,7 @@ set finger_w 5      ;# um
 
 # AVERAGING PARTS (um)
 set ra_length 5
-set rs_width 2.4                 ;# RS, 7 contacts an end: 1.56 mA against 2.1 mA
+set rs_width 2.4                 ;# RS, 7 contacts an end: 1.82 mA against 2.1 mA
 set rs_length 25.65              ;# more than in proportion, since RS's end resistance falls as it widens
 set cs_side 15
 set ca_side 12
@@ -19,11 +19,12 @@ set ca_side 12
 # maximum current densities. A contact bar counts as the 0.16 um contacts that would fit in it
 # at minimum pitch. A strap's share of vcc is its row's share of the fingers, 103 of 199 in
 # row B.
-set channel_w {1.1 2.05 2.25}    ;# drain tracks d a b, metal2: 1.56, 3.79, 3.72 mA against 2.2, 4.1, 4.5 mA
-set strap_w 2.4                  ;# vcc strap over each tap row, metal2: 4.69 mA against 4.8 mA
-set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: 4.69 mA against 4.8 mA
-set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.56 mA against 2.4 mA
-set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.56 mA against 2.36 mA
+set channel_w {1.1 2.05 2.25}    ;# drain tracks d a b, metal2: 1.82, 4.05, 3.98 mA against 2.2, 4.1, 4.5 mA
+set strap_w 2.4                  ;# vcc strap over row A's tap row, metal2: 4.68 mA against 4.8 mA
+set strap_b_w 2.7                ;# the same over row B's, grown upward: 5.03 mA against 5.4 mA
+set vcc_riser {2.4 2.0}          ;# metal3 width, landing height of 20 via2 a strap: row A's 4.68 mA against 4.8 mA
+set diode_riser {1.2 0.7}        ;# metal3 width, landing height of 6 via2 on the track: 1.82 mA against 2.4 mA
+set head_pad 1.0                 ;# metal1 beyond RS's diode end, 2.36 um across, 10 via1 and 15 via2: 1.82 mA against 2.36 mA
 set column_w 0.3                 ;# metal1 on each strip, one via1 on a drain: two fingers, 0.097 mA against 0.3 and 0.4 mA
 
 # FLOOR PLAN (um)
@@ -365,8 +366,8 @@ rect nwell [expr {$strip_start - 0.4}] [expr {$ntap_a_top - 1.35}] [expr {$side_
 
 # Metal2 straps over the tap rows carry each row's source current to the vcc riser.
 set strap_end [expr {$x_vcc + $vcc_w / 2.0}]
-foreach strap_y [list [expr {$ntap_a_top - 0.5}] [expr {$ntap_b_top - 0.5}]] {
-    rect metal2 -0.3 [expr {$strap_y - $strap_w / 2.0}] $strap_end [expr {$strap_y + $strap_w / 2.0}]
+foreach strap_y [list [expr {$ntap_a_top - 0.5}] [expr {$ntap_b_top - 0.5}]] width [list $strap_w $strap_b_w] {
+    rect metal2 -0.3 [expr {$strap_y - $strap_w / 2.0}] $strap_end [expr {$strap_y - $strap_w / 2.0 + $width}]
     for {set xv 0.0} {$xv < $x_vcc - $vcc_w} {set xv [expr {$xv + 1.0}]} {
         via1 $xv $strap_y
     }

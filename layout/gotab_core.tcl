@@ -1,22 +1,22 @@
 # DC PATHS (um)
 # Currents are the fast_cold figures at -4 dBm of drive in doc/records.rst (Current densities),
 # the worst corner, and limits are the process specification's maximum current densities.
-set vss_trunk 10.0               ;# topmetal1: 108 mA (power 98, driver 9.3, bias 0.8) against 150 mA
-set power_vss 8.0                ;# topmetal1 from the power's vss pin: 98 mA against 120 mA
-set driver_vss 6.8               ;# topmetal1, the pin's height: 9.3 mA against 102 mA
-set vcc_trunk 4.0                ;# topmetal1: 8.6 mA (boost 7.8, bias 0.8) against 60 mA
-set boost_vcc 5.0                ;# metal4 to the boost's riser: 7.8 mA against 10 mA, 45 via3 and 10 TopVia1
-set rep_track 2.5                ;# rep_a and rep_b, metal3: 3.4 mA against 5 mA
-set rep_tap 2.0                  ;# metal4 into the power's lines: 3.4 mA against 4 mA, 48 via2 and via3
-set boost_tap 1.8                ;# metal4 from boost_a and boost_b, the lines' height: 3.1 mA against 3.6 mA
-set sense_w 1.5                  ;# metal3 and metal4: 1.7 mA against 3 mA
-set bias_vcc 1.0                 ;# metal4 from the bias's vcc line: 0.8 mA against 2 mA
-set signal_w 0.6                 ;# drv, iref, hi, hi_b, avg and the bias's legs: 0.3 mA at most against 1.2 mA
-set line_tap 0.4                 ;# metal4 on a leaf's 0.4 um line: 0.3 mA against 0.8 mA
+set vss_trunk 10.0               ;# topmetal1: 115 mA (power 106, driver 8.9) against 150 mA
+set power_vss 8.0                ;# topmetal1 from the power's vss pin: 106 mA against 120 mA
+set driver_vss 6.8               ;# topmetal1, the pin's height: 10.2 mA against 102 mA
+set vcc_trunk 4.0                ;# topmetal1: 10.6 mA (boost 9.7, bias 0.9) against 60 mA
+set boost_vcc 5.0                ;# metal4 to the boost's riser: 9.7 mA against 10 mA, 45 via3 and 10 TopVia1
+set rep_track 2.5                ;# rep_a and rep_b, metal3: 4.35 mA against 5 mA
+set rep_tap 2.25                 ;# metal4 into the power's lines: 4.35 mA against 4.5 mA, 48 via2 and via3
+set boost_tap {2.05 2.25}        ;# metal4 from boost_a and boost_b, the lines' heights: 4.05 and 3.98 mA against 4.1 and 4.5 mA
+set sense_w 1.5                  ;# metal3 and metal4: 1.8 mA against 3 mA
+set bias_vcc 1.0                 ;# metal4 from the bias's vcc line: 0.9 mA against 2 mA
+set signal_w 0.6                 ;# drv, iref, hi, hi_b, avg and the bias's legs: 0.45 mA at most against 1.2 mA
+set line_tap 0.4                 ;# metal4 on a leaf's 0.4 um line: 0.45 mA against 0.8 mA
 
 # RF LINES (um)
 set pwr_in_w 6.0                 ;# metal5, no DC
-set drv_out_w 6.0                ;# metal5: 7.4 mA against 12 mA
+set drv_out_w 6.0                ;# metal5: 8.1 mA against 12 mA
 set in_w 2.0                     ;# metal5, 64 uA
 
 # FLOOR PLAN (um)
@@ -152,9 +152,10 @@ set vss_band -206.0
 rect metal6 -4.0 -194.0 4.0 [expr {$vss_band - $power_vss / 2.0}]
 hline metal6 [expr {$vss_x - $vss_trunk / 2.0}] 4.0 $vss_band $power_vss
 # rep_a and rep_b: cuts on the bias lines below the rows, clear of the base_b tab at -14 to -7
-foreach {net y} {rep_a -101.0 rep_b -98.6} {
+# Each tap's metal4 is wider than its stack and grows away from the other tap.
+foreach {net y side} {rep_a -101.0 -1 rep_b -98.6 1} {
     stack 2 4 -26.0 [expr {$y - 0.9}] -21.0 [expr {$y + 0.9}]
-    to_track $net -21.0 $y $rep_tap
+    to_track $net -21.0 [expr {$y + $side * ($rep_tap / 2.0 - 1.0)}] $rep_tap
 }
 # hi from below the pin, hi_b from the vertical line on the left edge
 stack 2 3 -76.0 -196.2 -75.5 -194.9
@@ -184,10 +185,11 @@ foreach {net y} {sense 15.75 drv 9.25} {
 }
 
 # BOOST
-line_tap rep_a boost 0.3 6.75 $boost_tap $boost_tap 1.2
-line_tap rep_b boost 0.3 9.05 $boost_tap $boost_tap 1.2
+lassign $boost_tap tap_a tap_b
+line_tap rep_a boost 0.3 6.875 $tap_a $tap_a 1.2
+line_tap rep_b boost 0.3 9.275 $tap_b $tap_b 1.2
 # avg, hi_b and hi rise on metal3 above the cell. vcc comes down from metal4 onto the riser over
-# the upper strap's landing, so the riser below carries only row A's 3.9 mA, against 4.8 mA.
+# the upper strap's landing, so the riser below carries only row A's 4.68 mA, against 4.8 mA.
 set band [expr {[lindex $boost_at 1] + 21.8}]
 lassign [at boost 154.7 18.0] x y
 vline metal3 $x $y [expr {$band + 6.0}] 0.4
@@ -219,7 +221,7 @@ vline metal4 $x [expr {$under - 6.5}] [expr {$y + 0.3}] 0.7
 to_trunk $vss_x $x [expr {$under - 6.5}] $signal_w
 
 # BIAS
-foreach {net y cuts} {rep_a 6.7 0.6 rep_b 7.7 1.2 drv 8.7 0.6 iref -1.3 0.6} {
+foreach {net y cuts} {rep_a 6.7 0.6 rep_b 7.7 1.2 drv 8.7 1.2 iref -1.3 0.6} {
     set height [expr {$net eq "rep_b" ? 0.8 : 0.4}]
     line_tap $net bias 0.2 $y $height $height $cuts
 }
@@ -230,14 +232,14 @@ rect via3 [expr {$x + 0.1}] [expr {$y - 0.4}] [expr {$x + 2.1}] [expr {$y + 0.4}
 to_trunk $vcc_x [expr {$x + 2.2}] $y $bias_vcc
 # hi and hi_b drop on metal3 from the lines' ends, vss from the tap row's metal1
 set under [expr {[lindex $bias_at 1] - 23.03}]
-foreach {net x y drop} {hi 164.6 -13.9 3.0 hi_b 162.6 -14.7 5.0} {
+foreach {net x y drop} {hi 178.6 -13.9 3.0 hi_b 176.6 -14.7 5.0} {
     lassign [at bias $x $y] cx cy
     stack 2 3 [expr {$cx - 0.3}] [expr {$cy - 0.1}] [expr {$cx + 0.3}] [expr {$cy + 0.1}]
     vline metal3 $cx [expr {$under - $drop}] [expr {$cy + 0.2}] 0.6
     stack 3 4 [expr {$cx - 0.2}] [expr {$under - $drop - 0.3}] [expr {$cx + 0.2}] [expr {$under - $drop + 0.3}]
     to_track $net [expr {$cx + 0.3}] [expr {$under - $drop}] $signal_w
 }
-lassign [at bias 53.0 -22.7] x y
+lassign [at bias 67.0 -22.7] x y
 rect metal1 [expr {$x - 1.0}] [expr {$under - 8.0}] [expr {$x + 1.0}] [expr {$y + 0.1}]
 stack 1 4 [expr {$x - 0.9}] [expr {$under - 8.0}] [expr {$x + 0.9}] [expr {$under - 6.6}]
 to_trunk $vss_x [expr {$x - 1.0}] [expr {$under - 7.3}] 1.4

@@ -7,23 +7,23 @@ set coupling_side 13
 
 # Column from bottom to top: X dummy, R replica, D driver, S sense. Every third slot of the
 # driver group is a sense unit, and the column is a palindrome, so both groups share one centroid.
-set column [concat {X R R R R} [lrepeat 8 D S D] {R R R R X}]
+set column [concat X [lrepeat 8 R] [lrepeat 8 D S D] [lrepeat 8 R] X]
 
 # FLOOR PLAN (um)
 set pitch 7.8
-set vss_bus {-14.5 -8.5}         ;# 8.8 mA, limit 12 mA on Metal3
-set drv_track {8.5 10.0}         ;# 0.16 mA, limit 3 mA on Metal3
+set vss_bus {-14.5 -8.5}         ;# 10.2 mA, limit 12 mA on Metal3
+set drv_track {8.5 10.0}         ;# 0.44 mA, limit 3 mA on Metal3
 set in_track {11.5 13.5}         ;# 64 uA, limit 4 mA on Metal3
-set sense_track {15.0 16.5}      ;# 1.5 mA, limit 3 mA on Metal3, and 0.19 mA a unit in 9 cuts
-set out_bus {18.0 24.0}          ;# 7.2 mA, limit 12 mA on Metal3
-set collector_strap {1.02 2.3}   ;# 0.45 mA a driver, limit 1.28 mA on Metal1 and 16.8 mA in 42 cuts
-set emitter_strap {-0.785 0.77}  ;# 0.45 mA a driver, limit 3.1 mA on Metal2 and 15.6 mA in 39 cuts
+set sense_track {15.0 16.5}      ;# 1.8 mA, limit 3 mA on Metal3, and 0.23 mA a unit in 9 cuts
+set out_bus {18.0 24.0}          ;# 8.1 mA, limit 12 mA on Metal3
+set collector_strap {1.02 2.3}   ;# 0.51 mA a driver, limit 1.28 mA on Metal1 and 16.8 mA in 42 cuts
+set emitter_strap {-0.785 0.77}  ;# 0.51 mA a driver, limit 3.1 mA on Metal2 and 15.6 mA in 39 cuts
 set base_strap {-1.42 -1.02}     ;# 3.6 uA a driver, limit 0.4 mA on Metal1 and 1.6 mA in 4 cuts
-set diode_strap {-0.4 0.4}       ;# 20 uA a replica unit, limit 0.8 mA on Metal1 and 1.2 mA in 3 cuts
+set diode_strap {-0.4 0.4}       ;# 28 uA a replica unit, limit 0.8 mA on Metal1 and 1.2 mA in 3 cuts
 set pin_bottom -13.0
-set pin_top -7.0                 ;# vss 8.8 mA and out 7.2 mA, limit 62 mA in 156 cuts a level, 69 mA in 49 TopVia1
+set pin_top -7.0                 ;# vss 10.2 mA and out 8.1 mA, limit 62 mA in 156 cuts a level, 69 mA in 49 TopVia1
 set feedback_x 26.0
-set top_y 266.0
+set top_y [expr {([llength $column] - 1) * $pitch + 8.6}]
 
 # HELPERS
 proc um {value} {return [format %.3fum $value]}
@@ -65,7 +65,7 @@ exec $::env(PYTHON_EXE) ../../layout/parts.py gotab_driver_parts.gds \
     driver_feedback=rsil:w=[lindex $feedback 0]u,l=[lindex $feedback 1]u \
     driver_bypass=cmim:w=${bypass_side}u,l=${bypass_side}u \
     driver_coupling=cmim:w=${coupling_side}u,l=${coupling_side}u \
-    driver_tap=ptap1:w=1u,l=265u
+    driver_tap=ptap1:w=1u,l=[format %.1f [expr {$top_y - 1.0}]]u
 
 # Start empty: load would read the cell left by the last run.
 file delete -force gotab_driver.mag

@@ -41,14 +41,14 @@ C {lab_pin.sym} 600 -330 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 560 -300 0 0 {name=l14 lab=gate_hi}
 C {lab_pin.sym} 600 -270 0 1 {name=l15 lab=ref_b}
 C {lab_pin.sym} 600 -300 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=100u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="125 uA into the driver replica in the high range, 1.0 mA of driver. The lower bias raises the driver's DC rise under drive, which gives the boost its lift at less spread"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MDR w=200u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="250 uA into the driver's 16 replica units in the high range, 1.0 mA of driver. The lower bias raises the driver's DC rise under drive, which gives the boost its lift at less spread"}
 C {lab_pin.sym} 760 -330 0 1 {name=l17 lab=vcc}
 C {lab_pin.sym} 720 -300 0 0 {name=l18 lab=gate_hi}
 C {lab_pin.sym} 760 -270 0 1 {name=l19 lab=drv}
 C {lab_pin.sym} 760 -300 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDL w=120u l=1u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
-comment="about 175 uA at 27 C into the driver replica in the low range, rising with temperature"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MDL w=240u l=1u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
+comment="about 350 uA at 27 C into the driver replica in the low range, rising with temperature"}
 C {lab_pin.sym} 920 -330 0 1 {name=l21 lab=vcc}
 C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=tref}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=drv}

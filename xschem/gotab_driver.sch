@@ -25,8 +25,8 @@ C {lab_pin.sym} 240 -130 0 1 {name=l5 lab=sense}
 C {lab_pin.sym} 200 -100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 240 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 240 -100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -100 0 0 {name=QR[7:0] model=npn13G2 spiceprefix=X Nx=1
-comment="8 units of 64 sets the driver at 8 times drv"}
+C {sg13g2_pr/npn13G2.sym} 460 -100 0 0 {name=QR[15:0] model=npn13G2 spiceprefix=X Nx=1
+comment="16 units of 64 sets the driver at 4 times drv. Sixteen in place of eight halve the replica's share of the quiescent spread"}
 C {lab_pin.sym} 480 -130 0 1 {name=l9 lab=drv}
 C {lab_pin.sym} 440 -100 0 0 {name=l10 lab=drv}
 C {lab_pin.sym} 480 -70 0 1 {name=l11 lab=vss}

@@ -173,11 +173,11 @@ device a finger, so `make folds` folds the bias and boost arrays into one device
 
 | Cell | Size | Arrangement |
 |---|---|---|
-| gotab_driver | 300 by 44 um | one column of 34 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 8 replica units at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
-| gotab_bias | 180 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
+| gotab_driver | 363 by 44 um | one column of 42 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 16 replica units in two groups of 8 at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
+| gotab_bias | 218 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
 | gotab_boost | 202 by 35 um | diode and the three legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
 | gotab_powerdown | 21 by 11 um | the NOR of the range pins and the three pull-downs in one row, the PMOS pair in its own well, diffusions rising to the lines above, gates dropping to the lines below |
-| gotab_core | 346 by 490 um | gotab_power at the top, and below it the driver (flipped so its pins face left), the boost, the bias cell and the power-down cell with their pin edges on one line; a channel on their left holds a Metal3 track a net and the vcc and vss trunks on TopMetal1; in, drv_out and pwr_in leave on Metal5 at the left edge, pwr_out on the output stage's own TopMetal1 pin at the top, the other pins at the bottom edge |
+| gotab_core | 408 by 490 um | gotab_power at the top, and below it the driver (flipped so its pins face left), the boost, the bias cell and the power-down cell with their pin edges on one line; a channel on their left holds a Metal3 track a net and the vcc and vss trunks on TopMetal1; in, drv_out and pwr_in leave on Metal5 at the left edge, pwr_out on the output stage's own TopMetal1 pin at the top, the other pins at the bottom edge |
 | gotab_power | 237 by 305 um | 32 fingers in two rows about a central emitter bus on TopMetal1, groups A and B alternating, the 32 replica units (paired in their slots) among them point-symmetric about the centre, each collector strap doubled on Metal5, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
 
 ![gotab_driver](doc/gotab_driver.png) ![gotab_bias](doc/gotab_bias.png)
@@ -192,7 +192,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| replica_units | the driver replica built from 4 units in place of 8 | idle, row iq_lo (signoff/gotab.toml) |
+| replica_units | the driver replica built from 8 units in place of 16 | idle, row iq_lo (signoff/gotab.toml) |
 | layout_open_leg | the drains of one row of boost fingers left off their tracks | LVS of gotab_boost (signoff/gotab_boost.toml) |
 | avg_hold | four 70 um cap_cmim units, about 30 pF, drawn in gotab_core from the boost averaging node to vcc and added to its schematic alike, which slows the averaging pole several times | model bench at tt, row boost_memory_tt (signoff/gotab.toml) |
 | driver_sense_on_bus | one sense unit's collector drawn onto the driver's collector bus | LVS of gotab_driver (signoff/gotab_driver.toml) |
