@@ -639,20 +639,20 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
    extracted), so its 30 samples sit high.
 
    1. The driver replica QR went from 8 to 16 units of Nx = 1, eight slots at each end of the
-      driver's column, so that the replica and the driver keep one centroid. MDR in gotab_bias
-      went from 20 to 40 fingers (250 uA, 1.0 mA of driver in the high range) and MDL from 24 to
-      48, so that the low range keeps its driver current. The driver grew from 300 to 363 um and
-      the bias cell from 180 to 218 um, and the core is 408 um across in place of 346 um, with
-      every cell where it was. bench/driver_ratio.sp feeds drv with the new high-range 250 uA.
-      idle reads iq_hi_spread 3.22% over the row's 30 samples and 2.92% over 100
-      (/work/runs/spread/final_idle_tt and final_idle_tt_100, core extracted), so the aim is missed by
-      0.22 points on the row's own figure. Halving the replica's variance should have cut sigma by
-      about 12%, and the runs show 4% (30 samples) and 2% (100 samples), within the error of the
-      estimate. Both replica legs carry twice their current, so iq_hi rose from 8.58 to 8.73 mA
-      and iq_lo from 3.79 to 3.98 mA, 17 uA under its limit. Under drive the stiffer replica
-      raised the boost and replica currents past three paths' limits, and the core's taps and the
-      boost's upper vcc strap were widened (doc/failures.rst, Replica taps past their limits at
-      the top of the drive). Every row that was run holds.
+      driver's column, so that the replica and the driver keep one centroid. MDR in gotab_bias went
+      from 20 to 40 fingers (250 uA, 1.0 mA of driver in the high range) and MDL from 24 to 48, so
+      that the low range keeps its driver current. The driver grew from 300 to 363 um and the bias
+      cell from 180 to 218 um, and the core is 408 um across in place of 346 um, with every cell
+      where it was. bench/driver_ratio.sp feeds drv with the new high-range 250 uA. idle reads
+      iq_hi_spread 3.22% over the row's 30 samples and 2.92% over 100
+      (/work/runs/spread/final_idle_tt and final_idle_tt_100, core extracted), so the aim is missed
+      by 0.22 points on the row's own figure. Halving the replica's variance should have cut sigma
+      by about 12%, and the runs show 4% (30 samples) and 2% (100 samples), within the error of the
+      estimate. Both replica legs carry twice their current, so iq_hi rose from 8.58 to 8.73 mA and
+      iq_lo from 3.79 to 3.98 mA, 17 uA under its limit. Under drive the stiffer replica raised the
+      boost and replica currents past three paths' limits, and the core's taps and the boost's upper
+      vcc strap were widened (doc/failures.rst, Replica taps past their limits at the top of the
+      drive). Every row that was run holds.
 
    The figures before come from a copy of commit bad6f6d rebuilt in /work/runs/spread/base
    (folders /work/runs/spread/base_BENCH_CORNER) and from /work/runs/merge for idle and vswr.
