@@ -650,9 +650,9 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
       by about 12%, and the runs show 4% (30 samples) and 2% (100 samples), within the error of the
       estimate. Both replica legs carry twice their current, so iq_hi rose from 8.58 to 8.73 mA and
       iq_lo from 3.79 to 3.98 mA, 17 uA under its limit. Under drive the stiffer replica raised the
-      boost and replica currents past three paths' limits, and the core's taps and the boost's upper
-      vcc strap were widened (doc/failures.rst, Replica taps past their limits at the top of the
-      drive). Every row that was run holds.
+      boost and replica currents further, past the limit of the boost's upper vcc strap and deeper
+      past those of two core taps that had been short since the boost change, so all three were
+      widened (doc/failures.rst, Replica taps past their limits at the top of the drive). Every row that was run holds.
 
    The figures before come from a copy of commit bad6f6d rebuilt in /work/runs/spread/base
    (folders /work/runs/spread/base_BENCH_CORNER) and from /work/runs/merge for idle and vswr.
