@@ -13,7 +13,7 @@ FOLDS := $(FOLDED:%=build/folded/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layouts folds pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
+.PHONY: all netlists layouts folds lef pictures rf check test signoff pending overdrive window crossings corners touchstone clean states characteristics currents \
   sweeps sweep-tt sweep-slow_cold sweep-slow_hot sweep-fast_cold drive-sweep plots vswr
 
 all: rf
@@ -49,6 +49,15 @@ build/folded/%.spice: build/layout/%.mag gotab/fold.py
 	signoff extract -D folded= signoff/$*.toml $* --to build/magic --out build/signoff/extract_$*
 	python3 -m gotab.fold build/magic/$*.spice $@
 
+# The core's LEF abstract, left to the build: pins on their metal, the rest obstructed
+lef: build/lef/gotab_core.lef
+
+build/lef/gotab_core.lef: build/layout/gotab_core.mag layout/gotab_core_lef.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gotab_core_lef.tcl < /dev/null > $(CURDIR)/build/lef/gotab_core.log 2>&1
+	@test -s $@ || { echo "no $@, see build/lef/gotab_core.log:"; tail -n 15 build/lef/gotab_core.log; exit 1; }
+
 # PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
 pictures: layouts
 	@for cell in $(DRAWN); do \
@@ -67,7 +76,7 @@ signoff: netlists layouts folds
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists layouts folds test signoff pending
+check: netlists layouts folds lef test signoff pending
 
 # Low-range overdrive at fast_cold, outside CI; its result is recorded in doc/
 overdrive: netlists

@@ -138,7 +138,10 @@ foreach {net x} $track_x {
     set width [dict get $track_w $net]
     set bottom [subst [dict get $track_bottom $net]]
     vline metal3 $x $bottom [dict get $track_top $net] $width
-    net_label $net metal3 $x [expr {$bottom + 1.0}]
+    # A pin's own label names its net, and port make refuses a second label under it
+    if {$net ni {hi hi_b iref avg}} {
+        net_label $net metal3 $x [expr {$bottom + 1.0}]
+    }
 }
 
 # SUPPLY TRUNKS
