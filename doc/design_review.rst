@@ -207,8 +207,9 @@ active cells extracted (bias and boost folded, ``make folds``) unless the row sa
        while the bench was written).
      - ``powerdown`` row pd_current at every corner. rf_hi, sparam, idle and kick at tt and
        headroom at slow_cold ran without rshunt before it left the configuration, with the same
-       figures, but every transient runs about 3.6 times longer without it, so CI's CPU time went
-       over its budget (doc/records.rst, CPU time of the benches, and signoff/pending).
+       figures, but every transient ran about 3.6 times longer without it. Every transient deck
+       but powerdown and enable now sets rshunt in its own options, and the CI run of commit
+       680f89d took 109.3 CPU-minutes (doc/records.rst, CPU time of the benches).
    * - R19
      - A zero-delay line for the vswr bench's phase k = 0 stops the transient.
      - high

@@ -378,3 +378,18 @@ reactive current through the lossy L2. The kept design reads pout_hi 11.85 dBm a
 trap at twice the carrier in place of C1 left under 0.13 V of second harmonic, but the crest then
 took 0.07 to 0.12 V from the fourth harmonic, since above its resonance the trap is inductive and
 no longer shunts the collector. fast_cold still read 0.908 (doc/records.rst, Attempts on rows).
+
+Planted faults built from a stale layout
+----------------------------------------
+
+The CI run of commit 957ca51 failed its replica_units fault, because the patched copy was
+simulated against a driver layout with the old eight replica units. When the fault builds were
+made to delete the layout before rebuilding it (commit e2d8aa5), the next CI run showed the cause:
+Magic wrote no gotab_driver.mag in the patched copy. signoff builds the planted faults at the same
+time, and the kit's PCell library writes each preprocessed module to a fixed name in the system's
+temporary folder and deletes it after the import, so one layout build deleted the files that
+another was reading, its call of layout/parts.py failed, and Magic stopped before writing the
+cell. Before the builds deleted their targets, make went on with the copied layout of the clean
+build. A rerun of the three faults on the same clone failed the powerdown_detector build the same
+way. layout/parts.py now gives the kit's library a temporary folder of its own in each run, and a
+failed layout build prints the end of Magic's log.

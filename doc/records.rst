@@ -1069,5 +1069,12 @@ it and 60.5 s with it (``/usr/bin/time`` around ``signoff sim signoff/gotab.toml
 -j 1`` on commit ae33efb, and on a copy with rshunt=1e9 back in the configuration's options). The
 1 Gohm shunts keep the solver's steps long, and the other transients slow down the same way. A
 deck-level ``.options rshunt=0`` does not lift the configuration's option (the powerdown bench read
-0.375 uA with it), so the fix is to give every deck but powerdown and enable its own rshunt, as
+0.375 uA with it), so we gave every deck but powerdown and enable its own rshunt, as
 boost_cut has.
+
+Every transient deck but powerdown and enable now carries rshunt=1e9 in its own options
+(commit e2d8aa5), and the model bench's body does too. rf_hi at tt then took 81 s of user time
+with its post script (``/usr/bin/time`` around ``signoff sim``, the machine shared with other
+runs), and read the same figures. ``bash .ci/run`` on a clean clone of commit 680f89d, all six
+configurations, printed 109.3 CPU-minutes and 2091 s, with two other workers' runs on the same
+eight cores for most of it, and every configuration ended SIGNOFF PASS.

@@ -47,11 +47,11 @@ Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at 
 the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
 schematics, and estimated wire loads stand between cells. Each figure comes from
 `bash .ci/run` on a clean clone of commit 5fd6ec9 (its `signoff run signoff/gotab.toml`,
-build/signoff/gotab/report.json), which ended SIGNOFF PASS on all six configurations and printed
-3036 s and 235.1 CPU-minutes. That is over the 200 CPU-minutes that a two-core machine allows,
-because the simulator's rshunt option, now left to boost_cut alone, was what kept the transients
-fast (doc/records.rst, CPU time of the benches). The model's rows are the model bench's, fitted to
-the same netlists.
+build/signoff/gotab/report.json), which ended SIGNOFF PASS on all six configurations. The CI run of
+commit 680f89d, with the simulator's rshunt back in every transient deck but powerdown and enable,
+printed figures within one unit of the last digit given, ended SIGNOFF PASS, and took 2091 s and
+109.3 CPU-minutes (doc/records.rst, CPU time of the benches). The model's rows are the model
+bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -119,9 +119,9 @@ The model bench's rows, from the same run:
 | Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.48 ns | slow_hot | model |
 | The same lag at tt, which the avg_wire_load fault names (our own row) | at most 3.3 ns | 1.19 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds two
-entries: into the 3:1 load tt reads 0.902 of BVcer (`make vswr`), a corner where the row does not
-run, and CI's CPU time is over its budget.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds one
+entry: into the 3:1 load tt reads 0.902 of BVcer (`make vswr`), a corner where the row does not
+run.
 Every path of DC current is within the process's density at -4 dBm of drive in both ranges (on
 the design of commit 7b88d9f), and every row holds at the crossings of the ranges
 (doc/records.rst). Two aims without a row are short: the high-range spread reads 3.18% against an
