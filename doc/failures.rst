@@ -400,7 +400,7 @@ Replica taps past their limits at the top of the drive
 With the driver replica at 16 units and twice its current, the currents bench at fast_cold (-4 dBm
 of drive, each drawn cell extracted on its own) read the driver's output current 6.99 mA against
 6.61 mA, the sense current 1.68 mA against 1.57 mA, boost_a 4.05 mA against 3.82 mA and rep_a into
-gotab_power 4.35 mA against 4.11 mA (/work/runs/spread/final_currents_fast_cold and
+gotab_power 4.35 mA against 4.11 mA (spread/final_currents_fast_cold and
 base_currents_fast_cold). The larger replica current holds drv more firmly against the driver's base
 current under drive, which is the likely cause. The core's metal4 taps on boost_a and rep_a had been
 sized for the figures before the boost change (1.8 um for 3.1 mA, 2.0 um for 3.4 mA), so both were

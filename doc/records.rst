@@ -3,7 +3,9 @@ Records
 
 Runs kept outside CI, and the attempts made on rows. Unless a section says otherwise, the figures
 come from ``signoff sim signoff/gotab.toml BENCH --corner CORNER`` on the committed design, with
-gotab_power and gotab_boost extracted (capacitance only) and the other cells schematic.
+the drawn cells extracted (capacitance only) and the three matches schematic. Since gotab_core is
+drawn, its whole extraction stands in every row. Folder names such as spread/final_idle_tt name
+the run folders of those runs, which stay on the design machine and are not committed.
 
 Drive window
 ------------
@@ -399,7 +401,7 @@ arrays folded), with mm_ok=0 added to every kit device outside the cell or group
 kit passes mm_ok to the sigma of its agauss and gauss draws, so mm_ok=0 leaves a device at its
 nominal size. With no device switched off, the decks reproduce signoff's 30 samples exactly
 (seeds 1 to 30), and with every device switched off two seeds read the same current. The decks,
-their generator and the results are in /work/runs/boost/spread (make_spread.py, run_one.sh and
+their generator and the results are in boost/spread (make_spread.py, run_one.sh and
 summarize.py, folders base and driver, each with its results.txt).
 
 .. list-table::
@@ -518,9 +520,9 @@ boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
       the table above.
 
 boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
-   The row read 0.90 dB at the fixed drive of -13.25 dBm (/work/runs/boost/base_cut_tt, design of
+   The row read 0.90 dB at the fixed drive of -13.25 dBm (boost/base_cut_tt, design of
    commit e2d8aa5, five cells extracted). A copy of that run with probes on the sense current and
-   the replica ballasts, run by ngspice directly (/work/runs/boost/explore/v0_base), shows where the
+   the replica ballasts, run by ngspice directly (boost/explore/v0_base), shows where the
    benefit stops. The sense current, read as the drop across RS over its nominal 78 ohm, is 150 uA
    at idle and 516 uA at the drive (r = 3.43), and the boosted copy's replica currents rise 1.96
    times (A) and 1.90 times (B), while those of the cut copy fall to 0.93 and 0.98 of idle. The
@@ -540,14 +542,14 @@ boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
       fingers to hold its ratio there, and MAH from 42 to 50 so that boost_a keeps 84 fingers. Dummy
       fingers stand in place of the removed ones (8 in the boost array, 5 in the bias array), so
       both outlines and all pins stay. At -4 dBm the legs then carry 3.79 and 3.72 mA at fast_cold
-      (bench currents, /work/runs/boost/a1_currents_fast_cold), over the 3.6 mA of the 1.8 um
+      (bench currents, boost/a1_currents_fast_cold), over the 3.6 mA of the 1.8 um
       tracks, so boost_a and boost_b were widened to 2.05 and 2.25 um. boost_cut reads 1.07 dB,
       which meets the aim, every row that was run holds, and ``signoff run`` of
       signoff/gotab_boost.toml and signoff/gotab_bias.toml ends SIGNOFF PASS. This design is kept.
 
    The figures before are those of the CI run of commit 5fd6ec9 (README), which runs of commit
    e2d8aa5 repeat. Those after come from ``signoff sim`` of the kept design with the five
-   active cells extracted, in the folders /work/runs/boost/final_BENCH_CORNER (the cell
+   active cells extracted, in the folders boost/final_BENCH_CORNER (the cell
    configurations in final_signoff_CELL):
 
    .. list-table::
@@ -634,8 +636,8 @@ boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    4.95 ns.
 
 iq_hi_spread (at most 3.33%, aim 3.0%)
-   With the drawn core extracted the row read 3.43% (/work/runs/merge/idle_tt). The same design
-   read 3.08% over 100 samples (``--samples 100``, /work/runs/spread/base_idle_tt_100, core
+   With the drawn core extracted the row read 3.43% (merge/idle_tt). The same design
+   read 3.08% over 100 samples (``--samples 100``, spread/base_idle_tt_100, core
    extracted), so its 30 samples sit high.
 
    1. The driver replica QR went from 8 to 16 units of Nx = 1, eight slots at each end of the
@@ -645,7 +647,7 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
       cell from 180 to 218 um, and the core is 408 um across in place of 346 um, with every cell
       where it was. bench/driver_ratio.sp feeds drv with the new high-range 250 uA. idle reads
       iq_hi_spread 3.22% over the row's 30 samples and 2.92% over 100
-      (/work/runs/spread/final_idle_tt and final_idle_tt_100, core extracted), so the aim is missed
+      (spread/final_idle_tt and final_idle_tt_100, core extracted), so the aim is missed
       by 0.22 points on the row's own figure. Halving the replica's variance should have cut sigma
       by about 12%, and the runs show 4% (30 samples) and 2% (100 samples), within the error of the
       estimate. Both replica legs carry twice their current, so iq_hi rose from 8.58 to 8.73 mA and
@@ -654,9 +656,9 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
       past those of two core taps that had been short since the boost change, so all three were
       widened (doc/failures.rst, Replica taps past their limits at the top of the drive). Every row that was run holds.
 
-   The figures before come from a copy of commit bad6f6d rebuilt in /work/runs/spread/base
-   (folders /work/runs/spread/base_BENCH_CORNER) and from /work/runs/merge for idle and vswr.
-   Those after are in /work/runs/spread/final_BENCH_CORNER. Every run has the drawn core
+   The figures before come from a copy of commit bad6f6d rebuilt in spread/base
+   (folders spread/base_BENCH_CORNER) and from merge for idle and vswr.
+   Those after are in spread/final_BENCH_CORNER. Every run has the drawn core
    extracted and the matches schematic.
 
    .. list-table::
@@ -757,7 +759,7 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
    there (2.47 V before).
 
    With the fault of tests/faults/replica_units.patch (8 of the 16 units drawn as dummies) idle
-   reads iq_lo 6.46 mA against 3.98 mA (/work/runs/spread/fault_idle_tt), so the fault is still caught.
+   reads iq_lo 6.46 mA against 3.98 mA (spread/fault_idle_tt), so the fault is still caught.
 
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
@@ -1267,7 +1269,7 @@ four cells extracted) on the design of commit 7b88d9f. They read highest at fast
 The hottest low-range finger reads 3.33 mA at tt, 3.12 mA at slow_cold and 2.58 mA at slow_hot.
 The boost's row comes from the design with the driver's idle current cut and the mirror ratio
 raised (Attempts on rows, boost_benefit), ``signoff sim signoff/gotab.toml currents --corner
-fast_cold`` in /work/runs/boost/a1_currents_fast_cold, where it read 3.13, 3.05 and 7.80 mA before.
+fast_cold`` in boost/a1_currents_fast_cold, where it read 3.13, 3.05 and 7.80 mA before.
 With the driver replica at 16 units the driver, boost and replica paths read 6 to 7% higher at
 the same drive, and the core's taps and the boost's upper vcc strap were widened (doc/failures.rst,
 Replica taps past their limits at the top of the drive). The scripts carry those figures.
