@@ -70,7 +70,7 @@ rf: netlists
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists layouts folds
+signoff: netlists layouts folds lef
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
