@@ -13,11 +13,14 @@ range pins low the block is powered down.
 
 The five active cells are drawn: the driver (gotab_driver), the bias cell (gotab_bias), the boost
 mirror (gotab_boost), the output stage (gotab_power) and the power-down detector
-(gotab_powerdown). The three lumped matches, whose inductors lie outside the core, are schematics.
-Figures below name the run that made them and say whether they come from the model, the schematic
-or the extracted core, which is the five drawn cells extracted (capacitance only, the PMOS arrays
-folded to one device a leg) with the matches as schematics. The CI run named below is
-``bash .ci/run`` on a clean clone of commit 5fd6ec9.
+(gotab_powerdown). They are placed and wired in one drawn cell, gotab_core, which the SoC places
+as a hard macro (Core abstract, below). The three lumped matches, whose inductors lie outside the
+core, are schematics. Figures below name the run that made them and say whether they come from the
+model, the schematic or the extracted core, which is gotab_core extracted as one cell with its
+wiring (capacitance only, the PMOS arrays folded to one device a leg) and the matches as
+schematics. Figures from runs before the core was drawn say so, since estimated wire loads then
+stood between the cells. The CI run named below is
+``bash .ci/run`` on a clean clone of commit 4f433ed.
 
 Pins
 ----
@@ -74,18 +77,18 @@ the design of commit 4762320, at the earlier fixed drive of -12 dBm.
    * - 1
      - 0
      - high range
-     - 8.87 mA (tt)
-     - 13.45 dBm out and 30.3% PAE at tt, at least 11.93 dBm (slow_hot)
+     - 8.73 mA (tt)
+     - 13.73 dBm out and 31.0% PAE at tt, at least 12.22 dBm (slow_hot)
    * - 0
      - 1
      - low range
-     - 3.79 mA (tt)
-     - small-signal gain 12.95 dB at tt, at least 11.66 dB (fast_cold)
+     - 3.98 mA (tt)
+     - small-signal gain 12.95 dB at tt, at least 11.56 dB (fast_cold)
    * - 0
      - 0
      - power-down
-     - 0.01 uA at tt, at most 0.07 uA (slow_hot), beyond the 50 uA that iref sinks
-     - S21 at most -34.9 dB (slow_hot)
+     - 0.01 uA at tt, at most 0.08 uA (slow_hot), beyond the 50 uA that iref sinks
+     - S21 at most -35.3 dB (slow_hot)
    * - 1
      - 1
      - not valid
@@ -111,24 +114,24 @@ and back, through the 1 kohm pin resistors of the bench with 1 ns edges.
      - Worst
    * - Supply current less iref in power-down
      - at most 1 uA
-     - 0.010 uA
-     - 0.070 uA (slow_hot)
+     - 0.011 uA
+     - 0.077 uA (slow_hot)
    * - S21 at 2.44 GHz in power-down
      - at most -30 dB
-     - -37.1 dB
-     - -34.9 dB (slow_hot)
+     - -37.4 dB
+     - -35.3 dB (slow_hot)
    * - Enable into the high range, supply current within 2% of final
      - at most 1 us
-     - 178 ns
-     - 520 ns (slow_cold)
+     - 181 ns
+     - 572 ns (slow_cold)
    * - Enable into the low range, within 2% of final
      - at most 1 us
-     - 103 ns
-     - 125 ns (slow_cold)
+     - 92 ns
+     - 109 ns (slow_cold)
    * - Return to power-down, block current under 1 uA
      - at most 1 us
-     - 48 ns
-     - 66 ns (slow_hot)
+     - 50 ns
+     - 69 ns (slow_hot)
 
 The high range is slowest to enable at slow_cold, where the 2 um pass gates of the bias cell hand
 the high-range gate line to the reference diode at a low overdrive.
@@ -177,13 +180,13 @@ because ngspice's devices make no noise in a transient.
 .. include:: characteristics.rst
 
 The input is matched to 50 ohm at every corner. Rows of our own hold S11 at 2.44 GHz under -10 dB
-in both ranges, and it reads -23.7 dB (high) and -21.1 dB (low) at tt, and at worst -11.0 dB
-(high, fast_cold) and -10.7 dB (low, slow_hot) in the CI run. The output network presents the
+in both ranges, and it reads -16.5 dB (high) and -18.0 dB (low) at tt, and at worst -11.4 dB
+(high, fast_cold) and -10.4 dB (low, slow_hot) in the CI run. The output network presents the
 collector's load line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22)
-at 2.44 GHz is -5.8 dB (high) and -3.0 dB (low) at tt. These come from the sparam testbench on the
-extracted core (``make touchstone`` on commit 5fd6ec9, the files in touchstone/), read at the
-2.44 GHz point of its in-band sweep. K stays above 1 from 0.1 to 10 GHz in both ranges at every
-corner (rows k_hi and k_lo), at least 2.04.
+at 2.44 GHz is -5.0 dB (high) and -2.8 dB (low) at tt. These come from the sparam testbench on the
+extracted core in the CI run, read at the 2.44 GHz point of its in-band sweep. The files in
+touchstone/ come from ``make touchstone`` on the design of commit 4f433ed. K stays above 1 from 0.1 to 10 GHz in both ranges at every
+corner (rows k_hi and k_lo), at least 2.39.
 
 Harmonics
 ---------
@@ -200,12 +203,12 @@ by rf_hi's flat-top FFT over 20 to 40 ns. Rows of our own hold them at every cor
      - Worst
    * - Second
      - at most -20 dBc
-     - -29.0 dBc
-     - -26.5 dBc (fast_cold)
+     - -29.5 dBc
+     - -26.9 dBc (fast_cold)
    * - Third
      - at most -35 dBc
-     - -50.5 dBc
-     - -47.8 dBc (fast_cold)
+     - -50.2 dBc
+     - -47.9 dBc (fast_cold)
 
 Mismatched load
 ---------------
@@ -227,17 +230,17 @@ BVcer is the model's extrapolation. Its avalanche grows with temperature, so BVc
      - 2.46 V
      - 2.77 V
    * - Largest peak Vce, 8 phases
-     - 2.37 V
-     - 2.16 V
-     - 2.43 V
+     - 2.39 V
+     - 2.18 V
+     - 2.48 V
    * - Peak over BVcer (own row: at most 0.9 at slow_hot and fast_cold)
-     - 0.902
-     - 0.880
-     - 0.877
+     - 0.913
+     - 0.889
+     - 0.896
 
-The peak stands above 2.0 V at every corner, and at tt it reaches 0.90 of BVcer, where the row
+The peak stands above 2.0 V at every corner, and at tt it reaches 0.91 of BVcer, where the row
 does not run (signoff/pending). The output shows no oscillation under mismatch (residual at most
-0.0012 of the output, against 0.3), and every finger's mean base current stays positive. Into a
+0.0014 of the output, against 0.3), and every finger's mean base current stays positive. Into a
 3:1 load the fixed drive should not be exceeded.
 
 Model
@@ -305,6 +308,69 @@ Drawn cells, generated by ``make pictures``:
 .. image:: gotab_power.png
 
 .. image:: gotab_boost.png
+
+.. image:: gotab_core.png
+
+Core abstract
+-------------
+
+The SoC places gotab_core, the drawn active core, and the three matches around it, whose
+inductors lie outside the core. ``make lef`` writes build/lef/gotab_core.lef with Magic from the
+drawn core (layout/gotab_core_lef.tcl). Every pin keeps its own metal, and all other metal of each
+layer is one obstruction. The abstract is 408.2 by 490.0 um, and its pins, in the order of
+``.subckt gotab_core`` in netlist/gotab.spice, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 50
+
+   * - Pin
+     - Direction
+     - Layer, edge
+     - Use
+   * - in
+     - input
+     - Metal5, left
+     - driver base, from the input match
+   * - drv_out
+     - output
+     - Metal5, left
+     - driver collector, to the interstage match (7.4 mA DC at -4 dBm, fast_cold)
+   * - pwr_in
+     - input
+     - Metal5, left
+     - output-stage input, from the interstage match
+   * - pwr_out
+     - output
+     - TopMetal1, top
+     - output collectors, to the output match (91 mA DC at -4 dBm, fast_cold)
+   * - vcc
+     - supply
+     - TopMetal1, bottom
+     - bias, boost and power-down cells
+   * - vss
+     - ground
+     - TopMetal1, bottom
+     - emitter return and substrate (108 mA at -4 dBm, fast_cold)
+   * - iref
+     - input
+     - Metal5, bottom
+     - 50 uA reference
+   * - hi, hi_b
+     - input
+     - Metal5, bottom
+     - range pins
+   * - avg
+     - output
+     - Metal5, bottom
+     - boost averaging node, for test only, left open in the SoC
+
+The output and driver collectors take their DC through the matches' shunt inductors from vcc, so
+the core's vcc pin carries only the bias and boost currents (about 10 mA at -4 dBm, fast_cold). The
+currents are those of doc/records.rst, Current densities.
+The abstract is checked by the lef check of signoff/gotab_core.toml and read back by
+tests/test_lef.py, which finds every port of gotab_core as a pin on Metal5 or TopMetal1 at the
+cell's edge.
 
 For integration
 ---------------

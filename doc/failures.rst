@@ -409,3 +409,27 @@ already past their limits. The boost taps now take the boost lines' own heights 
 metal2, 4.8 mA) were sized for 4.69 mA of a 9.07 mA supply, and the supply now reads 9.71 mA, so row
 B's strap carries 5.03 mA by its share of the fingers. That strap was grown upward to 2.7 um
 (5.4 mA), and row A's keeps 2.4 um for its 4.68 mA.
+
+Emitter names lost in the core's extraction
+-------------------------------------------
+
+In Magic's flat extraction of gotab_core the emitter nets that gotab_power labels in its own cell
+came out as emitter, emitter_, emitter__ and so on (558 such names), while the other labels of the
+leaves kept their flattened names (xpower_base_a, xdriver_fb). rf_hi, vswr and headroom read every
+finger's emitter, so their probes found nothing. layout/gotab_core.tcl now labels the 64 emitter
+nets again in the core's top cell under their flattened names (xpower_emit_a_0x and so on). signoff
+also rewrites a probe such as xdut.x1.n to the flat name only where the path starts at the
+extracted cell's instance, and gotab_core sits inside gotab_test, so the decks name the flat nodes
+(xdut.xtest.xcore.xpower_base_a) directly.
+
+Quiescent spread over its limit once the core was extracted
+-----------------------------------------------------------
+
+With gotab_core extracted as one cell, idle drew other mismatch samples, and iq_hi_spread read
+3.43% against 3.33% (merge/idle_tt, with the boost change of Attempts on rows, boost_benefit). The
+same design read 3.08% over 100 samples, so the figure of 30 samples sits near the limit on any
+draw. Runs with one cell's mismatch at a time put 46% of the variance in the driver's 8 replica
+units and 29% in its 8 sense units, which the boost multiplies into the supply (doc/records.rst,
+Quiescent spread by cell). The replica now has 16 units with twice the reference current, and idle
+reads 3.22% over 30 samples and 2.92% over 100. The replica's own current raised iq_lo from 3.79
+to 3.98 mA, against its 4 mA.

@@ -257,6 +257,69 @@ Input match centred on the typical corner), and S11 holds under -10.8 dB at ever
 boost settles slowest at fast_high_hot (6.4 ns). iq_lo is judged at tt only, where it reads
 3.78 mA, and it passes 4 mA at fast_low_hot and fast_high_hot.
 
+``make crossings`` was run again on the design of commit 4f433ed, with gotab_core extracted and
+the 16-unit driver replica (build/crossings in the main checkout). Its figures, with the table's
+crossings in the same order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_low_hot
+     - fast_high_hot
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - iq_hi, iq_lo (mA)
+     - 8.36, 3.71
+     - 8.91, 4.21
+     - 9.07, 4.33
+     - 8.81, 3.69
+     - 8.57, 4.17
+   * - gain_hi, gain_lo (dB)
+     - 19.74, 14.74
+     - 14.70, 9.85
+     - 14.94, 10.36
+     - 16.86, 10.17
+     - 18.56, 14.61
+   * - S11 high, low (dB)
+     - -20.97, -12.66
+     - -8.10, -9.28
+     - -8.11, -9.41
+     - -10.41, -11.39
+     - -24.66, -11.65
+   * - Least K, high and low
+     - 2.39, 2.49
+     - 3.18, 3.34
+     - 3.15, 3.18
+     - 3.10, 3.67
+     - 2.43, 2.31
+   * - Output (dBm), PAE (%)
+     - 12.57, 29.2
+     - 13.64, 31.6
+     - 14.25, 30.9
+     - 13.83, 31.4
+     - 13.02, 28.8
+   * - Peak Vce (V), settling (ns)
+     - 1.87, 3.66
+     - 1.87, 5.98
+     - 2.04, 8.59
+     - 1.95, 3.24
+     - 1.96, 5.29
+   * - Carrier on vcc (mV)
+     - 42.1
+     - 52.0
+     - 55.7
+     - 52.7
+     - 44.3
+
+With the core drawn, the driver's idle current cut to 1.0 mA and its replica at 16 units, the
+fast and hot crossings no longer hold every row: the low-range gain reads 9.85 dB at fast_low_hot
+against the specification's 10 dB, and S11 reads -8.1 dB (high) and -9.3 to -9.4 dB (low) at
+fast_low_hot and fast_high_hot against our own -10 dB. We did not trace which of the three
+changes moved the input. signoff/pending keeps these figures. iq_lo, judged at tt alone, reads
+over 4 mA at the two fast and hot crossings and at ff_passives_wcs.
+
 
 Low-range overdrive
 -------------------
@@ -634,6 +697,11 @@ boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    0.085 dB and boost_tau_ns 1.44 ns (1.48 ns before). At the crossings fast_high_hot and
    ff_passives_wcs (``signoff sim bench/crossings.toml rf_hi``) the boost settles in 6.75 and
    4.95 ns.
+
+   2. With gotab_core drawn and extracted as one cell, the same design read 0.99 dB
+      (spread/base_boost_cut_tt), and with the driver replica at 16 units (iq_hi_spread, below)
+      0.96 dB (spread/final_boost_cut_tt). We did not trace the 0.03 dB that the replica change
+      cost. The aim of 1.0 dB is missed by 0.04 dB on the committed design, and the row's 0.8 dB holds.
 
 iq_hi_spread (at most 3.33%, aim 3.0%)
    With the drawn core extracted the row read 3.43% (merge/idle_tt). The same design
@@ -1101,8 +1169,10 @@ Drive sweep against the model
 -----------------------------
 
 ``make drive-sweep`` runs rf_hi at tt with only the available power changed (bench rf_window) and
-compares it with the model of ``make sweeps`` at tt. It was last run on the earlier design (commit fe4efe5, gotab_power and
-gotab_boost extracted) and has not been run on the drawn core.
+compares it with the model of ``make sweeps`` at tt (here ``make sweep-tt``). It was run on the
+committed design, with gotab_core extracted and the 16-unit driver replica, in a worktree of
+commit 9f9acef (build/drive_sweep and build/sweeps/tt there), which holds the same design as the
+CI run named in README.
 
 .. list-table::
    :header-rows: 1
@@ -1113,54 +1183,80 @@ gotab_boost extracted) and has not been run on the drawn core.
      - PAE, transistors
      - PAE, model
    * - -30 dBm
-     - -11.66 dBm
-     - -11.70 dBm
-     - 0.62%
-     - 0.54%
+     - -11.25 dBm
+     - -11.28 dBm
+     - 0.63%
+     - 0.59%
+   * - -26 dBm
+     - -6.22 dBm
+     - -6.30 dBm
+     - 1.72%
+     - 1.62%
    * - -22 dBm
-     - -1.52 dBm
-     - -1.69 dBm
-     - 4.06%
-     - 3.74%
+     - -0.11 dBm
+     - -0.34 dBm
+     - 4.90%
+     - 4.89%
    * - -19 dBm
-     - 3.05 dBm
-     - 2.88 dBm
-     - 8.07%
-     - 7.92%
+     - 5.13 dBm
+     - 4.89 dBm
+     - 10.54%
+     - 11.04%
+   * - -17 dBm
+     - 8.59 dBm
+     - 8.49 dBm
+     - 16.66%
+     - 17.40%
    * - -15 dBm
-     - 9.33 dBm
-     - 9.30 dBm
-     - 18.49%
-     - 18.98%
+     - 11.73 dBm
+     - 11.67 dBm
+     - 24.68%
+     - 24.12%
+   * - -14 dBm
+     - 13.04 dBm
+     - 12.92 dBm
+     - 28.83%
+     - 26.90%
    * - -13 dBm
-     - 12.25 dBm
-     - 12.12 dBm
-     - 26.46%
-     - 25.98%
+     - 13.91 dBm
+     - 13.88 dBm
+     - 31.53%
+     - 29.06%
    * - -12 dBm
-     - 13.42 dBm
-     - 13.26 dBm
-     - 30.34%
-     - 29.13%
+     - 14.49 dBm
+     - 14.57 dBm
+     - 33.06%
+     - 30.60%
    * - -11 dBm
-     - 14.21 dBm
-     - 14.17 dBm
-     - 33.04%
-     - 31.73%
+     - 14.90 dBm
+     - 15.03 dBm
+     - 33.80%
+     - 31.62%
+   * - -10 dBm
+     - 15.17 dBm
+     - 15.32 dBm
+     - 33.93%
+     - 32.26%
    * - -8 dBm
-     - 15.47 dBm
-     - 15.57 dBm
-     - 36.46%
-     - 35.89%
+     - 15.49 dBm
+     - 15.61 dBm
+     - 33.44%
+     - 32.86%
+   * - -6 dBm
+     - 15.61 dBm
+     - 15.72 dBm
+     - 33.06%
+     - 33.02%
    * - -4 dBm
-     - 15.85 dBm
-     - 15.99 dBm
-     - 36.43%
-     - 36.96%
+     - 15.66 dBm
+     - 15.77 dBm
+     - 32.81%
+     - 32.99%
 
-Over the 14 drives run (-30 to -4 dBm) the output differs by at most 0.17 dB (at -19 dBm) and the
-PAE by at most 1.32 points (at -11 dBm). Near the fixed drive the supply-current fit reads high
-(1.4 mA at -12 dBm, tt), which puts the model's PAE there about 1.2 points low.
+Over the 14 drives the output differs by at most 0.24 dB (at -19 dBm), within 0.13 dB from -14.25
+to -12.25 dBm around the fixed drive. The model's PAE reads up to 2.5 points low from -14 to
+-11 dBm (2.47 points at -13 dBm). The model bench's model_agree row judges the output at the
+fixed drive (at most 0.5 dB).
 
 Range pins equal
 ----------------
@@ -1465,3 +1561,9 @@ with its post script (``/usr/bin/time`` around ``signoff sim``, the machine shar
 runs), and read the same figures. ``bash .ci/run`` on a clean clone of commit 680f89d, all six
 configurations, printed 109.3 CPU-minutes and 2091 s, with two other workers' runs on the same
 eight cores for most of it, and every configuration ended SIGNOFF PASS.
+
+With gotab_core drawn and extracted as one cell, ``bash .ci/run`` on a clean clone of commit
+4f433ed, all seven configurations, printed 82.3 CPU-minutes and 1116 s, with a few ``signoff sim``
+runs beside it on the same eight cores, and every configuration ended SIGNOFF PASS. rf_hi at tt
+took 73.5 s of user time with the core extracted (core/rf_tt, before the boost and replica
+changes). We did not time the benches one by one on the committed design.

@@ -7,7 +7,8 @@ import skrf
 from gotab.power import MeasureError, find_plot, vector
 
 RANGES = {"hi": "high", "lo": "low"}
-DRAWN = ("gotab_driver", "gotab_bias", "gotab_boost", "gotab_power", "gotab_powerdown")
+# The drawn core holds the five active cells, and the matches around it are schematics
+CELLS = ("gotab_core", "gotab_match_in", "gotab_match_inter", "gotab_match_out")
 Z0 = 50.0
 
 
@@ -41,7 +42,7 @@ def merged_network(folder, band, name):
                         name=name)
 
 
-# VIEW OF THE DRAWN CELLS
+# VIEW OF THE CELLS
 # signoff writes every cell's netlist into the run folder under a title line that says whether the
 # layout was extracted, by Magic or (folded) by the project. The file's comment is taken from
 # there, so a --schematic run says so.
@@ -54,7 +55,7 @@ def cell_views(folder):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
     views = {}
-    for cell in DRAWN:
+    for cell in CELLS:
         if f"* {cell}, extracted by Magic" in titles or f"* {cell}, extracted by the project" in titles:
             views[cell] = "extracted"
         elif f"* {cell}" in titles:

@@ -37,15 +37,14 @@ def write_raw(path, frequency, columns):
     path.write_bytes(("\n".join(header) + "\n").encode() + pairs.astype("<f8").tobytes())
 
 
-def write_cells(folder, boost="extracted by the project"):
+def write_cells(folder, core="extracted by the project"):
     # A cell that the project extracts (folded) carries its schematic's own title line after signoff's.
     (folder / "cells.spice").write_text(
         "* The cells of bench sparam\n"
-        "* gotab_driver, extracted by the project\n* gotab_driver\n.subckt gotab_driver in out\n.ends\n"
-        "* gotab_bias, extracted by the project\n* gotab_bias\n.subckt gotab_bias iref drv\n.ends\n"
-        f"* gotab_boost{', ' + boost if boost else ''}\n* gotab_boost\n.subckt gotab_boost sense avg\n.ends\n"
-        "* gotab_power, extracted by Magic\n.subckt gotab_power in out\n.ends\n"
-        "* gotab_powerdown, extracted by Magic\n.subckt gotab_powerdown drv ref_a\n.ends\n")
+        f"* gotab_core{', ' + core if core else ''}\n* gotab_core\n.subckt gotab_core in drv_out\n.ends\n"
+        "* gotab_match_in\n.subckt gotab_match_in rfin in vss\n.ends\n"
+        "* gotab_match_inter\n.subckt gotab_match_inter drv_out pwr_in vcc vss\n.ends\n"
+        "* gotab_match_out\n.subckt gotab_match_out pwr_out rfout vcc vss\n.ends\n")
 
 
 def known_s(band, frequency=FREQUENCY):
@@ -65,11 +64,11 @@ def write_sweep(path, frequency, band):
     write_raw(path, frequency, {"s_1_2": s[:, 0, 1], "s_2_2": s[:, 1, 1], "s_1_1": s[:, 0, 0], "s_2_1": s[:, 1, 0]})
 
 
-def run_folder(folder, boost="extracted by the project"):
+def run_folder(folder, core="extracted by the project"):
     for band in touchstone.RANGES:
         write_sweep(folder / f"sparam_{band}.raw", WIDE, band)
         write_sweep(folder / f"sparam_{band}_band.raw", BAND, band)
-    write_cells(folder, boost)
+    write_cells(folder, core)
     return folder
 
 
@@ -94,7 +93,7 @@ def test_delayed_pad_reads_back(tmp_path, capsys):
         assert np.allclose(network.z0, 50.0)
         assert np.allclose(network.s, known_s(band), rtol=1e-8, atol=1e-10)
         assert f"{name} range" in network.comments
-        assert "sparam testbench at corner tt, with gotab_driver, gotab_bias, gotab_boost, gotab_power, gotab_powerdown extracted" in network.comments
+        assert "sparam testbench at corner tt, with gotab_core extracted and gotab_match_in schematic and gotab_match_inter schematic and gotab_match_out schematic" in network.comments
 
     # 6.02 dB and 36 degrees of lag per 1 GHz in the high range, at a wide and an in-band point
     network = skrf.Network(str(outdir / "gotab_hi_tt.s2p"))
@@ -148,10 +147,10 @@ def test_ngspice_pads(tmp_path, capsys):
 
 def test_schematic_cell_named(tmp_path, capsys):
     outdir = tmp_path / "out"
-    assert touchstone.main([str(run_folder(tmp_path, boost="")), str(outdir), "slow_hot"]) == 0
+    assert touchstone.main([str(run_folder(tmp_path, core="")), str(outdir), "slow_hot"]) == 0
     capsys.readouterr()
     network = skrf.Network(str(outdir / "gotab_lo_slow_hot.s2p"))
-    assert "corner slow_hot, with gotab_driver extracted and gotab_bias extracted and gotab_boost schematic and gotab_power extracted and gotab_powerdown extracted" in network.comments
+    assert "corner slow_hot, with gotab_core, gotab_match_in, gotab_match_inter, gotab_match_out schematic" in network.comments
 
 
 # FAILURES

@@ -15,15 +15,18 @@ the block is powered down and draws no more than the reference current. The five
 and wired in one drawn cell, gotab_core. The three lumped matches stay schematic.
 
 ```
- rfin -[match_in]-- driver + sense 1:8 --[match_inter]-- output group A (16), group B (16) --[match_out]-- rfout
-                         | sense                          ^ rep_a (16 units, N = 5), rep_b (16 units, N = 5)
-                         v                                |
-                    boost: average, PMOS mirror ----------+
- iref ------------- bias: reference diode, switched legs -+---> driver replica
-                          temperature cell (low range) ---+
- hi, hi_b --------> bias, boost, output stage
-                   power-down detector: both pins low pulls rep_a, rep_b and the driver replica to vss
+ rfin -[match_in]-in- driver + sense 1:8 -drv_out-[match_inter]-pwr_in- output A (16), B (16) -pwr_out-[match_out]- rfout
+                          | sense                                         ^ rep_a (16 units, N = 5), rep_b (16 units, N = 5)
+                          v                                               |
+                     boost: average, PMOS mirror -------------------------+
+ iref -------------- bias: reference diode, switched legs ----------------+---> driver replica (16 units)
+                           temperature cell (low range) ------------------+
+ hi, hi_b ---------> bias, boost, output stage
+                     power-down detector: both pins low pulls rep_a, rep_b and the driver replica to vss
 ```
+
+Everything between the core pins in, drv_out, pwr_in and pwr_out is gotab_core, one drawn cell
+with its wiring extracted. The matches and their inductors lie outside it.
 
 ## Pins
 
@@ -43,52 +46,49 @@ for power-down, changed with no drive applied. (1, 1) is not valid.
 ## Results
 
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
--13.25 dBm available power. The five drawn cells are the extracted layouts (capacitance only, with
-the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), the three matches are
-schematics, and estimated wire loads stand between cells. Each figure comes from
-`bash .ci/run` on a clean clone of commit 5fd6ec9 (its `signoff run signoff/gotab.toml`,
-build/signoff/gotab/report.json), which ended SIGNOFF PASS on all six configurations. The CI run of
-commit 680f89d, with the simulator's rshunt back in every transient deck but powerdown and enable,
-printed figures within one unit of the last digit given, ended SIGNOFF PASS, and took 2091 s and
-109.3 CPU-minutes (doc/records.rst, CPU time of the benches). The model's rows are the model
+-13.25 dBm available power. gotab_core is extracted as one cell with its wiring (capacitance only,
+the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), and the three matches
+are schematics. Each figure comes from `bash .ci/run` on a clean clone of commit 4f433ed (its
+`signoff run signoff/gotab.toml`, build/signoff/gotab/report.json), which ended SIGNOFF PASS on
+all seven configurations and printed 1116 s and 82.3 CPU-minutes. The model's rows are the model
 bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 11.93 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.45 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -4.61 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 27.4% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 1.96 V | fast_cold | rf_hi |
-| Boost settling | at most 10 ns | 4.51 ns | fast_cold | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.90 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 81.7 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 17.92 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 11.66 dB | fast_cold | sparam |
-| Rollett K, high range | above 1 | 2.04 | slow_cold | sparam |
-| Rollett K, low range | above 1 | 2.62 | slow_cold | sparam |
-| abs(Delta), high and low range | below 1 | 0.9958 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.87 / 3.79 mA | tt | idle |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.18% | tt | idle |
+| Output at the fixed drive, high range | at least 11 dBm | 12.22 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.73 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -6.09 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 28.1% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 31.0% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.99 V | fast_cold | rf_hi |
+| Boost settling | at most 10 ns | 4.62 ns | fast_cold | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.96 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 68.6 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 16.16 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.56 dB | fast_cold | sparam |
+| Rollett K, high range | above 1 | 2.39 | slow_cold | sparam |
+| Rollett K, low range | above 1 | 2.49 | slow_cold | sparam |
+| abs(Delta), high and low range | below 1 | 0.9955 | fast_cold | sparam |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.73 / 3.98 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.22% | tt | idle |
 
 Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.02 / -10.75 dB | fast_cold / slow_hot | sparam |
-| Second / third harmonic at rfout | at most -20 / -35 dBc | -26.5 / -47.8 dBc | fast_cold | rf_hi |
-| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.880 | slow_hot | vswr |
-| Residual of rfout into a 3:1 load | at most 0.3 | 0.0012 | fast_cold | vswr |
-| Supply current less iref in power-down | at most 1 uA | 0.070 uA | slow_hot | powerdown |
-| S21 in power-down | at most -30 dB | -34.9 dB | slow_hot | powerdown |
-| Enable into the high / low range | at most 1 us | 520 / 125 ns | slow_cold | enable |
-| Return to power-down | at most 1 us | 66 ns | slow_hot | enable |
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.0 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 32.3 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0105 / 0.0046 | slow_hot | kick |
+| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.44 / -10.35 dB | fast_cold / slow_hot | sparam |
+| Second / third harmonic at rfout | at most -20 / -35 dBc | -26.9 / -47.9 dBc | fast_cold | rf_hi |
+| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.896 | fast_cold | vswr |
+| Residual of rfout into a 3:1 load | at most 0.3 | 0.0014 | fast_cold | vswr |
+| Supply current less iref in power-down | at most 1 uA | 0.077 uA | slow_hot | powerdown |
+| S21 in power-down | at most -30 dB | -35.3 dB | slow_hot | powerdown |
+| Enable into the high / low range | at most 1 us | 572 / 109 ns | slow_cold | enable |
+| Return to power-down | at most 1 us | 69 ns | slow_hot | enable |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 51.1 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 19.9 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0145 / 0.0057 | slow_cold / slow_hot | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0121 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0109 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction, from the same CI run:
@@ -97,35 +97,39 @@ extraction, from the same CI run:
 |---|---|---|---|---|
 | gotab_power | group A collector current over replica A's, against 80/16 | within 10% | -3.67% | slow_hot |
 | gotab_power | group B collector current over replica B's, against 80/16 | within 10% | -3.67% | slow_hot |
-| gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.57% | slow_cold |
-| gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.92% | fast_cold |
+| gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.69% | slow_cold |
+| gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.79% | fast_cold |
 | gotab_bias | ref_b leg current over iref, against 48/8 | within 5% | -2.23% | slow_cold |
 | gotab_powerdown | ref_a pull-down to vss in power-down, at 0.1 V | at most 2500 ohm | 481 ohm | slow_hot |
+| gotab_core | high-range supply current of the drawn core at idle | 8 to 16 mA | 8.73 mA | tt |
 
-The boost lifts the replica current by 1.44 (slow_cold) to 1.99 (fast_cold). At the drive
-replica A sits 1 to 13 mV above idle, and replica B 4 to 22 mV below, since its bypass is small.
-The least mean base current of an output finger stays positive, 0.71 uA at fast_cold. At
-0.1 GHz, where abs(Delta) peaks, both ports reflect almost without loss and abs(S12 S21) is under
-1e-7 (sparam, doc/design_review.rst, R16). Into the 3:1 load BVcer reads 2.46 V at slow_hot and
-2.77 V at fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.16
-and 2.43 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
+The boost lifts the replica current by 1.67 (slow_cold) to 2.27 (fast_cold). At the drive
+replica A sits 6 to 20 mV above idle, and replica B between 13 mV below (slow_cold) and 7 mV
+above (slow_hot), since its bypass is small. The least mean base current of an output finger stays
+positive, 0.78 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost
+without loss and abs(S12 S21) is under 1e-7 (sparam on the design of commit 5fd6ec9,
+doc/design_review.rst, R16). Into the 3:1 load BVcer reads 2.46 V at slow_hot and 2.77 V at
+fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.18 and
+2.48 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
 
 The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.20 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.75 dBm | slow_hot | model |
-| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.48 ns | slow_hot | model |
-| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.19 ns | tt | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.17 dB | slow_cold | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.76 dBm | slow_hot | model |
+| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.32 ns | slow_hot | model |
+| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.10 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. It holds one
-entry: into the 3:1 load tt reads 0.902 of BVcer (`make vswr`), a corner where the row does not
-run.
-Every path of DC current is within the process's density at -4 dBm of drive in both ranges (on
-the design of commit 7b88d9f), and every row holds at the crossings of the ranges
-(doc/records.rst). Two aims without a row are short: the high-range spread reads 3.18% against an
-aim of 2.5%, and iq_lo 3.79 mA against an aim of 3.6 mA.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load
+tt reads 0.913 of BVcer (`make vswr`), a corner where the row does not run. At the fast and hot
+crossings of the ranges (`make crossings`, outside CI) the low-range gain reads 9.85 dB against
+the specification's 10 dB, and S11 -8.1 dB (high) and -9.3 dB (low) against our own -10 dB. Every
+path of DC current is within the process's density at -4 dBm of drive (bench currents at
+fast_cold on the committed design, doc/records.rst). Three aims without a row are short: the
+high-range spread reads 3.22% over 30 samples and 2.92% over 100 against an aim of 2.5%, the
+boost benefit 0.96 dB against 1.0 dB, and iq_lo 3.98 mA against an aim of 3.6 mA, which leaves
+17 uA to its 4 mA.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -170,6 +174,12 @@ Specification, section Maximum Current Densities, with the current and limit bes
 the script, and doc/records.rst keeps the table of paths. Magic extracts a PMOS array as one
 device a finger, so `make folds` folds the bias and boost arrays into one device a leg
 (gotab/fold.py), and every configuration simulates the folded netlists.
+
+gotab_core places the five leaves and draws their wiring, and every row of signoff/gotab.toml runs
+on its extraction, folded as the leaves are. `make lef` writes its LEF abstract with Magic
+(layout/gotab_core_lef.tcl): each pin on its own metal at the cell's edge, the rest of each layer
+one obstruction. The LEF is left to the build. The lef check of signoff/gotab_core.toml and
+tests/test_lef.py read it back, and the test finds every port of gotab_core as a pin.
 
 | Cell | Size | Arrangement |
 |---|---|---|
@@ -217,6 +227,7 @@ is on the pending list.
 | `make overdrive` | the fixed drive in the low range at fast_cold, recorded in doc/records.rst |
 | `make window` | rf_hi at the edges of the drive window, recorded in doc/records.rst |
 | `make crossings` | idle, sparam, rf_hi and headroom at the crossings of the ranges, recorded in doc/records.rst |
+| `make lef` | build/lef/gotab_core.lef, the core's LEF abstract, written by Magic from the drawn core |
 | `make pictures` | the PNGs of the drawn cells in doc/ |
 | `make corners BENCH=rf_hi` | one bench at every corner |
 | `make sweeps` | the model bench at every corner, then the model's P1dB, AM-AM and AM-PM sweeps in both ranges with the boost on and held, recorded in doc/records.rst |
