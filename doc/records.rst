@@ -829,6 +829,39 @@ iq_hi_spread (at most 3.33%, aim 3.0%)
    With the fault of tests/faults/replica_units.patch (8 of the 16 units drawn as dummies) idle
    reads iq_lo 6.46 mA against 3.98 mA (spread/fault_idle_tt), so the fault is still caught.
 
+gain_lo and S11 at the fast and hot crossings (at least 10 dB, at most -10 dB)
+   With gotab_core drawn the crossing fast_low_hot reads gain_lo 9.85 dB and S11 -8.10 dB (high)
+   and -9.28 dB (low) (Crossings, above). Each probe below changed one part of the input match in
+   a copy of commit 8bf5225 and ran sparam at fast_low_hot (bench/crossings.toml) and at slow_hot,
+   where s11_lo is thinnest on the locked corners (-10.35 dB). Run folders probe/NAME_CORNER.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input match
+        - fast_low_hot: gain_lo, S11 high, S11 low
+        - slow_hot: S11 high, S11 low
+      * - as committed (L1 3.15 nH, C1 24.75 um)
+        - 9.85, -8.10, -9.28 dB
+        - -13.80, -10.35 dB
+      * - L1 3.0 nH
+        - 9.25, -6.38, -7.06 dB
+        - -11.18, -10.17 dB
+      * - L1 3.3 nH
+        - 10.31, -10.37, -12.35 dB
+        - -15.63, -9.44 dB
+      * - C1 23.5 um
+        - 9.63, -6.80, -7.93 dB
+        - -14.10, -12.21 dB
+      * - C1 26 um
+        - 9.96, -9.24, -10.19 dB
+        - -12.63, -8.98 dB
+
+   A larger L1 or C1 moves the fast and hot crossing in and slow_hot's low range out, so one part
+   of the match cannot hold both. A retune of both parts together must also be run through the
+   drive window and the vswr rows, since the match sets how much of the fixed drive reaches the
+   driver, and vswr_vce_margin keeps only 0.004 at fast_cold. Not done yet.
+
 gain_lo (at least 10 dB)
    1. The input match and the driver's feedback resistor were swept together for the best
       low-range gain with K above 1 in both ranges (first cut at tt: 11.2 dB).
