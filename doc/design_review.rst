@@ -81,7 +81,8 @@ to R16 from the schematic unless the row says extracted.
        four at once on one thread each. Three faults named. The boost pole slip is caught by our
        own row boost_memory on the model's averaging lag, because model_agree compares a model
        fitted to the same faulty circuit and would move by tenths of a dB at most.
-     - CI wall time, recorded at each landing. Fault avg_wire_load (row boost_memory).
+     - CI wall time, recorded at each landing. Fault avg_wire_load (row boost_memory), since the
+       core was drawn avg_hold (row boost_memory_tt).
    * - P1
      - A shunt inductor on the driver's base side shorts its bias. Moved to the pin side, it
        leaves rfin with a 2 ohm DC path to vss, so a preceding stage at 0.6 V behind 50 ohm loses
@@ -236,8 +237,8 @@ active cells extracted (bias and boost folded, ``make folds``) unless the row sa
      - Magic extracts a device a finger, and the bias and boost arrays came to 456 PSP
        instances, which made rf_hi at slow_hot run past signoff's 30 minutes. gotab/fold.py
        folds parallel fingers into one device a leg (23 instances), and every configuration
-       simulates the folded netlist. avg_wire_load names boost_memory_tt, a twin of
-       boost_memory judged at tt alone. The vswr bench runs at two corners with 25 ns phases.
+       simulates the folded netlist. avg_wire_load, and since the core was drawn avg_hold,
+       names boost_memory_tt, a twin of boost_memory judged at tt alone. The vswr bench runs at two corners with 25 ns phases.
      - CPU minutes printed by ``.ci/run``. doc/records.rst keeps the bench times and the CI
        runs.
    * - R22

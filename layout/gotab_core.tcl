@@ -245,7 +245,7 @@ foreach {net x y drop} {hi 178.6 -13.9 3.0 hi_b 176.6 -14.7 5.0} {
 lassign [at bias 67.0 -22.7] x y
 rect metal1 [expr {$x - 1.0}] [expr {$under - 8.0}] [expr {$x + 1.0}] [expr {$y + 0.1}]
 stack 1 4 [expr {$x - 0.9}] [expr {$under - 8.0}] [expr {$x + 0.9}] [expr {$under - 6.6}]
-to_trunk $vss_x [expr {$x - 1.0}] [expr {$under - 7.3}] 1.4
+to_trunk $vss_x [expr {$x - 1.0}] [expr {$under - 7.3}] 1.4   ;# metal4: under the bias's whole 0.94 mA of vcc against 2.8 mA
 
 # POWER-DOWN
 foreach {net y} {vss 8.0 drv 7.2 rep_b 6.4 rep_a 5.6 vcc 3.2 hi -1.3 hi_b -2.1} {
