@@ -26,13 +26,17 @@ write rf_ac.raw v(rfout) v(src)
 * DRIVEN
 save v(rfout) v(src) v(vdd) v(vcc) i(vsup) v(xdut.avg) v(xdut.xtest.pwr_out)
 save v(xdut.xtest.xcore.rep_a) v(xdut.xtest.xcore.rep_b) v(xdut.xtest.xcore.xpower_base_a) v(xdut.xtest.xcore.xpower_base_b)
-save v(xdut.xtest.xcore.xpower_emit_ra_0x) v(xdut.xtest.xcore.xpower_emit_rb_0x)
+save v(xdut.xtest.xcore.xpower_emit_ra_0x) v(xdut.xtest.xcore.xpower_emit_rb_0x) v(xdut.xtest.xcore.xboost_gate_b)
 foreach finger $fingers
   save v(xdut.xtest.xcore.xpower_emit_$finger)
 end
-tran 2p 40n 0 2p
+* Output, PAE and harmonics are read over 20 to 40 ns. The run goes on to 120 ns so that the boost
+* mirror's gates, avg and gate_b (gate_b follows avg in the high range, through the pass gates),
+* are read for settling against their mean over 100 to 120 ns.
+tran 2p 120n 0 2p
 let avg = v(xdut.avg)
-write rf_tran.raw v(rfout) v(src) v(vdd) i(vsup) avg
+let gate_b = v(xdut.xtest.xcore.xboost_gate_b)
+write rf_tran.raw v(rfout) v(src) v(vdd) i(vsup) avg gate_b
 
 * CARRIER RIPPLE
 meas tran vcc_pp pp v(vcc) from=30n to=40n

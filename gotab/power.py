@@ -17,7 +17,8 @@ TIME_SLACK = 1e-12
 AC_TOLERANCE = 1e6
 
 RAMP_END = 2e-9
-FINAL_START = 30e-9
+SETTLE_STOP = 120e-9
+FINAL_START = 100e-9
 SETTLE_BAND = 0.05
 AVERAGE_PERIODS = 5
 SAMPLES_PER_AVERAGE = 1000
@@ -202,17 +203,17 @@ def dc_power(time, supply, current):
     return float(delivered.mean())
 
 
-def boost_settle_ns(time, average):
+def settle_ns(time, node, name):
     span = AVERAGE_PERIODS / F0
     step = span / SAMPLES_PER_AVERAGE
-    grid = np.arange(int(WINDOW_STOP / step + 1e-9) + 1) * step
-    samples = np.interp(grid, time, average.real)
+    grid = np.arange(int(SETTLE_STOP / step + 1e-9) + 1) * step
+    samples = np.interp(grid, time, node.real)
 
-    start = float(np.interp(0.0, time, average.real))
+    start = float(np.interp(0.0, time, node.real))
     final = float(samples[grid >= FINAL_START].mean())
     jump = final - start
     if not abs(jump) > 0:
-        raise MeasureError("v(avg) does not move, no step to settle")
+        raise MeasureError(f"{name} does not move, no step to settle")
 
     # Each sample stands for the step ending at its time, so the first full window ends one span after t = 0.
     sums = np.concatenate(([0.0], np.cumsum(samples)))
@@ -224,7 +225,7 @@ def boost_settle_ns(time, average):
     # Still outside at the end reads as the whole run after the ramp, a lower bound that misses any
     # limit under it, so that one slow corner does not void the bench's other figures.
     if outside[-1]:
-        print("boost_settle_ns: v(avg) is still outside the 5% band at 40 ns", file=sys.stderr)
+        print(f"boost_settle_ns: {name} is still outside the 5% band at {SETTLE_STOP * 1e9:g} ns", file=sys.stderr)
         return (grid[-1] - RAMP_END) * 1e9
 
     # Inside from the first valid time on, so that time is the earliest settle the data can show.
@@ -232,13 +233,21 @@ def boost_settle_ns(time, average):
     return max(grid[last] - RAMP_END, 0.0) * 1e9
 
 
+def boost_settle_ns(time, gates):
+    """Settling of each mirror gate that carries the boost, and the latest of them."""
+    if not gates:
+        raise MeasureError("no mirror gate named, nothing to settle")
+    each = {name: settle_ns(time, node, name) for name, node in gates.items()}
+    return each, max(each.values())
+
+
 # MODES
 
-def rf_figures(folder):
+def rf_figures(folder, gates):
     folder = Path(folder)
     tran_path = folder / "rf_tran.raw"
     plot = find_plot(tran_path, "time")
-    time = time_axis(plot, tran_path)
+    time = time_axis(plot, tran_path, stop=SETTLE_STOP)
 
     output = vector(plot, "v(rfout)", tran_path)
     pout = output_power(fundamental_amplitude(time, output))
@@ -246,7 +255,7 @@ def rf_figures(folder):
     pdc = dc_power(time, vector(plot, "v(vdd)", tran_path), vector(plot, "i(vsup)", tran_path))
     if not pdc > 0:
         raise MeasureError(f"{tran_path}: supply delivers {pdc:g} W, no PAE")
-    settle = boost_settle_ns(time, vector(plot, "v(avg)", tran_path))
+    each, settle = boost_settle_ns(time, {f"v({gate})": vector(plot, f"v({gate})", tran_path) for gate in gates})
     ac_gain = ac_gain_db(folder / "rf_ac.raw", "v(rfout)")
 
     pout_dbm = dbm(pout)
@@ -261,6 +270,7 @@ def rf_figures(folder):
         "pdc_mw": pdc * 1e3,
         "pae_pct": 100 * (pout - pavs) / pdc,
         "boost_settle_ns": settle,
+        **{f"settle_{gate}_ns": each[f"v({gate})"] for gate in gates},
         "h2_dbc": harmonic_dbc(time, output, 2),
         "h3_dbc": harmonic_dbc(time, output, 3),
     }
@@ -334,7 +344,7 @@ def figure_lines(figures):
 
 def run(args):
     if args.mode == "rf":
-        return figure_lines(rf_figures(args.folder))
+        return figure_lines(rf_figures(args.folder, args.gates))
     if args.mode == "boost_cut":
         return figure_lines(boost_cut_figures(args.folder))
     try:
@@ -350,6 +360,8 @@ def build_parser():
 
     rf = modes.add_parser("rf", help="output, gain, PAE and boost settling of one run")
     rf.add_argument("folder", help="run folder with rf_tran.raw and rf_ac.raw")
+    rf.add_argument("--gates", nargs="+", required=True, metavar="NODE",
+                    help="the boost mirror's gate nodes in rf_tran.raw that carry the boost in this range")
 
     cut = modes.add_parser("boost_cut", help="compression with the boost path on and cut")
     cut.add_argument("folder", help="run folder with cut_tran.raw and cut_ac.raw")

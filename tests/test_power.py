@@ -14,6 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 F0 = 2.44e9
 SINE_DBM = 10 * math.log10(2.5)  # 0.5 V peak into 50 ohm
 SPAN = 5 / F0
+RUN = 120e-9
+GATES = ("--gates", "avg", "gate_b")
 
 
 # RAW FILE WRITER
@@ -81,7 +83,7 @@ def expected_settle_ns(tau):
 
 
 def rf_folder(folder, out_peak, src_peak, ac_ratio, current=-0.01, binary=True):
-    time = uneven_time()
+    time = uneven_time(RUN)
     write_raw(folder / "rf_tran.raw", "Transient Analysis", {
         "time": time,
         "v(rfout)": sine(time, out_peak, phase=2.0),
@@ -89,6 +91,7 @@ def rf_folder(folder, out_peak, src_peak, ac_ratio, current=-0.01, binary=True):
         "v(vdd)": np.full(time.size, 1.2),
         "i(vsup)": np.full(time.size, current),
         "v(avg)": settle_step(time, 1e-9),
+        "v(gate_b)": settle_step(time, 2e-9),
     }, binary)
     frequency = np.array([2.43e9, 2.44e9, 2.45e9], dtype=complex)
     write_raw(folder / "rf_ac.raw", "AC Analysis", {
@@ -137,12 +140,14 @@ def ngspice_run(tmp_path_factory):
 # FUNDAMENTAL POWER
 
 def test_ngspice_sine_reads_2p5_mw(ngspice_run, capsys):
-    result = figures(capsys, "rf", str(ngspice_run))
+    result = figures(capsys, "rf", str(ngspice_run), *GATES)
     assert result["pout_dbm"] == pytest.approx(SINE_DBM, abs=0.05)
     assert result["pavs_dbm"] == pytest.approx(SINE_DBM, abs=0.05)
     assert result["ac_gain_db"] == pytest.approx(0.0, abs=0.01)
     assert result["pdc_mw"] == pytest.approx(12.0, rel=1e-3)
-    assert result["boost_settle_ns"] == pytest.approx(expected_settle_ns(1e-9), abs=0.05)
+    assert result["settle_avg_ns"] == pytest.approx(expected_settle_ns(1e-9), abs=0.05)
+    assert result["settle_gate_b_ns"] == pytest.approx(expected_settle_ns(3e-9), abs=0.05)
+    assert result["boost_settle_ns"] == result["settle_gate_b_ns"]
 
 
 def test_uneven_sine_reads_2p5_mw(tmp_path):
@@ -206,13 +211,13 @@ def test_harmonics_known_levels(h2, h3):
 
 def test_harmonics_in_rf_figures(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
-    time = uneven_time()
+    time = uneven_time(RUN)
     write_raw(folder / "rf_tran.raw", "Transient Analysis", {
         "time": time, "v(rfout)": distorted(time, -22.5, -44.6), "v(src)": sine(time, 0.5),
         "v(vdd)": np.full(time.size, 1.2), "i(vsup)": np.full(time.size, -0.01),
-        "v(avg)": settle_step(time, 1e-9),
+        "v(avg)": settle_step(time, 1e-9), "v(gate_b)": settle_step(time, 2e-9),
     })
-    result = figures(capsys, "rf", str(folder))
+    result = figures(capsys, "rf", str(folder), *GATES)
     assert result["h2_dbc"] == pytest.approx(-22.5, abs=0.1)
     assert result["h3_dbc"] == pytest.approx(-44.6, abs=0.1)
     assert result["pout_dbm"] == pytest.approx(10 * math.log10(0.64 / 100 / 1e-3), abs=0.05)
@@ -227,7 +232,7 @@ def test_harmonics_without_fundamental():
 # RF FIGURES
 
 def test_pae_and_expansion(tmp_path, capsys):
-    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 1.5)))
+    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 1.5)), *GATES)
 
     # 10 mW out, 0.625 mW available, 12 mW from the supply
     assert result["pout_dbm"] == pytest.approx(10.0, abs=0.02)
@@ -241,12 +246,12 @@ def test_pae_and_expansion(tmp_path, capsys):
 
 
 def test_compression_positive(tmp_path, capsys):
-    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 3.0)))
+    result = figures(capsys, "rf", str(rf_folder(tmp_path, 1.0, 0.5, 3.0)), *GATES)
     assert result["compression_db"] == pytest.approx(20 * math.log10(6) - 10 * math.log10(16), abs=0.02)
 
 
 def test_supply_sign(tmp_path, capsys):
-    fails(capsys, "rf", rf_folder(tmp_path, 1.0, 0.5, 1.5, current=0.01))
+    fails(capsys, "rf", rf_folder(tmp_path, 1.0, 0.5, 1.5, current=0.01), *GATES)
 
 
 def test_boost_cut(tmp_path, capsys):
@@ -276,22 +281,76 @@ def test_boost_cut(tmp_path, capsys):
 # BOOST SETTLING
 
 def test_boost_settle_first_order():
-    time = uneven_time()
-    settle = power.boost_settle_ns(time, settle_step(time, 1e-9))
+    time = uneven_time(RUN)
+    each, settle = power.boost_settle_ns(time, {"v(avg)": settle_step(time, 1e-9)})
     assert settle == pytest.approx(expected_settle_ns(1e-9), abs=0.05)
+    assert each == {"v(avg)": settle}
     assert abs(expected_settle_ns(2e-9) - settle) > 1
     assert abs(expected_settle_ns(0.5e-9) - settle) > 1
 
 
+@pytest.mark.parametrize("order", [("v(avg)", "v(gate_b)"), ("v(gate_b)", "v(avg)")])
+def test_boost_settle_latest_gate(order):
+    time = uneven_time(RUN)
+    taus = {"v(avg)": 1e-9, "v(gate_b)": 4e-9}
+    each, settle = power.boost_settle_ns(time, {name: settle_step(time, taus[name]) for name in order})
+    assert each["v(avg)"] == pytest.approx(expected_settle_ns(1e-9), abs=0.05)
+    assert each["v(gate_b)"] == pytest.approx(expected_settle_ns(4e-9), abs=0.05)
+    assert settle == each["v(gate_b)"]
+
+
+def test_boost_settle_long_tail():
+    # A 20 ns tail settles near 59 ns after the ramp, which a 40 ns run could not show. Its mean
+    # over 100 to 120 ns still lies short of the step by a fraction rest, which moves the band.
+    tau = 20e-9
+    time = uneven_time(RUN)
+    _, settle = power.boost_settle_ns(time, {"v(gate_b)": settle_step(time, tau)})
+    lag = tau / SPAN * (math.exp(SPAN / tau) - 1)
+    rest = tau / 20e-9 * (math.exp(-98e-9 / tau) - math.exp(-118e-9 / tau))
+    assert settle == pytest.approx(tau * math.log(lag / (0.05 * (1 - rest) + rest)) * 1e9, abs=0.2)
+    assert 50 < settle < 70
+
+
 def test_boost_never_settles():
-    time = uneven_time()
-    assert power.boost_settle_ns(time, time / 40e-9) == pytest.approx(38.0, abs=0.01)
+    time = uneven_time(RUN)
+    _, settle = power.boost_settle_ns(time, {"v(avg)": time / RUN})
+    assert settle == pytest.approx(118.0, abs=0.01)
 
 
 def test_boost_without_step():
+    time = uneven_time(RUN)
+    with pytest.raises(power.MeasureError, match="v\\(gate_b\\) does not move"):
+        power.boost_settle_ns(time, {"v(avg)": settle_step(time, 1e-9), "v(gate_b)": np.full(time.size, 0.4)})
+
+
+def test_boost_without_gates():
+    with pytest.raises(power.MeasureError, match="no mirror gate"):
+        power.boost_settle_ns(uneven_time(RUN), {})
+
+
+def test_missing_gate(tmp_path, capsys):
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
+    assert "v(gate_c)" in fails(capsys, "rf", folder, "--gates", "avg", "gate_c")
+
+
+def test_gates_required(tmp_path):
+    rf_folder(tmp_path, 1.0, 0.5, 1.5)
+    result = subprocess.run([sys.executable, "-m", "gotab.power", "rf", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=30)
+    assert result.returncode != 0
+    assert "--gates" in result.stderr
+
+
+def test_run_shorter_than_settling_window(tmp_path, capsys):
+    # A 40 ns run holds the output window but not the settled boost, and is refused.
+    folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     time = uneven_time()
-    with pytest.raises(power.MeasureError):
-        power.boost_settle_ns(time, np.full(time.size, 0.4))
+    write_raw(folder / "rf_tran.raw", "Transient Analysis", {
+        "time": time, "v(rfout)": sine(time, 1.0), "v(src)": sine(time, 0.5),
+        "v(vdd)": np.full(time.size, 1.2), "i(vsup)": np.full(time.size, -0.01),
+        "v(avg)": settle_step(time, 1e-9), "v(gate_b)": settle_step(time, 2e-9),
+    })
+    assert "ends" in fails(capsys, "rf", folder, *GATES)
 
 
 # WORST CORNER
@@ -324,14 +383,14 @@ def test_truncated_raw(tmp_path, capsys):
     path.write_bytes(blob[: len(blob) - 300])
     with pytest.raises(power.MeasureError, match="truncated"):
         power.read_raw(path)
-    fails(capsys, "rf", folder)
+    fails(capsys, "rf", folder, *GATES)
 
 
 def test_ascii_raw_refused(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5, binary=False)
     with pytest.raises(power.MeasureError, match="ASCII"):
         power.read_raw(folder / "rf_tran.raw")
-    assert "ASCII" in fails(capsys, "rf", folder)
+    assert "ASCII" in fails(capsys, "rf", folder, *GATES)
 
 
 def test_truncated_ngspice_raw(ngspice_run, tmp_path, capsys):
@@ -339,44 +398,44 @@ def test_truncated_ngspice_raw(ngspice_run, tmp_path, capsys):
         shutil.copy(ngspice_run / name, tmp_path)
     path = tmp_path / "rf_tran.raw"
     path.write_bytes(path.read_bytes()[:-8])
-    assert "truncated" in fails(capsys, "rf", tmp_path)
+    assert "truncated" in fails(capsys, "rf", tmp_path, *GATES)
 
 
 def test_missing_raw(tmp_path, capsys):
     rf_folder(tmp_path, 1.0, 0.5, 1.5)
     (tmp_path / "rf_ac.raw").unlink()
-    assert "rf_ac.raw" in fails(capsys, "rf", tmp_path)
+    assert "rf_ac.raw" in fails(capsys, "rf", tmp_path, *GATES)
 
 
 @pytest.mark.parametrize("damage", [
     (b"No. Points:", b"No. Pints:"),
-    (b"No. Variables: 6", b"No. Variables: six"),
+    (b"No. Variables: 7", b"No. Variables: six"),
     (b"Variables:\n", b"Vars\n"),
-    (b"No. Variables: 6", b"No. Variables: 7"),
+    (b"No. Variables: 7", b"No. Variables: 8"),
     (b"Flags: real\n", b""),
 ])
 def test_damaged_header(tmp_path, capsys, damage):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     path = folder / "rf_tran.raw"
     path.write_bytes(path.read_bytes().replace(*damage, 1))
-    fails(capsys, "rf", folder)
+    fails(capsys, "rf", folder, *GATES)
 
 
 def test_points_beyond_header(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     path = folder / "rf_ac.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points: 3", b"No. Points: 2", 1))
-    fails(capsys, "rf", folder)
+    fails(capsys, "rf", folder, *GATES)
 
 
 def test_not_a_raw_file(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
     (folder / "rf_ac.raw").write_text("Error: no such vector v(rfout)\n" * 4)
-    assert "rf_ac.raw" in fails(capsys, "rf", folder)
+    assert "rf_ac.raw" in fails(capsys, "rf", folder, *GATES)
 
 
 def test_missing_vector(tmp_path, capsys):
-    time = uneven_time()
+    time = uneven_time(RUN)
     rf_folder(tmp_path, 1.0, 0.5, 1.5)
     write_raw(tmp_path / "rf_tran.raw", "Transient Analysis", {
         "time": time,
@@ -384,8 +443,9 @@ def test_missing_vector(tmp_path, capsys):
         "v(src)": sine(time, 0.5),
         "i(vsup)": np.full(time.size, -0.01),
         "v(avg)": settle_step(time, 1e-9),
+        "v(gate_b)": settle_step(time, 2e-9),
     })
-    assert "v(vdd)" in fails(capsys, "rf", tmp_path)
+    assert "v(vdd)" in fails(capsys, "rf", tmp_path, *GATES)
 
 
 def test_duplicated_vector(tmp_path):
@@ -406,15 +466,15 @@ def test_short_time_axis(tmp_path):
 
 def test_nan_value(tmp_path, capsys):
     folder = rf_folder(tmp_path, 1.0, 0.5, 1.5)
-    time = uneven_time()
+    time = uneven_time(RUN)
     output = sine(time, 1.0)
     output[5000] = np.nan
     write_raw(folder / "rf_tran.raw", "Transient Analysis", {
         "time": time, "v(rfout)": output, "v(src)": sine(time, 0.5),
         "v(vdd)": np.full(time.size, 1.2), "i(vsup)": np.full(time.size, -0.01),
-        "v(avg)": settle_step(time, 1e-9),
+        "v(avg)": settle_step(time, 1e-9), "v(gate_b)": settle_step(time, 2e-9),
     })
-    fails(capsys, "rf", folder)
+    fails(capsys, "rf", folder, *GATES)
 
 
 def test_ac_point_too_far(tmp_path, capsys):
@@ -424,11 +484,11 @@ def test_ac_point_too_far(tmp_path, capsys):
         "v(rfout)": np.array([1.0 + 0j]),
         "v(src)": np.array([1.0 + 0j]),
     })
-    fails(capsys, "rf", folder)
+    fails(capsys, "rf", folder, *GATES)
 
 
 def test_command_line_exit_code(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "gotab.power", "rf", str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "gotab.power", "rf", str(tmp_path), *GATES],
                             cwd=ROOT, capture_output=True, text=True, timeout=30)
     assert result.returncode != 0
     assert result.stdout == ""
