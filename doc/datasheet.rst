@@ -278,9 +278,11 @@ stayed within 0.17 dB of rf_hi at tt from -30 to -4 dBm of drive, and its PAE wi
 (``make drive-sweep``, doc/records.rst). That sweep has not been run on the drawn core. Its AM-PM past P1dB
 is good to a few degrees only.
 
-The bench also fits the lag of the boost's averaging node over the steps. The model holds for
-envelopes slower than this lag. Row boost_memory keeps it at most 3.3 ns, so that three of it fit
-within the 10 ns settling limit.
+The bench also fits the lag of v(avg), the boost's averaging node, over the steps, and the model
+holds for envelopes slower than that lag of v(avg); row boost_memory keeps it at most 3.3 ns. The
+boost current that sets the output's bias follows the mirror gates: in the high range gate_b, the
+gate of MB and MAH, trails v(avg) through the pass gates, and row boost_settle reads the later of
+the two (Boost settling, above).
 
 Main curves
 -----------

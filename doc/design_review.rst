@@ -288,4 +288,9 @@ and are in doc/failures.rst.
      - 5.6 by 10.5 um ballasts and a Metal5 run beside each collector strap. On Metal3 the run
        cost 0.36 dB of output through its capacitance to the base tracks.
      - ``make currents`` and the table of paths in doc/records.rst, ``rf_hi`` at every corner.
+   * - R25
+     - The 2 um pass gates charge MB's and MAH's gates 50.6 ns after avg, the node read.
+     - high
+     - Mirror at 0.8 um, 40 um pass gates.
+     - ``rf_hi`` boost_settle_ns on avg and gate_b over 120 ns at every corner.
 

@@ -433,3 +433,26 @@ units and 29% in its 8 sense units, which the boost multiplies into the supply (
 Quiescent spread by cell). The replica now has 16 units with twice the reference current, and idle
 reads 3.22% over 30 samples and 2.92% over 100. The replica's own current raised iq_lo from 3.79
 to 3.98 mA, against its 4 mA.
+
+Boost settling hidden behind the pass gates
+-------------------------------------------
+
+boost_settle was read on v(avg) alone, against its own mean over 30 to 40 ns of a 40 ns run. In the
+high range MB and MAH carry about 80% of the boost current and take their gate from gate_b, which
+follows avg through the pass gates MSB1 and MSB2. At 2 um the pair is about 2.5 kohm with avg near
+mid-supply (operating point at 0.56 V, tt) into 5.5 pF of gate, and once rf_hi ran to 120 ns and
+read gate_b as well it gave 50.6 ns at tt where v(avg) gave 4.3 ns (commit 7fabd37's bench on
+commit a41122e's design). The 40 ns run's own last 10 ns could not show a tail of that length.
+
+The mirror's settling is its gates' charge over the diode's transconductance, and the
+instantaneous headroom at slow_cold holds its channel length. Three attempts, recorded in
+doc/records.rst (Attempts on rows, boost_settle at the mirror gates):
+
+* 24 um pass gates with the 1 um mirror: gate_b then follows avg, but avg carries the whole
+  mirror's 8.3 pF, and the legs' current settled in 11.8 ns at tt and 11.9 ns at slow_cold.
+* The mirror at 0.5 um with half the fingers, drawn: 4.05 ns at tt and 1.13 dB of boost benefit,
+  but headroom_instant read -31.8 mV at slow_cold, since the 5% saturation point of a short leg
+  sits 48 mV higher.
+* The mirror at 0.8 um with 4 um fingers and the finger counts kept, so every ratio and W/L
+  stands, and 40 um pass gates (90 ohm as a pair): 5.3 pF of gate, gate_b within 0.4 ns of avg,
+  boost_settle 6.4 ns at tt and 7.3 ns at slow_hot, headroom_instant 3.1 mV. This is drawn.

@@ -4,11 +4,11 @@
 set vss_trunk 10.0               ;# topmetal1: 115 mA (power 106, driver 8.9) against 150 mA
 set power_vss 8.0                ;# topmetal1 from the power's vss pin: 106 mA against 120 mA
 set driver_vss 6.8               ;# topmetal1, the pin's height: 10.2 mA against 102 mA
-set vcc_trunk 4.0                ;# topmetal1: 10.6 mA (boost 9.7, bias 0.9) against 60 mA
-set boost_vcc 5.0                ;# metal4 to the boost's riser: 9.7 mA against 10 mA, 45 via3 and 10 TopVia1
-set rep_track 2.5                ;# rep_a and rep_b, metal3: 4.35 mA against 5 mA
-set rep_tap 2.25                 ;# metal4 into the power's lines: 4.35 mA against 4.5 mA, 48 via2 and via3
-set boost_tap {2.05 2.25}        ;# metal4 from boost_a and boost_b, the lines' heights: 4.05 and 3.98 mA against 4.1 and 4.5 mA
+set vcc_trunk 4.0                ;# topmetal1: 10.4 mA (boost 9.5, bias 0.9) against 60 mA
+set boost_vcc 5.0                ;# metal4 to the boost's riser: 9.5 mA against 10 mA, 45 via3 and 10 TopVia1
+set rep_track 2.5                ;# rep_a and rep_b, metal3: 4.26 mA against 5 mA
+set rep_tap 2.25                 ;# metal4 into the power's lines: 4.26 mA against 4.5 mA, 48 via2 and via3
+set boost_tap {2.05 2.25}        ;# metal4 from boost_a and boost_b, the lines' heights: 3.97 and 3.92 mA against 4.1 and 4.5 mA
 set sense_w 1.5                  ;# metal3 and metal4: 1.8 mA against 3 mA
 set bias_vcc 1.0                 ;# metal4 from the bias's vcc line: 0.9 mA against 2 mA
 set signal_w 0.6                 ;# drv, iref, hi, hi_b, avg and the bias's legs: 0.45 mA at most against 1.2 mA
@@ -192,13 +192,13 @@ lassign $boost_tap tap_a tap_b
 line_tap rep_a boost 0.3 6.875 $tap_a $tap_a 1.2
 line_tap rep_b boost 0.3 9.275 $tap_b $tap_b 1.2
 # avg, hi_b and hi rise on metal3 above the cell. vcc comes down from metal4 onto the riser over
-# the upper strap's landing, so the riser below carries only row A's 4.68 mA, against 4.8 mA.
+# the upper strap's landing, so the riser below carries only row A's 4.59 mA, against 4.8 mA.
 set band [expr {[lindex $boost_at 1] + 21.8}]
 lassign [at boost 154.7 18.0] x y
 vline metal3 $x $y [expr {$band + 6.0}] 0.4
 stack 3 4 [expr {$x - 0.2}] [expr {$band + 5.7}] [expr {$x + 0.2}] [expr {$band + 6.3}]
 to_track avg [expr {$x + 0.3}] [expr {$band + 6.0}] $signal_w
-lassign [at boost 159.905 5.8] x y
+lassign [at boost 159.905 13.8] x y
 stack 1 3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 vline metal3 $x [expr {$y - 0.2}] [expr {$band + 8.0}] 0.4
 stack 3 4 [expr {$x - 0.2}] [expr {$band + 7.7}] [expr {$x + 0.2}] [expr {$band + 8.3}]

@@ -1,7 +1,7 @@
 # SIZES (um)
 set finger_nx 5
 set replica_nx 1
-set ballast {5.6 10.5}           ;# w l, 15 ohm. 16 contacts an end: 4.05 mA against 4.8 mA
+set ballast {5.6 10.5}           ;# w l, 15 ohm. 16 contacts an end: 4.14 mA against 4.8 mA
 set replica_ballast {0.5 4.2}    ;# one contact an end: 0.25 mA against 0.3 mA
 set feed {0.5 100}
 set series_a {10 2}
@@ -18,20 +18,20 @@ set pulldown_switch {2 1}
 set feedback_switch {20 4}
 
 # DC PATHS (um)
-# Sized for fast_cold at -4 dBm of drive in either range, the worst corner: 91 mA into out and
-# 99 mA out of vss. The hottest finger carries 4.05 mA in the low range, where group A alone takes
-# 65 mA, and 2.9 mA in the high range. rep_a and rep_b each take up to 3.5 mA, which splits
+# Sized for fast_cold at -4 dBm of drive in either range, the worst corner: 97 mA into out and
+# 105 mA out of vss. The hottest finger carries 4.14 mA in the low range, where group A alone takes
+# 66 mA, and 3.05 mA in the high range. rep_a and rep_b each take up to 4.3 mA, which splits
 # each way at the pin. Limits are the process specification's maximum current densities. A
 # contact bar counts as the 0.16 um contacts that would fit in it at minimum pitch, which is 16
 # in the ballast's 5.46 um bar.
-set emitter_strap 3.2            ;# finger emitter to ballast, metal2 over the whole plate: 4.05 mA against 6.4 mA
-set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 4.05 mA against 8.4 mA
-set collector_strap 3.9          ;# finger collector to the bus, metal1 and metal5: 4.05 mA against 11.7 mA
-set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 99 mA against 120 mA
+set emitter_strap 3.2            ;# finger emitter to ballast, metal2 over the whole plate: 4.14 mA against 6.4 mA
+set ballast_pad 1.4              ;# metal1 landing at the ballast, 21 via1 cuts: 4.14 mA against 8.4 mA
+set collector_strap 3.9          ;# finger collector to the bus, metal1 and metal5: 4.14 mA against 11.7 mA
+set bus_half 4.0                 ;# emitter and ground bus, topmetal1 8 um: 105 mA against 120 mA
 set island_half 2.6              ;# stack under the bus, 48 TopVia1 a slot: 8.0 mA against 67 mA
-set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 46 mA a side against 135 mA
-set join_height 10.0             ;# collector join and out, topmetal1: 91 mA against 150 mA
-set track_w 2.0                  ;# rep_a and rep_b each way, metal2: 1.7 mA against 4.0 mA
+set collector_u {36.9 45.9}      ;# collector bus, topmetal1 9 um: 48 mA a side against 135 mA
+set join_height 10.0             ;# collector join and out, topmetal1: 97 mA against 150 mA
+set track_w 2.0                  ;# rep_a and rep_b each way, metal2: 2.15 mA against 4.0 mA
 
 # Column from bottom to top, the same in both rows (a palindrome, so the array is
 # point-symmetric). A and B are fingers. A pair of replica units shares a slot, the
