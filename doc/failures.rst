@@ -456,3 +456,13 @@ doc/records.rst (Attempts on rows, boost_settle at the mirror gates):
 * The mirror at 0.8 um with 4 um fingers and the finger counts kept, so every ratio and W/L
   stands, and 40 um pass gates (90 ohm as a pair): 5.3 pF of gate, gate_b within 0.4 ns of avg,
   boost_settle 6.4 ns at tt and 7.3 ns at slow_hot, headroom_instant 3.1 mV. This is drawn.
+
+Peak Vce into the 3:1 load raised by the settled boost
+------------------------------------------------------
+
+With the mirror gates settling within a few ns, the boost reaches its full lift early in each
+25 ns transient of the vswr bench, and the CI run of commit 9ba53c0 read vswr_vce_margin 0.9068
+at fast_cold (2.514 V against 2.772 V of BVcer, phase 3), against 0.896 before and the row's 0.9.
+Copies of that run folder run by ngspice: the fixed drive at -13.5 dBm read 0.8974 (2.488 V); MB
+and MAH 10% narrower read 0.9022, since the idle current falls with the boost. The fixed drive is
+now -13.5 dBm.
