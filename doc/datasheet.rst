@@ -20,7 +20,7 @@ model, the schematic or the extracted core, which is gotab_core extracted as one
 wiring (capacitance only, the PMOS arrays folded to one device a leg) and the matches as
 schematics. Figures from runs before the core was drawn say so, since estimated wire loads then
 stood between the cells. The CI run named below is
-``bash .ci/run`` on a clean clone of commit 4f433ed.
+``bash .ci/run`` on a clean clone of commit 899a487.
 
 Pins
 ----
@@ -62,7 +62,7 @@ Range states
 
 The range pins are static and must be changed with no drive applied. The figures of the valid
 states and of power-down come from the CI run, on the extracted core at the fixed drive of
--13.25 dBm. The state with both pins high was run with ``make states`` (bench/states.sp) at tt on
+-13.5 dBm. The state with both pins high was run with ``make states`` (bench/states.sp) at tt on
 the design of commit 4762320, at the earlier fixed drive of -12 dBm.
 
 .. list-table::
@@ -77,18 +77,18 @@ the design of commit 4762320, at the earlier fixed drive of -12 dBm.
    * - 1
      - 0
      - high range
-     - 8.73 mA (tt)
-     - 13.73 dBm out and 31.0% PAE at tt, at least 12.22 dBm (slow_hot)
+     - 8.72 mA (tt)
+     - 13.66 dBm out and 30.3% PAE at tt, at least 12.19 dBm (slow_hot)
    * - 0
      - 1
      - low range
      - 3.98 mA (tt)
-     - small-signal gain 12.95 dB at tt, at least 11.56 dB (fast_cold)
+     - small-signal gain 13.00 dB at tt, at least 11.61 dB (fast_cold)
    * - 0
      - 0
      - power-down
      - 0.01 uA at tt, at most 0.08 uA (slow_hot), beyond the 50 uA that iref sinks
-     - S21 at most -35.3 dB (slow_hot)
+     - S21 at most -35.2 dB (slow_hot)
    * - 1
      - 1
      - not valid
@@ -114,24 +114,24 @@ and back, through the 1 kohm pin resistors of the bench with 1 ns edges.
      - Worst
    * - Supply current less iref in power-down
      - at most 1 uA
-     - 0.011 uA
-     - 0.077 uA (slow_hot)
+     - 0.012 uA
+     - 0.076 uA (slow_hot)
    * - S21 at 2.44 GHz in power-down
      - at most -30 dB
      - -37.4 dB
-     - -35.3 dB (slow_hot)
+     - -35.2 dB (slow_hot)
    * - Enable into the high range, supply current within 2% of final
      - at most 1 us
-     - 181 ns
-     - 572 ns (slow_cold)
+     - 152 ns
+     - 456 ns (slow_cold)
    * - Enable into the low range, within 2% of final
      - at most 1 us
-     - 92 ns
-     - 109 ns (slow_cold)
+     - 91 ns
+     - 108 ns (slow_cold)
    * - Return to power-down, block current under 1 uA
      - at most 1 us
-     - 50 ns
-     - 69 ns (slow_hot)
+     - 48 ns
+     - 67 ns (slow_hot)
 
 The high range is slowest to enable at slow_cold, where the 2 um pass gates of the bias cell hand
 the high-range gate line to the reference diode at a low overdrive.
@@ -156,13 +156,13 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Fixed drive
-     - -13.25 dBm available power at rfin
+     - -13.5 dBm available power at rfin
    * - Continuous drive, either range
      - at most -4 dBm available power
 
 The drive limit keeps every path of DC current within the process's current densities
 (doc/records.rst, Current densities). The low range's fingers are the most heavily loaded, with
-4.05 mA each at -4 dBm of drive at fast_cold.
+4.14 mA each at -4 dBm of drive at fast_cold.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C), slow_hot (ss, 1.14 V, 85 C) and
 fast_cold (ff, 1.26 V, -20 C), with the kit's resistor, capacitor and HBT corners wcs at the slow
@@ -180,13 +180,21 @@ because ngspice's devices make no noise in a transient.
 .. include:: characteristics.rst
 
 The input is matched to 50 ohm at every corner. Rows of our own hold S11 at 2.44 GHz under -10 dB
-in both ranges, and it reads -16.5 dB (high) and -18.0 dB (low) at tt, and at worst -11.4 dB
-(high, fast_cold) and -10.4 dB (low, slow_hot) in the CI run. The output network presents the
+in both ranges, and it reads -16.5 dB (high) and -17.8 dB (low) at tt, and at worst -11.4 dB
+(high, fast_cold) and -10.3 dB (low, slow_hot) in the CI run. The output network presents the
 collector's load line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22)
 at 2.44 GHz is -5.0 dB (high) and -2.8 dB (low) at tt. These come from the sparam testbench on the
 extracted core in the CI run, read at the 2.44 GHz point of its in-band sweep. The files in
-touchstone/ come from ``make touchstone`` on the design of commit 4f433ed. K stays above 1 from 0.1 to 10 GHz in both ranges at every
+touchstone/ come from ``make touchstone`` on the design of commit 9ba53c0, whose small-signal
+circuit the CI run's shares. K stays above 1 from 0.1 to 10 GHz in both ranges at every
 corner (rows k_hi and k_lo), at least 2.39.
+
+The boost path settles within 10 ns of the drive's start at every corner (row boost_settle). The
+figure is read at the mirror gates that carry the boost: v(avg), the gate of the diode and of
+MA, and in the high range v(gate_b), the gate of MB and MAH behind the pass gates. Each node's
+moving mean over five carrier periods must stay within 5% of its step, against its mean over 100
+to 120 ns of the run, and the later node counts. The CI run reads 6.48 ns at tt and 7.40 ns at
+worst (slow_hot), with v(gate_b) 0.3 to 0.6 ns behind v(avg).
 
 Harmonics
 ---------
@@ -203,11 +211,11 @@ by rf_hi's flat-top FFT over 20 to 40 ns. Rows of our own hold them at every cor
      - Worst
    * - Second
      - at most -20 dBc
-     - -29.5 dBc
-     - -26.9 dBc (fast_cold)
+     - -29.8 dBc
+     - -27.0 dBc (fast_cold)
    * - Third
      - at most -35 dBc
-     - -50.2 dBc
+     - -50.1 dBc
      - -47.9 dBc (fast_cold)
 
 Mismatched load
@@ -232,15 +240,15 @@ BVcer is the model's extrapolation. Its avalanche grows with temperature, so BVc
    * - Largest peak Vce, 8 phases
      - 2.39 V
      - 2.18 V
-     - 2.48 V
+     - 2.49 V
    * - Peak over BVcer (own row: at most 0.9 at slow_hot and fast_cold)
      - 0.913
-     - 0.889
-     - 0.896
+     - 0.888
+     - 0.897
 
 The peak stands above 2.0 V at every corner, and at tt it reaches 0.91 of BVcer, where the row
 does not run (signoff/pending). The output shows no oscillation under mismatch (residual at most
-0.0014 of the output, against 0.3), and every finger's mean base current stays positive. Into a
+0.00015 of the output, against 0.3), and every finger's mean base current stays positive. Into a
 3:1 load the fixed drive should not be exceeded.
 
 Model
@@ -282,14 +290,14 @@ The bench also fits the lag of v(avg), the boost's averaging node, over the step
 holds for envelopes slower than that lag of v(avg); row boost_memory keeps it at most 3.3 ns. The
 boost current that sets the output's bias follows the mirror gates: in the high range gate_b, the
 gate of MB and MAH, trails v(avg) through the pass gates, and row boost_settle reads the later of
-the two (Boost settling, above).
+the two (Electrical characteristics).
 
 Main curves
 -----------
 
 The plots are generated by ``make plots`` (gotab/plots.py) from the model bench and sparam at tt on
 the extracted core. They were last made on the design of commit 4762320, before the matches were
-retuned and the fixed drive moved to -13.25 dBm, and have not been remade since.
+retuned and the fixed drive moved to -13.25 and then -13.5 dBm, and have not been remade since.
 
 .. image:: gain_pae.png
 

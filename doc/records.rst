@@ -14,6 +14,15 @@ The fixed drive must sit between the drive at which slow_hot gives 11 dBm and th
 fast_cold reaches 1 dB of compression or 2.2 V of peak Vce. ``make window`` runs rf_hi with only
 the available power changed (bench rf_window).
 
+On the design of commit 899a487 (gotab_core extracted, the mirror at 0.8 um, ``make window``),
+with the fixed drive at -13.5 dBm: slow_hot gives 10.99 dBm at -14.5 dBm and 11.66 dBm at -14 dBm,
+so its 11 dBm edge lies near -14.49 dBm; fast_cold's peak Vce reads 2.167 V at -11 dBm and
+2.195 V at -10.5 dBm, so its 2.2 V edge lies near -10.4 dBm; compression_db stays between -9.5
+and -7.5 dB. Into the 3:1 load fast_cold read 0.9068 of BVcer at -13.25 dBm (CI run of commit
+9ba53c0) and 0.8974 at -13.5 dBm (CI run of commit 899a487), which bounds the drive near
+-13.4 dBm; the fixed drive moved from -13.25 to -13.5 dBm for it (doc/failures.rst, Peak Vce
+into the 3:1 load raised by the settled boost). The earlier table follows.
+
 On the design of commit 5fd6ec9 (five active cells extracted, ``make window``, and rf_hi of the
 CI run of that commit at the fixed drive):
 
@@ -581,6 +590,39 @@ boost_settle at the crossing ff, 1.26 V, 85 C (at most 10 ns)
       4.5 ns at slow_hot, 26.8 mV of instantaneous headroom at slow_cold and 1.08 dB of boost
       benefit. RA is drawn at 5 um (commit 2fe1666), and ``make crossings`` on that design gives
       the table above.
+
+boost_settle at the mirror gates (at most 10 ns)
+   With rf_hi run to 120 ns and read on v(avg) and v(gate_b) against their means over 100 to
+   120 ns, the design of commit a41122e read 50.6 ns at tt on gate_b and 4.3 ns on avg
+   (``signoff sim signoff/gotab.toml rf_hi --corner tt`` with the bench of commit 7fabd37,
+   gotab_core extracted). The copies in attempt 1 are signoff's rf_hi run folders of that design
+   with the extracted boost devices edited by hand and 0 V probes on the legs, run by ngspice to
+   120 ns (settle/probe_*); attempts 2 and 3 were drawn and run by signoff sim with gotab_core
+   extracted. doc/failures.rst (Boost settling hidden behind the pass gates) gives the cause.
+
+   1. MSB1 and MSB2 at 24 um with the 1 um mirror: gate_b 10.5 ns and the legs' current
+      11.8 ns at tt, 10.6 and 11.9 ns at slow_cold; avg slowed from 4.3 to 9.5 ns, since it
+      then carries the whole mirror's 8.3 pF.
+   2. The mirror at 0.5 um with half the fingers (16, 17, 42 and 25 of 5 um) and 10 um pass
+      gates: boost_settle 4.05 ns at tt, 4.19 ns at the crossing ff, 1.14 V, 85 C,
+      boost_benefit 1.13 dB, iq_hi_spread 3.22%, but headroom 10.8 mV and headroom_instant
+      -31.8 mV at slow_cold, and the mirror rows -4.47%. The 5% saturation point of a leg at
+      slow_cold's 1.13 mA rises from 234 mV at 1 um to 284 mV at 0.5 um, and to 248 mV at 0.8 um
+      (a single leg swept in a plain ngspice deck).
+   3. The mirror at 0.8 um with 4 um fingers and the counts kept (32, 34, 83 and 50), so every
+      ratio and W/L stands, and MSB1 and MSB2 at four 10 um fingers. Before it was drawn, copies
+      at 0.8 um (attempt 1's method) read the legs' current at slow_hot in 8.6 ns with 24 um pass
+      gates, 11.5 ns with 10 um and 7.9 ns with 48 um, and 10.2 ns with the widths 1.25 times.
+      Drawn: boost_settle 6.38 ns at tt, 7.29 ns at slow_hot and 6.90 ns at the crossing
+      ff, 1.14 V, 85 C (signoff sim rf_hi), headroom 45.2 mV and headroom_instant 3.06 mV at
+      slow_cold (signoff sim headroom), boost_benefit 1.11 dB (boost_cut at tt), iq_hi 8.725 mA,
+      iq_lo 3.982 mA and iq_hi_spread 3.05% (idle at tt), the mirror rows -3.13% at slow_cold
+      (signoff run signoff/gotab_boost.toml). The row is met. With the fixed drive moved to
+      -13.5 dBm (Drive window, below), the CI run of commit 899a487 reads boost_settle 6.48 ns at
+      tt, 6.67 ns at slow_cold, 7.40 ns at slow_hot and 5.50 ns at fast_cold, v(gate_b) 0.26 to
+      0.59 ns behind v(avg), headroom 46.8 mV and headroom_instant 5.58 mV, boost_benefit
+      1.14 dB and iq_hi_spread 3.05%.
+
 
 boost_benefit (aim: at least 1.0 dB at tt, against the row's 0.8 dB)
    The row read 0.90 dB at the fixed drive of -13.25 dBm (boost/base_cut_tt, design of
@@ -1389,19 +1431,19 @@ four cells extracted) on the design of commit 7b88d9f. They read highest at fast
      - 6.69, 8.47, 1.62 mA
      - 7.39, 9.27, 1.74 mA
    * - gotab_boost boost_a, boost_b, vcc
-     - 3.79, 3.72, 9.07 mA
-     - 1.74, 0.00, 3.44 mA
+     - 3.97, 3.92, 9.52 mA
+     - 1.83, 0.00, 3.64 mA
    * - gotab_bias ref_a, ref_b, vcc
      - 0.29, 0.30, 0.80 mA
      - 0.15, 0.00, 0.39 mA
 
 The hottest low-range finger reads 3.33 mA at tt, 3.12 mA at slow_cold and 2.58 mA at slow_hot.
-The boost's row comes from the design with the driver's idle current cut and the mirror ratio
-raised (Attempts on rows, boost_benefit), ``signoff sim signoff/gotab.toml currents --corner
-fast_cold`` in boost/a1_currents_fast_cold, where it read 3.13, 3.05 and 7.80 mA before.
-With the driver replica at 16 units the driver, boost and replica paths read 6 to 7% higher at
-the same drive, and the core's taps and the boost's upper vcc strap were widened (doc/failures.rst,
-Replica taps past their limits at the top of the drive). The scripts carry those figures.
+The boost's row comes from ``signoff sim signoff/gotab.toml currents --corner fast_cold`` on the
+design of commit 9ba53c0 (mirror at 0.8 um, gotab_core extracted), where the hottest finger reads
+4.14 mA (low range) and 3.05 mA (high), rep_a and rep_b into gotab_power 4.26 and 4.22 mA, the
+power's out and vss 96.6 and 105.2 mA, and the driver's sense current 1.63 mA (high) and 1.81 mA
+(low); the table's other rows are those of commit 7b88d9f. The scripts of gotab_boost,
+gotab_power and gotab_core carry the newer figures.
 The sizes, each with its current and limit beside it in the cell's script:
 
 .. list-table::

@@ -46,49 +46,49 @@ for power-down, changed with no drive applied. (1, 1) is not valid.
 ## Results
 
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
--13.25 dBm available power. gotab_core is extracted as one cell with its wiring (capacitance only,
+-13.5 dBm available power. gotab_core is extracted as one cell with its wiring (capacitance only,
 the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), and the three matches
-are schematics. Each figure comes from `bash .ci/run` on a clean clone of commit 4f433ed (its
+are schematics. Each figure comes from `bash .ci/run` on a clean clone of commit 899a487 (its
 `signoff run signoff/gotab.toml`, build/signoff/gotab/report.json), which ended SIGNOFF PASS on
-all seven configurations and printed 1116 s and 82.3 CPU-minutes. The model's rows are the model
+all seven configurations and printed 1270 s and 105.2 CPU-minutes. The model's rows are the model
 bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.22 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.73 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -6.09 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 28.1% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 31.0% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 1.99 V | fast_cold | rf_hi |
-| Boost settling | at most 10 ns | 4.62 ns | fast_cold | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.96 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 68.6 mV | slow_cold | headroom |
+| Output at the fixed drive, high range | at least 11 dBm | 12.19 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.66 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -6.46 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 27.4% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.97 V | fast_cold | rf_hi |
+| Boost settling at the mirror gates, the later of v(avg) and v(gate_b): five-period mean within 5% of its step, against its mean over 100 to 120 ns | at most 10 ns | 7.40 ns | slow_hot | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 1.14 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 46.8 mV | slow_cold | headroom |
 | Small-signal gain, high range | at least 14 dB | 16.16 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 11.56 dB | fast_cold | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.61 dB | fast_cold | sparam |
 | Rollett K, high range | above 1 | 2.39 | slow_cold | sparam |
-| Rollett K, low range | above 1 | 2.49 | slow_cold | sparam |
+| Rollett K, low range | above 1 | 2.46 | slow_cold | sparam |
 | abs(Delta), high and low range | below 1 | 0.9955 | fast_cold | sparam |
-| Quiescent current, high / low range | at most 16 / 4 mA | 8.73 / 3.98 mA | tt | idle |
-| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.22% | tt | idle |
+| Quiescent current, high / low range | at most 16 / 4 mA | 8.72 / 3.98 mA | tt | idle |
+| High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.05% | tt | idle |
 
 Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.44 / -10.35 dB | fast_cold / slow_hot | sparam |
-| Second / third harmonic at rfout | at most -20 / -35 dBc | -26.9 / -47.9 dBc | fast_cold | rf_hi |
-| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.896 | fast_cold | vswr |
-| Residual of rfout into a 3:1 load | at most 0.3 | 0.0014 | fast_cold | vswr |
-| Supply current less iref in power-down | at most 1 uA | 0.077 uA | slow_hot | powerdown |
-| S21 in power-down | at most -30 dB | -35.3 dB | slow_hot | powerdown |
-| Enable into the high / low range | at most 1 us | 572 / 109 ns | slow_cold | enable |
-| Return to power-down | at most 1 us | 69 ns | slow_hot | enable |
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 51.1 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 19.9 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0145 / 0.0057 | slow_cold / slow_hot | kick |
+| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.44 / -10.26 dB | fast_cold / slow_hot | sparam |
+| Second / third harmonic at rfout | at most -20 / -35 dBc | -27.0 / -47.9 dBc | fast_cold | rf_hi |
+| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.897 | fast_cold | vswr |
+| Residual of rfout into a 3:1 load | at most 0.3 | 0.00015 | fast_cold | vswr |
+| Supply current less iref in power-down | at most 1 uA | 0.076 uA | slow_hot | powerdown |
+| S21 in power-down | at most -30 dB | -35.2 dB | slow_hot | powerdown |
+| Enable into the high / low range | at most 1 us | 456 / 108 ns | slow_cold | enable |
+| Return to power-down | at most 1 us | 67 ns | slow_hot | enable |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.6 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 5.6 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0031 / 0.0055 | slow_hot | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0109 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0108 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction, from the same CI run:
@@ -97,39 +97,39 @@ extraction, from the same CI run:
 |---|---|---|---|---|
 | gotab_power | group A collector current over replica A's, against 80/16 | within 10% | -3.67% | slow_hot |
 | gotab_power | group B collector current over replica B's, against 80/16 | within 10% | -3.67% | slow_hot |
-| gotab_boost | boost legs A and B against their finger ratios | within 5% | -2.69% | slow_cold |
+| gotab_boost | boost legs A and B against their finger ratios | within 5% | -3.13% | slow_cold |
 | gotab_driver | sense collector current over driver collector current, against 1/8 | within 5% | -0.79% | fast_cold |
 | gotab_bias | ref_b leg current over iref, against 48/8 | within 5% | -2.23% | slow_cold |
 | gotab_powerdown | ref_a pull-down to vss in power-down, at 0.1 V | at most 2500 ohm | 481 ohm | slow_hot |
 | gotab_core | high-range supply current of the drawn core at idle | 8 to 16 mA | 8.73 mA | tt |
 
-The boost lifts the replica current by 1.67 (slow_cold) to 2.27 (fast_cold). At the drive
-replica A sits 6 to 20 mV above idle, and replica B between 13 mV below (slow_cold) and 7 mV
-above (slow_hot), since its bypass is small. The least mean base current of an output finger stays
-positive, 0.78 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost
+The boost lifts the replica current by 2.25 (slow_cold) to 2.42 (tt), and v(gate_b) settles
+within 0.6 ns of v(avg) at every corner. At the drive replica A sits 11 to 26 mV above idle, and
+replica B 6 to 20 mV above. The least mean base current of an output finger stays positive,
+0.67 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost
 without loss and abs(S12 S21) is under 1e-7 (sparam on the design of commit 5fd6ec9,
 doc/design_review.rst, R16). Into the 3:1 load BVcer reads 2.46 V at slow_hot and 2.77 V at
 fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.18 and
-2.48 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
+2.49 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
 
 The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.17 dB | slow_cold | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.16 dB | slow_cold | model |
 | Low-range output P1dB on the model, stretch | at least 5 dBm | 11.76 dBm | slow_hot | model |
-| Lag of the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.32 ns | slow_hot | model |
-| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.10 ns | tt | model |
+| Lag of v(avg), the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.66 ns | slow_hot | model |
+| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.27 ns | tt | model |
 
 signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load
 tt reads 0.913 of BVcer (`make vswr`), a corner where the row does not run. At the fast and hot
 crossings of the ranges (`make crossings`, outside CI) the low-range gain reads 9.85 dB against
 the specification's 10 dB, and S11 -8.1 dB (high) and -9.3 dB (low) against our own -10 dB. Every
 path of DC current is within the process's density at -4 dBm of drive (bench currents at
-fast_cold on the committed design, doc/records.rst). Three aims without a row are short: the
-high-range spread reads 3.22% over 30 samples and 2.92% over 100 against an aim of 2.5%, the
-boost benefit 0.96 dB against 1.0 dB, and iq_lo 3.98 mA against an aim of 3.6 mA, which leaves
-17 uA to its 4 mA.
+fast_cold on the committed design, doc/records.rst). Two aims without a row are short: the
+high-range spread reads 3.05% over 30 samples against an aim of 2.5%, and iq_lo 3.98 mA against
+an aim of 3.6 mA, which leaves 18 uA to its 4 mA. The boost benefit, 1.14 dB, meets its aim of
+1.0 dB.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -157,13 +157,15 @@ transient: -150.0 dBm/Hz in the high range and -157.2 dBm/Hz in the low range at
 
 ## Fixed drive
 
-The fixed drive is -13.25 dBm available power, in bench/common.inc. The drive window runs from the
-drive at which slow_hot gives 11 dBm (about -14.1 dBm) to the drive at which fast_cold reaches
-2.2 V of peak Vce (about -9.8 dBm), from `make window` on commit 5fd6ec9. Compression stays
+The fixed drive is -13.5 dBm available power, in bench/common.inc. The drive window runs from the
+drive at which slow_hot gives 11 dBm (about -14.5 dBm) to the drive at which fast_cold reaches
+2.2 V of peak Vce (about -10.4 dBm), from `make window` on commit 899a487. Compression stays
 negative over the window, since the output stage expands. Into a 3:1 load the peak reaches 0.9 of
-BVcer at fast_cold near -12.6 dBm, which bounds the drive before the 2.2 V edge does. The drive
-moved from -12 dBm when the input match was retuned, since the new match delivers about 1 dB
-more of it to the driver. doc/records.rst keeps the edges.
+BVcer at fast_cold near -13.4 dBm (0.907 at -13.25 dBm and 0.897 at -13.5 dBm in the CI runs of
+commits 9ba53c0 and 899a487), which bounds the drive before the 2.2 V edge does. The drive moved
+from -12 dBm when the input match was retuned, since the new match delivers about 1 dB more of it
+to the driver, and from -13.25 dBm when the boost's mirror gates came to settle within a few ns,
+which raised that peak. doc/records.rst keeps the edges.
 
 ## Drawn cells
 
@@ -185,7 +187,7 @@ tests/test_lef.py read it back, and the test finds every port of gotab_core as a
 |---|---|---|
 | gotab_driver | 363 by 44 um | one column of 42 slots, the 8 sense units every third slot among the 16 driver instances and point-symmetric with them, the 16 replica units in two groups of 8 at both ends with a dummy beyond, separate base, collector, sense and emitter tracks, vss and out pins on TopMetal1 |
 | gotab_bias | 218 by 44 um | the iref mirror legs interdigitated finger by finger in two rows with end dummies and a gate line per gate net, the tref pair in a second array, the temperature cell's 12 npn13G2 units and its rppd beside, the switches at the edge |
-| gotab_boost | 202 by 35 um | diode and the three legs interdigitated in four-finger units in two rows with end dummies, averaging parts beside |
+| gotab_boost | 201 by 35 um | diode and the three legs interdigitated in four-finger units (4 um by 0.8 um fingers) in two rows with end dummies, set against the risers so that the side block keeps its place; averaging parts and the 40 um pass gates beside |
 | gotab_powerdown | 21 by 11 um | the NOR of the range pins and the three pull-downs in one row, the PMOS pair in its own well, diffusions rising to the lines above, gates dropping to the lines below |
 | gotab_core | 408 by 490 um | gotab_power at the top, and below it the driver (flipped so its pins face left), the boost, the bias cell and the power-down cell with their pin edges on one line; a channel on their left holds a Metal3 track a net and the vcc and vss trunks on TopMetal1; in, drv_out and pwr_in leave on Metal5 at the left edge, pwr_out on the output stage's own TopMetal1 pin at the top, the other pins at the bottom edge |
 | gotab_power | 237 by 305 um | 32 fingers in two rows about a central emitter bus on TopMetal1, groups A and B alternating, the 32 replica units (paired in their slots) among them point-symmetric about the centre, each collector strap doubled on Metal5, collector buses on TopMetal1, base feeds in two banks, caps and switches beside |
