@@ -440,7 +440,8 @@ Boost settling hidden behind the pass gates
 boost_settle was read on v(avg) alone, against its own mean over 30 to 40 ns of a 40 ns run. In the
 high range MB and MAH carry about 80% of the boost current and take their gate from gate_b, which
 follows avg through the pass gates MSB1 and MSB2. At 2 um the pair is about 2.5 kohm with avg near
-mid-supply (operating point at 0.56 V, tt) into 5.5 pF of gate, and once rf_hi ran to 120 ns and
+mid-supply into about 5.5 pF of gate (plain ngspice decks of the pass gates and of the mirror's
+gates at 0.56 V, tt), and once rf_hi ran to 120 ns and
 read gate_b as well it gave 50.6 ns at tt where v(avg) gave 4.3 ns (commit 7fabd37's bench on
 commit a41122e's design). The 40 ns run's own last 10 ns could not show a tail of that length.
 
@@ -455,7 +456,9 @@ doc/records.rst (Attempts on rows, boost_settle at the mirror gates):
   sits 48 mV higher.
 * The mirror at 0.8 um with 4 um fingers and the finger counts kept, so every ratio and W/L
   stands, and 40 um pass gates (90 ohm as a pair): 5.3 pF of gate, gate_b within 0.4 ns of avg,
-  boost_settle 6.4 ns at tt and 7.3 ns at slow_hot, headroom_instant 3.1 mV. This is drawn.
+  boost_settle 6.4 ns at tt and 7.3 ns at slow_hot, headroom_instant 3.1 mV (signoff sim on the
+  design of commit 9ba53c0, at the fixed drive of -13.25 dBm). This is drawn; at -13.5 dBm the CI
+  run of commit 899a487 reads 7.40 ns at worst and 5.58 mV.
 
 Peak Vce into the 3:1 load raised by the settled boost
 ------------------------------------------------------

@@ -278,7 +278,7 @@ gds read gotab_boost_parts.gds
 load gotab_boost
 
 # UNITS
-# Each unit is one kit PCell of 5 um fingers, since one finger of 20 um would leave the
+# Each unit is one kit PCell of 4 um fingers, since one finger of 16 um would leave the
 # model's range of 10 um. Its gates are joined by a poly bar on the outer side, and each pair
 # of fingers takes one contact bar and one riser to its gate track about the drain strip
 # between them; a lone last finger takes them about the drain strip after it. A dummy's gate

@@ -22,7 +22,7 @@ comment="0.34 pF, first pole near 0.2 ns with the diode"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/rsil.sym} 140 -100 0 0 {name=RS w=2.4e-6 l=25.65e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="78 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.56 mA through the seven contacts of each end"}
+comment="78 ohm, small so the sense collector stays out of saturation. 2.4 um wide for 1.81 mA through the seven contacts of each end"}
 C {lab_pin.sym} 140 -130 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 140 -70 0 0 {name=l4 lab=diode}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=MD w=128u l=0.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -58,7 +58,7 @@ C {lab_pin.sym} 860 -100 0 0 {name=lah2 lab=gate_b}
 C {lab_pin.sym} 900 -70 0 1 {name=lah3 lab=boost_a}
 C {lab_pin.sym} 900 -100 0 1 {name=lah4 lab=vcc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 120 0 0 {name=MSB1 w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-comment="pass gate, carries gate charge only. 90 ohm with MSB2 at mid-supply into the 3.8 pF of MB and MAH, so gate_b follows avg within half a nanosecond"}
+comment="pass gate, carries gate charge only. 90 ohm with MSB2 at mid-supply into the 3.8 pF of MB and MAH, so gate_b follows avg within 0.6 ns"}
 C {lab_pin.sym} 80 90 0 1 {name=l21 lab=avg}
 C {lab_pin.sym} 40 120 0 0 {name=l22 lab=hi}
 C {lab_pin.sym} 80 150 0 1 {name=l23 lab=gate_b}

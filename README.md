@@ -123,8 +123,9 @@ The model bench's rows, from the same run:
 
 signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load
 tt reads 0.913 of BVcer (`make vswr`), a corner where the row does not run. At the fast and hot
-crossings of the ranges (`make crossings`, outside CI) the low-range gain reads 9.85 dB against
-the specification's 10 dB, and S11 -8.1 dB (high) and -9.3 dB (low) against our own -10 dB. Every
+crossings of the ranges (sparam from bench/crossings.toml on commit 3a6054d, outside CI) the
+low-range gain reads 9.88 dB against the specification's 10 dB, and S11 -8.1 dB (high) and
+-9.2 dB (low) against our own -10 dB. Every
 path of DC current is within the process's density at -4 dBm of drive (bench currents at
 fast_cold on the committed design, doc/records.rst). Two aims without a row are short: the
 high-range spread reads 3.05% over 30 samples against an aim of 2.5%, and iq_lo 3.98 mA against
