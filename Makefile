@@ -100,9 +100,9 @@ currents: netlists layouts folds
 
 # Drive window edges, outside CI: slow_hot's 11 dBm and fast_cold's 2.2 V of peak Vce
 window: netlists layouts folds
-	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-14.5,-14 --out build/window/slow_hot
-	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-11,-10.5 --out build/window/fast_cold
-	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-11,-10.5 --out build/window/tt
+	signoff sim signoff/gotab.toml rf_window --corner slow_hot --at drive_dbm=-14.25,-13.75 --out build/window/slow_hot
+	signoff sim signoff/gotab.toml rf_window --corner fast_cold --at drive_dbm=-10,-9.5 --out build/window/fast_cold
+	signoff sim signoff/gotab.toml rf_window --corner tt --at drive_dbm=-10,-9.5 --out build/window/tt
 
 # Crossings of the ranges, outside CI: slow_cold from the main configuration, the rest from bench/crossings.toml
 CROSSING_BENCHES := idle sparam rf_hi headroom

@@ -1,12 +1,8 @@
 * GOTAB bench environment
 
 * FIXED DRIVE
-* Available power of the 50 ohm source, inside the drive window (doc/records.rst). It went from
-* -12 to -13.25 dBm when the input match began to reflect under 10% of the available power at
-* every corner, which delivers about 1 dB more to the driver, and a 3:1 load began to be judged,
-* and to -13.5 dBm when the boost's mirror gates came to settle within a few ns, which raised the
-* peak Vce into the 3:1 load at fast_cold.
-.param pavs_dbm = -13.5
+* Available power of the 50 ohm source, inside the drive window (doc/records.rst).
+.param pavs_dbm = -12.75
 .param carrier = 2.44e9
 .param emf = {sqrt(8*50*1e-3*pow(10, pavs_dbm/10))}
 .param ramp = 2n

@@ -294,3 +294,9 @@ and are in doc/failures.rst.
      - Mirror at 0.8 um, 40 um pass gates.
      - ``rf_hi`` boost_settle_ns on avg and gate_b over 120 ns at every corner.
 
+   * - R26
+     - Slow npn13G2 with fast passives gave 10.65 dBm at the fixed drive, fast npn13G2 with slow
+       passives 2.224 V of peak Vce.
+     - medium
+     - 2.1 ohm rsil collector feed, fixed drive -12.75 dBm.
+     - ``rf_hi`` and ``sparam`` of bench/crossings.toml at ss_passives_bcs and ff_passives_wcs.

@@ -469,3 +469,34 @@ at fast_cold (2.514 V against 2.772 V of BVcer, phase 3), against 0.896 before a
 Copies of that run folder run by ngspice: the fixed drive at -13.5 dBm read 0.8974 (2.488 V); MB
 and MAH 10% narrower read 0.9022, since the idle current falls with the boost. The fixed drive is
 now -13.5 dBm.
+
+Passives against transistors
+----------------------------
+
+bench/crossings.toml built ss_passives_bcs and ff_passives_wcs with the npn13G2 corner moved with
+the passives, at 1.2 V and 27 C, so slow npn13G2 never met fast passives. With the npn13G2 corner
+kept with the MOS corner, at the supply and temperature that push each case furthest, the design of
+commit fcda8d5 read 10.65 dBm of output at ss_passives_bcs (ss, hbt wcs, res and cap bcs, 1.14 V,
+85 C) and 2.224 V of peak Vce at ff_passives_wcs (ff, hbt bcs, res and cap wcs, 1.26 V, -20 C),
+at the fixed drive of -13.5 dBm (``signoff sim bench/crossings.toml rf_hi``).
+
+The rsil corner carries most of it, not the cmim's. Copies of the ss_passives_bcs run with one
+library changed read 13.09 dBm with res at wcs, 12.34 dBm with hbt at typ and 10.30 dBm with cap
+at typ. The output stage's shunt feedback (RFO), the driver's feedback resistor and the base feeds
+each gave 0.6 to 0.8 dB when set to their wcs value alone. On the locked corners the rsil corner
+moves with the transistors and offsets them. At these crossings it adds to them, and no fixed
+drive served both: ss_passives_bcs needed about -13.25 dBm and ff_passives_wcs reached 2.2 V near
+-13.85 dBm.
+
+An rsil of 2.1 ohm now feeds the collector inductor, with 8 cmims of 8.4 pF at its cold end. The
+collector supply drops most where the output current is highest, so the peak Vce falls at the
+high-gain corners and into the 3:1 load, while the output where the gain is short hardly moves.
+In copies of the run folders at -13.5 dBm, an ideal 1.4 ohm with 30 pF read 10.62 dBm at
+ss_passives_bcs (10.65 before) and 2.090 V at ff_passives_wcs (2.224 V before). The fixed drive
+then rose to -12.75 dBm. The attempts are in doc/records.rst
+(Attempts on rows, pout_hi and vce_peak at the passives crossings).
+
+A single rsil of 200 by 60 um in the feed stalled ngspice's transient at ss_passives_bcs, and one
+of 40 by 8 um at slow_hot: the first 3 ns of rf_hi took 63 s, against 8 s with an ideal resistor
+of the same value, and the 120 ns run had not ended after 10 minutes. We did not find which term
+of the model stalls. Four 50 by 60 um rsils in parallel run at the usual speed at every corner run.

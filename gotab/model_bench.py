@@ -21,8 +21,8 @@ TOP = ROOT / "netlist" / "gotab.spice"
 # DRIVE STEPS
 # Available power in dBm. The fit leaves out every step within 1 dB of the fixed drive.
 LEVELS = {
-    "hi": (-30, -22, -18, -16, -15, -13.5, -11.5, -8, -5, -2, 1),
-    "lo": (-30, -22, -18, -16, -15, -13.5, -11.5, -8, -5, -2, 1),
+    "hi": (-30, -22, -18, -16, -15, -12.75, -11.5, -8, -5, -2, 1),
+    "lo": (-30, -22, -18, -16, -15, -12.75, -11.5, -8, -5, -2, 1),
 }
 LEFT_OUT_DB = 1.0
 FIRST_STEP = 6e-9

@@ -12,7 +12,7 @@ from gotab.power import MeasureError
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 2.44e9
 LEVELS = model_bench.LEVELS["hi"]
-FIXED = -13.5
+FIXED = -12.75
 
 
 def stepped_run(folder, lag_ohms):

@@ -7,6 +7,7 @@ E {}
 T {COLLECTOR FEED AND PI MATCH} 0 -220 0 0 0.3 0.3 {}
 T {SUPPLY DECOUPLING} 700 -220 0 0 0.3 0.3 {}
 T {The collector sees 10.5 ohm at the carrier and 7 ohm at twice it, which holds the peak Vce into a 3:1 load.
+RF drops the collector supply as the output current rises, so the peak Vce is held where the gain is highest.
 RSN and CSN damp the package inductance against the decoupling.} 0 -320 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=pwr_out}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=rfout}
@@ -14,7 +15,7 @@ C {iopin.sym} -300 -140 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=vss}
 C {gotab_ind.sym} 40 -100 0 0 {name=LF l=1.4n spiceprefix=X
 comment="1.4 nH feed, 1.1 ohm at DC"}
-C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=feed}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=pwr_out}
 C {sg13g2_pr/cap_cmim.sym} 140 -100 0 0 {name=C1 model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X
 comment="6.3 pF shunt at the collector, 7 ohm at twice the carrier"}
@@ -33,7 +34,7 @@ comment="5.4 pF DC block"}
 C {lab_pin.sym} 460 -130 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 460 -70 0 0 {name=l10 lab=rfout}
 C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=CD[12:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
-comment="13 x 8.4 pF at the feed's cold end, keeps the carrier on vcc near 50 mV"}
+comment="13 x 8.4 pF on vcc for the core's own supply"}
 C {lab_pin.sym} 740 -130 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 740 -70 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/rsil.sym} 860 -100 0 0 {name=RSN w=20e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=0 m=1
@@ -44,3 +45,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CSN[39:0] model=cap_cmim w=75e-6 l
 comment="40 x 8.4 pF, three times the decoupling, so the snubber damps the 480 MHz package resonance"}
 C {lab_pin.sym} 960 -130 0 0 {name=l15 lab=snubber}
 C {lab_pin.sym} 960 -70 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/rsil.sym} 1080 -100 0 0 {name=RF[3:0] w=50e-6 l=60e-6 model=rsil body=vss spiceprefix=X b=0 m=1
+comment="4 x 8.4 ohm, 2.1 ohm together, about 0.15 V at ff_passives_wcs"}
+C {lab_pin.sym} 1080 -130 0 0 {name=l17 lab=vcc}
+C {lab_pin.sym} 1080 -70 0 0 {name=l18 lab=feed}
+C {sg13g2_pr/cap_cmim.sym} 1180 -100 0 0 {name=CF[7:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
+comment="8 x 8.4 pF at the feed's cold end"}
+C {lab_pin.sym} 1180 -130 0 0 {name=l19 lab=feed}
+C {lab_pin.sym} 1180 -70 0 0 {name=l20 lab=vss}
