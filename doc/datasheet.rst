@@ -20,7 +20,7 @@ model, the schematic or the extracted core, which is gotab_core extracted as one
 wiring (capacitance only, the PMOS arrays folded to one device a leg) and the matches as
 schematics. Figures from runs before the core was drawn say so, since estimated wire loads then
 stood between the cells. The CI run named below is
-``bash .ci/run`` on a clean clone of commit 899a487.
+``bash .ci/run`` on a clean clone of commit cd4be1d.
 
 Pins
 ----
@@ -62,7 +62,7 @@ Range states
 
 The range pins are static and must be changed with no drive applied. The figures of the valid
 states and of power-down come from the CI run, on the extracted core at the fixed drive of
--13.5 dBm. The state with both pins high was run with ``make states`` (bench/states.sp) at tt on
+-12.75 dBm. The state with both pins high was run with ``make states`` (bench/states.sp) at tt on
 the design of commit 4762320, at the earlier fixed drive of -12 dBm.
 
 .. list-table::
@@ -78,17 +78,17 @@ the design of commit 4762320, at the earlier fixed drive of -12 dBm.
      - 0
      - high range
      - 8.72 mA (tt)
-     - 13.66 dBm out and 30.3% PAE at tt, at least 12.19 dBm (slow_hot)
+     - 13.69 dBm out and 29.2% PAE at tt, at least 12.08 dBm (slow_hot)
    * - 0
      - 1
      - low range
      - 3.98 mA (tt)
-     - small-signal gain 13.00 dB at tt, at least 11.61 dB (fast_cold)
+     - small-signal gain 12.97 dB at tt, at least 11.55 dB (fast_cold)
    * - 0
      - 0
      - power-down
      - 0.01 uA at tt, at most 0.08 uA (slow_hot), beyond the 50 uA that iref sinks
-     - S21 at most -35.2 dB (slow_hot)
+     - S21 at most -35.6 dB (slow_hot)
    * - 1
      - 1
      - not valid
@@ -118,8 +118,8 @@ and back, through the 1 kohm pin resistors of the bench with 1 ns edges.
      - 0.076 uA (slow_hot)
    * - S21 at 2.44 GHz in power-down
      - at most -30 dB
-     - -37.4 dB
-     - -35.2 dB (slow_hot)
+     - -38.0 dB
+     - -35.6 dB (slow_hot)
    * - Enable into the high range, supply current within 2% of final
      - at most 1 us
      - 152 ns
@@ -156,7 +156,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Fixed drive
-     - -13.5 dBm available power at rfin
+     - -12.75 dBm available power at rfin
    * - Continuous drive, either range
      - at most -4 dBm available power
 
@@ -180,21 +180,20 @@ because ngspice's devices make no noise in a transient.
 .. include:: characteristics.rst
 
 The input is matched to 50 ohm at every corner. Rows of our own hold S11 at 2.44 GHz under -10 dB
-in both ranges, and it reads -16.5 dB (high) and -17.8 dB (low) at tt, and at worst -11.4 dB
-(high, fast_cold) and -10.3 dB (low, slow_hot) in the CI run. The output network presents the
+in both ranges, and it reads -16.2 dB (high) and -17.6 dB (low) at tt, and at worst -11.4 dB
+(high, fast_cold) and -10.2 dB (low, slow_hot) in the CI run. The output network presents the
 collector's load line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22)
-at 2.44 GHz is -5.0 dB (high) and -2.8 dB (low) at tt. These come from the sparam testbench on the
+at 2.44 GHz is -5.2 dB (high) and -2.8 dB (low) at tt. These come from the sparam testbench on the
 extracted core in the CI run, read at the 2.44 GHz point of its in-band sweep. The files in
-touchstone/ come from ``make touchstone`` on the design of commit 9ba53c0, whose small-signal
-circuit the CI run's shares. K stays above 1 from 0.1 to 10 GHz in both ranges at every
-corner (rows k_hi and k_lo), at least 2.39.
+touchstone/ come from ``make touchstone`` on the design of commit cd4be1d. K stays above 1 from 0.1 to 10 GHz in both ranges at every
+corner (rows k_hi and k_lo), at least 2.57.
 
 The boost path settles within 10 ns of the drive's start at every corner (row boost_settle). The
 figure is read at the mirror gates that carry the boost: v(avg), the gate of the diode and of
 MA, and in the high range v(gate_b), the gate of MB and MAH behind the pass gates. Each node's
 moving mean over five carrier periods must stay within 5% of its step, against its mean over 100
-to 120 ns of the run, and the later node counts. The CI run reads 6.48 ns at tt and 7.40 ns at
-worst (slow_hot), with v(gate_b) 0.3 to 0.6 ns behind v(avg).
+to 120 ns of the run, and the later node counts. The CI run reads 6.30 ns at tt and 7.27 ns at
+worst (slow_hot), with v(gate_b) 0.2 to 0.6 ns behind v(avg).
 
 Harmonics
 ---------
@@ -211,12 +210,12 @@ by rf_hi's flat-top FFT over 20 to 40 ns. Rows of our own hold them at every cor
      - Worst
    * - Second
      - at most -20 dBc
-     - -29.8 dBc
-     - -27.0 dBc (fast_cold)
+     - -32.4 dBc
+     - -28.6 dBc (fast_cold)
    * - Third
      - at most -35 dBc
-     - -50.1 dBc
-     - -47.9 dBc (fast_cold)
+     - -46.0 dBc
+     - -46.0 dBc (tt)
 
 Mismatched load
 ---------------
@@ -238,17 +237,17 @@ BVcer is the model's extrapolation. Its avalanche grows with temperature, so BVc
      - 2.46 V
      - 2.77 V
    * - Largest peak Vce, 8 phases
-     - 2.39 V
-     - 2.18 V
-     - 2.49 V
+     - 2.25 V
+     - 2.00 V
+     - 2.40 V
    * - Peak over BVcer (own row: at most 0.9 at slow_hot and fast_cold)
-     - 0.913
-     - 0.888
-     - 0.897
+     - 0.856
+     - 0.815
+     - 0.867
 
-The peak stands above 2.0 V at every corner, and at tt it reaches 0.91 of BVcer, where the row
-does not run (signoff/pending). The output shows no oscillation under mismatch (residual at most
-0.00015 of the output, against 0.3), and every finger's mean base current stays positive. Into a
+The peak reaches 2.0 V at every corner, and at tt, where the row does not run, it reads 0.856 of
+BVcer (``make vswr`` on commit cd4be1d). The output shows no oscillation under mismatch (residual
+at most 0.00027 of the output, against 0.3), and every finger's mean base current stays positive. Into a
 3:1 load the fixed drive should not be exceeded.
 
 Model
@@ -297,7 +296,8 @@ Main curves
 
 The plots are generated by ``make plots`` (gotab/plots.py) from the model bench and sparam at tt on
 the extracted core. They were last made on the design of commit 4762320, before the matches were
-retuned and the fixed drive moved to -13.25 and then -13.5 dBm, and have not been remade since.
+retuned, the collector feed was added and the fixed drive moved to -12.75 dBm, and have not been
+remade since.
 
 .. image:: gain_pae.png
 
@@ -375,7 +375,8 @@ layer is one obstruction. The abstract is 408.2 by 490.0 um, and its pins, in th
      - Metal5, bottom
      - boost averaging node, for test only, left open in the SoC
 
-The output and driver collectors take their DC through the matches' shunt inductors from vcc, so
+The output and driver collectors take their DC from vcc through the matches' feed resistors and
+shunt inductors, so
 the core's vcc pin carries only the bias and boost currents (about 10 mA at -4 dBm, fast_cold). The
 currents are those of doc/records.rst, Current densities.
 The abstract is checked by the lef check of signoff/gotab_core.toml and read back by

@@ -467,8 +467,8 @@ With the mirror gates settling within a few ns, the boost reaches its full lift 
 25 ns transient of the vswr bench, and the CI run of commit 9ba53c0 read vswr_vce_margin 0.9068
 at fast_cold (2.514 V against 2.772 V of BVcer, phase 3), against 0.896 before and the row's 0.9.
 Copies of that run folder run by ngspice: the fixed drive at -13.5 dBm read 0.8974 (2.488 V); MB
-and MAH 10% narrower read 0.9022, since the idle current falls with the boost. The fixed drive is
-now -13.5 dBm.
+and MAH 10% narrower read 0.9022, since the idle current falls with the boost. The fixed drive
+then moved to -13.5 dBm (Passives against transistors, below, gives the present one).
 
 Passives against transistors
 ----------------------------

@@ -11,8 +11,26 @@ Drive window
 ------------
 
 The fixed drive must sit between the drive at which slow_hot gives 11 dBm and the drive at which
-fast_cold reaches 1 dB of compression or 2.2 V of peak Vce. ``make window`` runs rf_hi with only
+fast_cold reaches 1 dB of compression, 2.2 V of peak Vce or 0.9 of BVcer into the 3:1 load. ``make window`` runs rf_hi with only
 the available power changed (bench rf_window).
+
+The crossings ss_passives_bcs (output) and ff_passives_wcs (peak Vce) bound it as well. On the
+design of commit cd4be1d, with the collector feed and the fixed drive at -12.75 dBm:
+
+* slow_hot gives 11.22 dBm at -14.25 dBm and 11.59 dBm at -13.75 dBm (``make window``), so its
+  11 dBm edge lies near -14.55 dBm.
+* ss_passives_bcs gives 10.80 dBm at -13.5 dBm and 11.16 dBm at -13.25 dBm, so its edge lies near
+  -13.36 dBm and is now the lower edge.
+* fast_cold's peak Vce reads 2.042 V at -10 dBm and 2.050 V at -9.5 dBm (``make window``), and
+  ff_passives_wcs's 2.080 V at -11.75 dBm and 2.088 V at -11 dBm. The collector feed holds the
+  peak there, and neither reaches 2.2 V in the runs. compression_db stays between -9.3 and
+  -6.4 dB.
+* Into the 3:1 load fast_cold reads 0.867 of BVcer at -12.75 dBm, 0.879 at -12.25 dBm and 0.889
+  at -11.75 dBm, so it reaches 0.9 near -11.5 dBm, the upper edge.
+
+The crossings and the 3:1 load are copies of the ``signoff sim`` run folders with the drive
+edited, run by ngspice directly. The fixed drive sits 0.6 dB above the lower edge and about
+1.25 dB under the upper one. The earlier designs follow.
 
 On the design of commit 899a487 (gotab_core extracted, the mirror at 0.8 um, ``make window``),
 with the fixed drive at -13.5 dBm: slow_hot gives 10.99 dBm at -14.5 dBm and 11.66 dBm at -14 dBm,
@@ -177,12 +195,100 @@ replica nodes sit 3 to 19 mV above idle at the drive.
 Crossings
 ---------
 
-Each block's shortest benches at the crossings of the specification's ranges, ``make crossings``,
-on the design of commit 5fd6ec9 with the five active cells extracted and the fixed drive of
--13.25 dBm. slow_cold is a corner of signoff/gotab.toml; the others are in bench/crossings.toml
-(fast_low_hot and fast_high_hot: ff at 1.14 and 1.26 V and 85 C with bcs passives;
-ss_passives_bcs: ss transistors with res, cap and hbt at bcs; ff_passives_wcs: ff transistors
-with them at wcs, both at 1.2 V and 27 C).
+slow_cold is a corner of signoff/gotab.toml. The other crossings of the specification's ranges are
+in bench/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS and npn13G2
+     - res and cap
+     - Supply
+     - Temperature
+   * - fast_low_hot
+     - ff, bcs
+     - bcs
+     - 1.14 V
+     - 85 C
+   * - fast_high_hot
+     - ff, bcs
+     - bcs
+     - 1.26 V
+     - 85 C
+   * - ss_passives_bcs
+     - ss, wcs
+     - bcs
+     - 1.14 V
+     - 85 C
+   * - ff_passives_wcs
+     - ff, bcs
+     - wcs
+     - 1.26 V
+     - -20 C
+
+On the design of commit cd4be1d (gotab_core extracted, the collector feed, the fixed drive of
+-12.75 dBm), ``signoff sim bench/crossings.toml`` read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_low_hot
+     - fast_high_hot
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - Output (dBm), PAE (%)
+     - 13.54, 29.6
+     - 14.28, 29.7
+     - 11.75, 24.7
+     - 14.64, 30.0
+   * - Peak Vce (V), boost settling (ns)
+     - 1.73, 7.32
+     - 1.91, 7.21
+     - 1.62, 7.16
+     - 2.06, 5.51
+   * - gain_hi, gain_lo (dB)
+     - 14.60, 9.84
+     - 14.84, 10.36
+     - 13.87, 8.52
+     - 21.18, 17.07
+   * - S11 high, low (dB)
+     - -8.01, -9.17
+     - -8.02, -9.30
+     - -11.81, -14.75
+     - -20.77, -15.97
+   * - Least K, high and low
+     - 3.47, 3.53
+     - 3.43, 3.37
+     - 3.32, 3.60
+     - 2.74, 2.58
+   * - iq_hi, iq_lo (mA)
+     - not run
+     - not run
+     - 8.44, 3.86
+     - 8.93, 4.15
+   * - Headroom, mean / least (mV)
+     - not run
+     - not run
+     - 122 / 88
+     - 158 / 123
+
+Output and peak Vce hold at every crossing. The small-signal gain does not: gain_hi reads
+13.87 dB and gain_lo 8.52 dB at ss_passives_bcs, and gain_lo 9.84 dB at fast_low_hot, against
+the specification's 14 and 10 dB, and S11 misses our own -10 dB at the two fast and hot
+crossings. signoff/pending keeps these figures. At ss_passives_bcs the gain follows the rsil
+corner of the output stage's feedback, the driver's feedback and the base feeds, and in the low
+range the driver's temperature cell, whose rppd at bcs leaves it less current
+(doc/failures.rst, Passives against transistors). iq_lo is judged at tt only, and it passes
+4 mA at ff_passives_wcs. idle and headroom were not run at the two fast and hot crossings on
+this design.
+
+Earlier runs follow. In them ss_passives_bcs and ff_passives_wcs were other crossings: ss or ff
+transistors with res, cap and hbt all at bcs or all at wcs, at 1.2 V and 27 C.
+
+``make crossings`` on the design of commit 5fd6ec9, with the five active cells extracted and the
+fixed drive of -13.25 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -260,11 +366,11 @@ with them at wcs, both at 1.2 V and 27 C).
      - 186 / 127
      - 174 / 126
 
-Every block works at every crossing and meets every row there. The low-range gain is thinnest at
-fast_low_hot, 10.08 dB, where the first retune of the input match read 9.33 dB (doc/failures.rst,
-Input match centred on the typical corner), and S11 holds under -10.8 dB at every crossing. The
-boost settles slowest at fast_high_hot (6.4 ns). iq_lo is judged at tt only, where it reads
-3.78 mA, and it passes 4 mA at fast_low_hot and fast_high_hot.
+On that design every block worked at every crossing as then defined and met every row there. The
+low-range gain was thinnest at fast_low_hot, 10.08 dB, where the first retune of the input match
+read 9.33 dB (doc/failures.rst, Input match centred on the typical corner), and S11 held under
+-10.8 dB at every crossing. The boost settled slowest at fast_high_hot (6.4 ns). iq_lo read
+3.78 mA at tt and passed 4 mA at fast_low_hot and fast_high_hot.
 
 ``make crossings`` was run again on the design of commit 4f433ed, with gotab_core extracted and
 the 16-unit driver replica (build/crossings in the main checkout). Its figures, with the table's
@@ -1007,6 +1113,30 @@ vswr_vce_margin (at most 0.9)
    (attempt 5) it reads 0.880 and 0.877 at -13.25 dBm, the new fixed drive (Drive window, above),
    and tt reads 0.902 (3:1 load, above). These runs are ``signoff sim`` of copies of the project
    with the drive edited in bench/common.inc.
+
+   With the collector feed of commit cd4be1d and the fixed drive of -12.75 dBm, ``make vswr``
+   reads 0.856 at tt (2.246 V), and ``signoff sim`` of vswr reads 0.815 at slow_hot and 0.867 at
+   fast_cold, so tt now meets the row as well.
+
+pout_hi and vce_peak at the passives crossings (at least 11 dBm, at most 2.2 V)
+   On commit fcda8d5 at -13.5 dBm, ss_passives_bcs read 10.65 dBm and ff_passives_wcs 2.224 V
+   (doc/failures.rst, Passives against transistors). Each attempt ran rf_hi in copies of the run
+   folders (``signoff sim`` folders with cells.spice edited, run by ngspice directly) at tt,
+   slow_hot, fast_cold and the two crossings, and vswr at tt, slow_hot and fast_cold.
+
+   1. The output stage's shunt feedback set by the channel of MFB (1.68 um, about 420 ohm at tt)
+      with RFO shortened to 7 ohm. Output rose by 1.42 dB at ss_passives_bcs, 0.37 dB at
+      ff_passives_wcs, 1.17 dB at fast_cold and 0.68 dB at tt. The channel follows the
+      transistors but not the rsil corner, so fast_cold rose nearly as much as the crossing, and
+      a drive low enough for fast_cold's 3:1 load would have taken the output at
+      ss_passives_bcs back under 11 dBm. Not kept.
+   2. An rsil of 1.45 ohm feeding LF, 4 cmims of 8.4 pF at its cold end, fixed drive -13.0 dBm:
+      11.36 dBm at ss_passives_bcs, 2.114 V at ff_passives_wcs, vswr_vce_margin 0.873 at
+      fast_cold and at tt and 0.836 at slow_hot, headroom_instant 11.2 mV. The small-signal
+      gain_hi at ss_passives_bcs fell from 13.94 to 13.79 dB, more than a tenth of a dB off a
+      listed miss. Not kept.
+   3. 2.1 ohm (four rsils of 50 by 60 um in parallel) with 8 cmims of 8.4 pF, fixed drive
+      -12.75 dBm. Kept (commit cd4be1d). The figures are in Crossings, above.
 
 Input match over the corners
 ----------------------------

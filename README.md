@@ -12,7 +12,9 @@ temperature, which holds the low-range gain when hot. The block is delivered har
 bias and range control, and the SoC supplies a 50 uA reference current. With both range pins low
 the block is powered down and draws no more than the reference current. The five active cells
 (driver, bias, boost mirror, output stage and power-down detector) are drawn, and they are placed
-and wired in one drawn cell, gotab_core. The three lumped matches stay schematic.
+and wired in one drawn cell, gotab_core. The three lumped matches stay schematic. The output
+match feeds the collector through a 2.1 ohm rsil, whose drop grows with the output current, so
+the peak collector voltage is held at the corners with the most gain.
 
 ```
  rfin -[match_in]-in- driver + sense 1:8 -drv_out-[match_inter]-pwr_in- output A (16), B (16) -pwr_out-[match_out]- rfout
@@ -46,29 +48,29 @@ for power-down, changed with no drive applied. (1, 1) is not valid.
 ## Results
 
 Worst case over the four locked corners (tt, slow_cold, slow_hot, fast_cold) at the fixed drive of
--13.5 dBm available power. gotab_core is extracted as one cell with its wiring (capacitance only,
+-12.75 dBm available power. gotab_core is extracted as one cell with its wiring (capacitance only,
 the PMOS arrays of gotab_bias and gotab_boost folded to one device a leg), and the three matches
-are schematics. Each figure comes from `bash .ci/run` on a clean clone of commit 899a487 (its
+are schematics. Each figure comes from `bash .ci/run` on a clean clone of commit cd4be1d (its
 `signoff run signoff/gotab.toml`, build/signoff/gotab/report.json), which ended SIGNOFF PASS on
-all seven configurations and printed 1270 s and 105.2 CPU-minutes. The model's rows are the model
+all seven configurations and printed 1308 s and 95.1 CPU-minutes. The model's rows are the model
 bench's, fitted to the same netlists.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Output at the fixed drive, high range | at least 11 dBm | 12.19 dBm | slow_hot | rf_hi |
-| Output at the fixed drive, typical | at least 11 dBm | 13.66 dBm | tt | rf_hi |
-| .ac gain minus large-signal gain | at most 1 dB | -6.46 dB (expanding) | slow_cold | rf_hi |
-| PAE at the fixed drive | at least 20% | 27.4% | slow_hot | rf_hi |
-| PAE, stretch | at least 28% at tt | 30.3% | tt | rf_hi |
-| Peak Vce of any output finger | at most 2.2 V | 1.97 V | fast_cold | rf_hi |
-| Boost settling at the mirror gates, the later of v(avg) and v(gate_b): five-period mean within 5% of its step, against its mean over 100 to 120 ns | at most 10 ns | 7.40 ns | slow_hot | rf_hi |
-| Boost benefit, cut minus on | at least 0.8 dB at tt | 1.14 dB | tt | boost_cut |
-| Boost mirror headroom (mean) | at least 0 mV | 46.8 mV | slow_cold | headroom |
-| Small-signal gain, high range | at least 14 dB | 16.16 dB | slow_hot | sparam |
-| Small-signal gain, low range | at least 10 dB | 11.61 dB | fast_cold | sparam |
-| Rollett K, high range | above 1 | 2.39 | slow_cold | sparam |
-| Rollett K, low range | above 1 | 2.46 | slow_cold | sparam |
-| abs(Delta), high and low range | below 1 | 0.9955 | fast_cold | sparam |
+| Output at the fixed drive, high range | at least 11 dBm | 12.08 dBm | slow_hot | rf_hi |
+| Output at the fixed drive, typical | at least 11 dBm | 13.69 dBm | tt | rf_hi |
+| .ac gain minus large-signal gain | at most 1 dB | -5.79 dB (expanding) | slow_cold | rf_hi |
+| PAE at the fixed drive | at least 20% | 26.1% | slow_hot | rf_hi |
+| PAE, stretch | at least 28% at tt | 29.2% | tt | rf_hi |
+| Peak Vce of any output finger | at most 2.2 V | 1.93 V | fast_cold | rf_hi |
+| Boost settling at the mirror gates, the later of v(avg) and v(gate_b): five-period mean within 5% of its step, against its mean over 100 to 120 ns | at most 10 ns | 7.27 ns | slow_hot | rf_hi |
+| Boost benefit, cut minus on | at least 0.8 dB at tt | 0.94 dB | tt | boost_cut |
+| Boost mirror headroom (mean) | at least 0 mV | 40.5 mV | slow_cold | headroom |
+| Small-signal gain, high range | at least 14 dB | 16.15 dB | slow_hot | sparam |
+| Small-signal gain, low range | at least 10 dB | 11.55 dB | fast_cold | sparam |
+| Rollett K, high range | above 1 | 2.57 | slow_cold | sparam |
+| Rollett K, low range | above 1 | 2.59 | slow_hot | sparam |
+| abs(Delta), high and low range | below 1 | 0.9939 | fast_cold | sparam |
 | Quiescent current, high / low range | at most 16 / 4 mA | 8.72 / 3.98 mA | tt | idle |
 | High-range Iq spread, 30 mismatch samples | sigma/mean at most 3.33% | 3.05% | tt | idle |
 
@@ -76,19 +78,19 @@ Rows of our own run with them.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.44 / -10.26 dB | fast_cold / slow_hot | sparam |
-| Second / third harmonic at rfout | at most -20 / -35 dBc | -27.0 / -47.9 dBc | fast_cold | rf_hi |
-| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.897 | fast_cold | vswr |
-| Residual of rfout into a 3:1 load | at most 0.3 | 0.00015 | fast_cold | vswr |
+| Input reflection S11 at 2.44 GHz, high / low range | at most -10 dB | -11.37 / -10.23 dB | fast_cold / slow_hot | sparam |
+| Second / third harmonic at rfout | at most -20 / -35 dBc | -28.6 / -46.0 dBc | fast_cold / tt | rf_hi |
+| Peak Vce into a 3:1 load over BVcer, eight phases | at most 0.9 at slow_hot and fast_cold | 0.867 | fast_cold | vswr |
+| Residual of rfout into a 3:1 load | at most 0.3 | 0.00027 | fast_cold | vswr |
 | Supply current less iref in power-down | at most 1 uA | 0.076 uA | slow_hot | powerdown |
-| S21 in power-down | at most -30 dB | -35.2 dB | slow_hot | powerdown |
+| S21 in power-down | at most -30 dB | -35.6 dB | slow_hot | powerdown |
 | Enable into the high / low range | at most 1 us | 456 / 108 ns | slow_cold | enable |
 | Return to power-down | at most 1 us | 67 ns | slow_hot | enable |
-| Carrier on vcc at the drive, peak to peak | at most 60 mV | 49.6 mV | fast_cold | rf_hi |
-| Boost mirror's least instantaneous margin | at least 0 mV | 5.6 mV | slow_cold | headroom |
-| Kick residual, high / low range | at most 0.3 | 0.0031 / 0.0055 | slow_hot | kick |
+| Carrier on vcc at the drive, peak to peak | at most 60 mV | 18.0 mV | fast_cold | rf_hi |
+| Boost mirror's least instantaneous margin | at least 0 mV | 6.9 mV | slow_cold | headroom |
+| Kick residual, high / low range | at most 0.3 | 0.0051 / 0.0073 | slow_hot | kick |
 | rfin DC level behind the 50 ohm source | 0.595 to 0.605 V | 0.600 V | every corner | idle |
-| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0108 | tt | boost_cut |
+| Movement of the held mirror gate in boost_cut | at most 0.02 of the step | 0.0113 | tt | boost_cut |
 
 The drawn cells have rows of their own, in kind analog configurations with DRC, LVS and
 extraction, from the same CI run:
@@ -103,34 +105,38 @@ extraction, from the same CI run:
 | gotab_powerdown | ref_a pull-down to vss in power-down, at 0.1 V | at most 2500 ohm | 481 ohm | slow_hot |
 | gotab_core | high-range supply current of the drawn core at idle | 8 to 16 mA | 8.73 mA | tt |
 
-The boost lifts the replica current by 2.25 (slow_cold) to 2.42 (tt), and v(gate_b) settles
-within 0.6 ns of v(avg) at every corner. At the drive replica A sits 11 to 26 mV above idle, and
-replica B 6 to 20 mV above. The least mean base current of an output finger stays positive,
-0.67 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost
+The boost lifts the replica current by 2.39 (slow_hot) to 2.64 (tt), and v(gate_b) settles
+within 0.6 ns of v(avg) at every corner. At the drive replica A sits 13 to 26 mV above idle, and
+replica B 7 to 20 mV above. The least mean base current of an output finger stays positive,
+1.29 uA at fast_cold. At 0.1 GHz, where abs(Delta) peaks, both ports reflect almost
 without loss and abs(S12 S21) is under 1e-7 (sparam on the design of commit 5fd6ec9,
 doc/design_review.rst, R16). Into the 3:1 load BVcer reads 2.46 V at slow_hot and 2.77 V at
-fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.18 and
-2.49 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
+fast_cold, the model's extrapolation beyond the card's 1.6 V, and the largest peak 2.00 and
+2.40 V. The crossings of the supply, temperature and process ranges are in doc/records.rst.
 
 The model bench's rows, from the same run:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.16 dB | slow_cold | model |
-| Low-range output P1dB on the model, stretch | at least 5 dBm | 11.76 dBm | slow_hot | model |
-| Lag of v(avg), the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.66 ns | slow_hot | model |
-| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.27 ns | tt | model |
+| Model against transistors at the fixed drive, high range | at most 0.5 dB | 0.09 dB | slow_hot | model |
+| Low-range output P1dB on the model, stretch | at least 5 dBm | 10.99 dBm | slow_hot | model |
+| Lag of v(avg), the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.73 ns | slow_hot | model |
+| The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.32 ns | tt | model |
 
 signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load
-tt reads 0.913 of BVcer (`make vswr`), a corner where the row does not run. At the fast and hot
-crossings of the ranges (sparam from bench/crossings.toml on commit 3a6054d, outside CI) the
-low-range gain reads 9.88 dB against the specification's 10 dB, and S11 -8.1 dB (high) and
--9.2 dB (low) against our own -10 dB. Every
+tt reads 0.856 of BVcer (`make vswr` on commit cd4be1d), a corner where the row does not run. At
+the crossings of the ranges (bench/crossings.toml on commit cd4be1d, outside CI, doc/records.rst)
+the output holds at least 11.75 dBm and the peak Vce at most 2.06 V, but the small-signal gain
+does not hold: slow npn13G2 with fast passives (ss_passives_bcs, 1.14 V, 85 C) read 13.87 dB in
+the high range and 8.52 dB in the low range, and fast_low_hot 9.84 dB in the low range, against
+the specification's 14 and 10 dB. S11 reads -8.0 dB (high) and -9.2 to -9.3 dB (low) at the fast
+and hot crossings against our own -10 dB. Every
 path of DC current is within the process's density at -4 dBm of drive (bench currents at
 fast_cold on the committed design, doc/records.rst). Two aims without a row are short: the
 high-range spread reads 3.05% over 30 samples against an aim of 2.5%, and iq_lo 3.98 mA against
-an aim of 3.6 mA, which leaves 18 uA to its 4 mA. The boost benefit, 1.14 dB, meets its aim of
-1.0 dB.
+an aim of 3.6 mA, which leaves 18 uA to its 4 mA. The boost benefit reads 0.94 dB against an aim
+of 1.0 dB. It read 1.14 dB before the collector feed and the drive's move to -12.75 dBm (CI run of
+commit 899a487), and we have not run the two apart.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
@@ -144,7 +150,8 @@ output swing. The model bench fits it at every corner from .ac, .noise and a ste
 transient of the core, leaving out the steps within 1 dB of the fixed drive, so its output there
 is a prediction. `make sweeps` gave these figures on the design of commit 4762320 (model bench, the
 four active cells extracted), and its signoff run printed the same agreement. They predate the
-retuned matches and the fixed drive of -13.25 dBm, and `make sweeps` has not been run since.
+retuned matches, the collector feed and the fixed drives since -12 dBm, and `make sweeps` has not
+been run since.
 
 | Corner | Agreement | P1dB high, against small-signal / peak gain | P1dB low, against small-signal / peak gain | AM-PM at -12 dBm, high | Boost adds to P1dB, high / low |
 |---|---|---|---|---|---|
@@ -158,15 +165,14 @@ transient: -150.0 dBm/Hz in the high range and -157.2 dBm/Hz in the low range at
 
 ## Fixed drive
 
-The fixed drive is -13.5 dBm available power, in bench/common.inc. The drive window runs from the
-drive at which slow_hot gives 11 dBm (about -14.5 dBm) to the drive at which fast_cold reaches
-2.2 V of peak Vce (about -10.4 dBm), from `make window` on commit 899a487. Compression stays
-negative over the window, since the output stage expands. Into a 3:1 load the peak reaches 0.9 of
-BVcer at fast_cold near -13.4 dBm (0.907 at -13.25 dBm and 0.897 at -13.5 dBm in the CI runs of
-commits 9ba53c0 and 899a487), which bounds the drive before the 2.2 V edge does. The drive moved
-from -12 dBm when the input match was retuned, since the new match delivers about 1 dB more of it
-to the driver, and from -13.25 dBm when the boost's mirror gates came to settle within a few ns,
-which raised that peak. doc/records.rst keeps the edges.
+The fixed drive is -12.75 dBm available power, in bench/common.inc. The drive window runs from
+the drive at which the crossing ss_passives_bcs gives 11 dBm (about -13.36 dBm; slow_hot's edge
+lies lower, near -14.55 dBm) to the drive at which fast_cold's peak Vce into a 3:1 load reaches
+0.9 of BVcer (about -11.5 dBm). The collector feed holds fast_cold's peak Vce at 2.05 V at
+-9.5 dBm, and ff_passives_wcs's at 2.09 V at -11 dBm, so the 2.2 V edge is not reached in the
+runs. Compression stays negative over the window, since the output stage expands. The figures
+come from `make window` and copies of the crossings' and the 3:1 load's run folders with the
+drive edited, on commit cd4be1d, and doc/records.rst keeps them with the earlier edges.
 
 ## Drawn cells
 
