@@ -162,7 +162,8 @@ Operating conditions
 
 The drive limit keeps every path of DC current within the process's current densities
 (doc/records.rst, Current densities). The low range's fingers are the most heavily loaded, with
-4.14 mA each at -4 dBm of drive at fast_cold.
+4.14 mA each at -4 dBm of drive at fast_cold (``make currents`` on the design of commit 9ba53c0,
+before the collector feed, not rerun since).
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C), slow_hot (ss, 1.14 V, 85 C) and
 fast_cold (ff, 1.26 V, -20 C), with the kit's resistor, capacitor and HBT corners wcs at the slow
@@ -185,8 +186,8 @@ in both ranges, and it reads -16.2 dB (high) and -17.6 dB (low) at tt, and at wo
 collector's load line to the 50 ohm load, a power match rather than a conjugate one, so abs(S22)
 at 2.44 GHz is -5.2 dB (high) and -2.8 dB (low) at tt. These come from the sparam testbench on the
 extracted core in the CI run, read at the 2.44 GHz point of its in-band sweep. The files in
-touchstone/ come from ``make touchstone`` on the design of commit cd4be1d. K stays above 1 from 0.1 to 10 GHz in both ranges at every
-corner (rows k_hi and k_lo), at least 2.57.
+touchstone/ come from ``make touchstone`` on the design of commit cd4be1d. K stays above 1 from
+0.1 to 10 GHz in both ranges at every corner (rows k_hi and k_lo), at least 2.57.
 
 The boost path settles within 10 ns of the drive's start at every corner (row boost_settle). The
 figure is read at the mirror gates that carry the boost: v(avg), the gate of the diode and of
@@ -247,8 +248,8 @@ BVcer is the model's extrapolation. Its avalanche grows with temperature, so BVc
 
 The peak reaches 2.0 V at every corner, and at tt, where the row does not run, it reads 0.856 of
 BVcer (``make vswr`` on commit cd4be1d). The output shows no oscillation under mismatch (residual
-at most 0.00027 of the output, against 0.3), and every finger's mean base current stays positive. Into a
-3:1 load the fixed drive should not be exceeded.
+at most 0.00027 of the output, against 0.3), and every finger's mean base current stays
+positive. Into a 3:1 load the fixed drive should not be exceeded.
 
 Model
 -----

@@ -483,7 +483,7 @@ at the fixed drive of -13.5 dBm (``signoff sim bench/crossings.toml rf_hi``).
 The rsil corner carries most of it, not the cmim's. Copies of the ss_passives_bcs run with one
 library changed read 13.09 dBm with res at wcs, 12.34 dBm with hbt at typ and 10.30 dBm with cap
 at typ. The output stage's shunt feedback (RFO), the driver's feedback resistor and the base feeds
-each gave 0.6 to 0.8 dB when set to their wcs value alone. On the locked corners the rsil corner
+gave 0.61, 0.80 and 0.83 dB when each alone was set to its wcs value. On the locked corners the rsil corner
 moves with the transistors and offsets them. At these crossings it adds to them, and no fixed
 drive served both: ss_passives_bcs needed about -13.25 dBm and ff_passives_wcs reached 2.2 V near
 -13.85 dBm.

@@ -11,8 +11,8 @@ Drive window
 ------------
 
 The fixed drive must sit between the drive at which slow_hot gives 11 dBm and the drive at which
-fast_cold reaches 1 dB of compression, 2.2 V of peak Vce or 0.9 of BVcer into the 3:1 load. ``make window`` runs rf_hi with only
-the available power changed (bench rf_window).
+fast_cold reaches 1 dB of compression, 2.2 V of peak Vce or 0.9 of BVcer into the 3:1 load.
+``make window`` runs rf_hi with only the available power changed (bench rf_window).
 
 The crossings ss_passives_bcs (output) and ff_passives_wcs (peak Vce) bound it as well. On the
 design of commit cd4be1d, with the collector feed and the fixed drive at -12.75 dBm:
@@ -282,7 +282,7 @@ corner of the output stage's feedback, the driver's feedback and the base feeds,
 range the driver's temperature cell, whose rppd at bcs leaves it less current
 (doc/failures.rst, Passives against transistors). iq_lo is judged at tt only, and it passes
 4 mA at ff_passives_wcs. idle and headroom were not run at the two fast and hot crossings on
-this design.
+this design. slow_cold's figures are those of the CI run of the same commit (README).
 
 Earlier runs follow. In them ss_passives_bcs and ff_passives_wcs were other crossings: ss or ff
 transistors with res, cap and hbt all at bcs or all at wcs, at 1.2 V and 27 C.

@@ -50,6 +50,6 @@ comment="4 x 8.4 ohm, 2.1 ohm together, 0.14 V at the fixed drive at ff_passives
 C {lab_pin.sym} 1080 -130 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1080 -70 0 0 {name=l18 lab=feed}
 C {sg13g2_pr/cap_cmim.sym} 1180 -100 0 0 {name=CF[7:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X
-comment="8 x 8.4 pF at the feed's cold end"}
+comment="8 x 8.4 pF at the feed's cold end. Four left gain_hi at ss_passives_bcs 0.07 dB lower with a 1.45 ohm feed"}
 C {lab_pin.sym} 1180 -130 0 0 {name=l19 lab=feed}
 C {lab_pin.sym} 1180 -70 0 0 {name=l20 lab=vss}

@@ -132,7 +132,8 @@ the high range and 8.52 dB in the low range, and fast_low_hot 9.84 dB in the low
 the specification's 14 and 10 dB. S11 reads -8.0 dB (high) and -9.2 to -9.3 dB (low) at the fast
 and hot crossings against our own -10 dB. Every
 path of DC current is within the process's density at -4 dBm of drive (bench currents at
-fast_cold on the committed design, doc/records.rst). Two aims without a row are short: the
+fast_cold on the design of commit 9ba53c0, doc/records.rst; not rerun with the collector feed,
+which lies outside the core). Two aims without a row are short: the
 high-range spread reads 3.05% over 30 samples against an aim of 2.5%, and iq_lo 3.98 mA against
 an aim of 3.6 mA, which leaves 18 uA to its 4 mA. The boost benefit reads 0.94 dB against an aim
 of 1.0 dB. It read 1.14 dB before the collector feed and the drive's move to -12.75 dBm (CI run of
