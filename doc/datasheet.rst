@@ -189,11 +189,11 @@ extracted core in the CI run, read at the 2.44 GHz point of its in-band sweep. T
 touchstone/ come from ``make touchstone`` on the design of commit cd4be1d. K stays above 1 from
 0.1 to 10 GHz in both ranges at every corner (rows k_hi and k_lo), at least 2.57.
 
-The boost path settles within 10 ns of the drive's start at every corner (row boost_settle). The
-figure is read at the mirror gates that carry the boost: v(avg), the gate of the diode and of
-MA, and in the high range v(gate_b), the gate of MB and MAH behind the pass gates. Each node's
-moving mean over five carrier periods must stay within 5% of its step, against its mean over 100
-to 120 ns of the run, and the later node counts. The CI run reads 6.30 ns at tt and 7.27 ns at
+The boost path settles within 10 ns of the end of the drive's 2 ns ramp at every corner (row
+boost_settle). The figure is read at the mirror gates that carry the boost: v(avg), the gate of the
+diode and of MA, and in the high range v(gate_b), the gate of MB and MAH behind the pass gates. Each
+node's moving mean over five carrier periods must stay within 5% of its step, against its mean over
+100 to 120 ns of the run, and the later node counts. The CI run reads 6.30 ns at tt and 7.27 ns at
 worst (slow_hot), with v(gate_b) 0.2 to 0.6 ns behind v(avg).
 
 Harmonics

@@ -63,7 +63,7 @@ bench's, fitted to the same netlists.
 | PAE at the fixed drive | at least 20% | 26.1% | slow_hot | rf_hi |
 | PAE, stretch | at least 28% at tt | 29.2% | tt | rf_hi |
 | Peak Vce of any output finger | at most 2.2 V | 1.93 V | fast_cold | rf_hi |
-| Boost settling at the mirror gates, the later of v(avg) and v(gate_b): five-period mean within 5% of its step, against its mean over 100 to 120 ns | at most 10 ns | 7.27 ns | slow_hot | rf_hi |
+| Boost settling at the mirror gates, the later of v(avg) and v(gate_b): five-period mean within 5% of its step, against its mean over 100 to 120 ns, timed from the end of the 2 ns drive ramp | at most 10 ns | 7.27 ns | slow_hot | rf_hi |
 | Boost benefit, cut minus on | at least 0.8 dB at tt | 0.94 dB | tt | boost_cut |
 | Boost mirror headroom (mean) | at least 0 mV | 40.5 mV | slow_cold | headroom |
 | Small-signal gain, high range | at least 14 dB | 16.15 dB | slow_hot | sparam |
