@@ -1717,6 +1717,17 @@ the upper strap's landing, so the riser carries only row A's share (3.9 mA) down
 against 4.8 mA. The output collector current (91.2 mA) reaches the core through the output stage's
 own 20 um TopMetal1 pin.
 
+The matches are schematic and not drawn, but the two rsils that carry a collector's DC are sized
+against the same specification. Its section 2.7 (Rsil) limits an rsil's current by its contacts,
+0.3 mA each (section 2.15). The kit's rsil PCell (rsil_code.py under PDK_ROOT) puts one row of
+contacts at each end at 0.34 um pitch: 147 on a 50 um strip and 29 on a 10 um strip. RF, the
+output's collector feed, is four 50 um strips, 176 mA against the 96.6 mA of the power's out at
+-4 dBm, fast_cold (``make currents`` on the design of commit 9ba53c0, before the feed; not rerun
+with it). RD, the driver's feed, is one 10 um strip, 8.7 mA against the
+driver's 7.39 mA out in the low range (the 7b88d9f row of the table above). Their Metal1 heads
+would be as wide as the strips, 50 and 10 mA. These are figures from the kit's code and earlier
+runs, not from a drawing.
+
 gotab_powerdown carries no DC current in either range. In power-down its pull-downs only empty
 the bias nodes, and its NOR draws leakage, so the powerdown bench's whole block current (at most
 0.07 uA, slow_hot) bounds every one of its paths.

@@ -13,7 +13,7 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=pwr_in}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/rsil.sym} 40 -100 0 0 {name=RD w=10e-6 l=40e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="29 ohm, about 0.1 V at the driver's current"}
+comment="29 ohm, about 0.1 V at the driver's current; 29 contacts an end, 8.7 mA against 7.4 mA at -4 dBm"}
 C {lab_pin.sym} 40 -130 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 40 -70 0 0 {name=l2 lab=vcc_drv}
 C {sg13g2_pr/cap_cmim.sym} 140 -100 0 0 {name=CD model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X

@@ -46,7 +46,7 @@ comment="40 x 8.4 pF, three times the decoupling, so the snubber damps the 480 M
 C {lab_pin.sym} 960 -130 0 0 {name=l15 lab=snubber}
 C {lab_pin.sym} 960 -70 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rsil.sym} 1080 -100 0 0 {name=RF[3:0] w=50e-6 l=60e-6 model=rsil body=vss spiceprefix=X b=0 m=1
-comment="4 x 8.4 ohm, 2.1 ohm together, 0.14 V at the fixed drive at ff_passives_wcs"}
+comment="4 x 8.4 ohm, 2.1 ohm together, 0.14 V at the fixed drive at ff_passives_wcs; 147 contacts an end, 176 mA against 97 mA at -4 dBm"}
 C {lab_pin.sym} 1080 -130 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1080 -70 0 0 {name=l18 lab=feed}
 C {sg13g2_pr/cap_cmim.sym} 1180 -100 0 0 {name=CF[7:0] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X

@@ -123,21 +123,21 @@ The model bench's rows, from the same run:
 | Lag of v(avg), the boost averaging node, slower range (our own row) | at most 3.3 ns | 1.73 ns | slow_hot | model |
 | The same lag at tt, which the avg_hold fault names (our own row) | at most 3.3 ns | 1.32 ns | tt | model |
 
-signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load
-tt reads 0.856 of BVcer (`make vswr` on commit cd4be1d), a corner where the row does not run. At
-the crossings of the ranges (bench/crossings.toml on commit cd4be1d, outside CI, doc/records.rst)
-the output holds at least 11.75 dBm and the peak Vce at most 2.06 V, but the small-signal gain
-does not hold: slow npn13G2 with fast passives (ss_passives_bcs, 1.14 V, 85 C) read 13.87 dB in
-the high range and 8.52 dB in the low range, and fast_low_hot 9.84 dB in the low range, against
-the specification's 14 and 10 dB. S11 reads -8.0 dB (high) and -9.2 to -9.3 dB (low) at the fast
-and hot crossings against our own -10 dB. Every
-path of DC current is within the process's density at -4 dBm of drive (bench currents at
-fast_cold on the design of commit 9ba53c0, doc/records.rst; not rerun with the collector feed,
-which lies outside the core). Two aims without a row are short: the
-high-range spread reads 3.05% over 30 samples against an aim of 2.5%, and iq_lo 3.98 mA against
-an aim of 3.6 mA, which leaves 18 uA to its 4 mA. The boost benefit reads 0.94 dB against an aim
-of 1.0 dB. It read 1.14 dB before the collector feed and the drive's move to -12.75 dBm (CI run of
-commit 899a487), and we have not run the two apart.
+signoff/pending lists rows and parts not yet met, and `make check` prints it. Into the 3:1 load tt
+reads 0.856 of BVcer (`make vswr` on commit cd4be1d), a corner where the row does not run. At the
+crossings of the ranges (bench/crossings.toml on commit cd4be1d, outside CI, doc/records.rst) the
+output holds at least 11.75 dBm and the peak Vce at most 2.06 V, but the small-signal gain does not
+hold: slow npn13G2 with fast passives (ss_passives_bcs, 1.14 V, 85 C) read 13.87 dB in the high
+range and 8.52 dB in the low range, and fast_low_hot 9.84 dB in the low range, against the
+specification's 14 and 10 dB. S11 reads -8.0 dB (high) and -9.2 to -9.3 dB (low) at the fast and hot
+crossings against our own -10 dB. Every path of DC current is within the process's density at -4 dBm
+of drive (bench currents at fast_cold on the design of commit 9ba53c0, doc/records.rst; not rerun
+with the collector feed, which lies outside the core), and the schematic feed rsils of the matches
+are within their contacts' rating at the currents of the same runs (doc/records.rst, Current
+densities). Two aims without a row are short: the high-range spread reads 3.05% over 30 samples
+against an aim of 2.5%, and iq_lo 3.98 mA against an aim of 3.6 mA, which leaves 18 uA to its 4 mA.
+The boost benefit reads 0.94 dB against an aim of 1.0 dB. It read 1.14 dB before the collector feed
+and the drive's move to -12.75 dBm (CI run of commit 899a487), and we have not run the two apart.
 
 The datasheet, doc/datasheet.rst, gives every row's least, typical and greatest value, the model
 and the main curves.
